@@ -1,0 +1,41 @@
+# Fabric clock PLL: tests, sign-off and the lock run
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/pll.toml
+BLOCKS := pfd cp bias lf vv ring obuf prescaler counter div fmon
+
+.PHONY: deps test pytest signoff lock vco blocks tables clean
+
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+pytest: deps
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# CI's check: the unit tests, then the whole sign-off, then what is still open
+test: pytest
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
+	exit $$status
+
+# The closed loop at the typical corner, N = 24, and its plot
+lock: deps
+	$(SIGNOFF) sim $(CONFIG) loop_n24 --corner tt
+	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.loop_n24/spec/loop_n24/tt doc/lock_transient.png
+
+vco:
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt
+
+# Every block deck once at the typical corner
+blocks:
+	for bench in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+tables:
+	$(PYTHON) tools/gmid/gmid_tables.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,181 @@
+"""Measurements on the PLL's waveforms and tuning tables."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement found nothing, or its input was missing or garbled."""
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has rows of unequal length")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    lowered = [word.lower() for word in header]
+    columns = {}
+    for name in names:
+        if name.lower() not in lowered:
+            raise MeasureError(f"{path} has no column {name}")
+        columns[name] = data[:, lowered.index(name.lower())]
+    time = columns[names[0]]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, by linear interpolation."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("a waveform needs two or more points, with one time for each value")
+    above = signal >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before, after = signal[index], signal[index + 1]
+    share = (level - before) / (after - before)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(edges, start=0.0):
+    """Mean frequency from rising-edge times after start, over whole periods."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} edges after {start:.3g} s, too few for a frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_edges(tuning):
+    """Lowest and highest frequency of each band from {band: [(vc, f), ...]}, checked for a rising curve."""
+    edges = {}
+    for band, curve in sorted(tuning.items()):
+        points = sorted(curve)
+        if len(points) < 2:
+            raise MeasureError(f"band {band} has fewer than two tuning points")
+        freqs = [f for _, f in points]
+        if any(b <= a for a, b in zip(freqs, freqs[1:])):
+            raise MeasureError(f"band {band} does not rise with vc: {', '.join(f'{f / 1e6:.0f}' for f in freqs)} MHz")
+        edges[band] = (freqs[0], freqs[-1])
+    return edges
+
+
+def band_margin(edges, target):
+    """Best band for a target frequency and its margin, the share of the target to the nearer band edge."""
+    best, margin = None, -math.inf
+    for band, (low, high) in sorted(edges.items()):
+        here = min(target - low, high - target) / target
+        if here > margin:
+            best, margin = band, here
+    return best, margin
+
+
+def range_figures(edges, ratios, reference):
+    """The range rows: lowest frequency, highest frequency, least overlap and least best-band margin."""
+    if len(edges) < 2:
+        raise MeasureError("the range needs two or more bands")
+    bands = sorted(edges)
+    low = min(edges[band][0] for band in bands)
+    high = max(edges[band][1] for band in bands)
+    overlap = min((edges[lower][1] - edges[upper][0]) / edges[upper][0] for lower, upper in zip(bands, bands[1:]))
+    margin = min(band_margin(edges, n * reference)[1] for n in ratios)
+    return {"low_mhz": low / 1e6, "high_mhz": high / 1e6, "overlap_pct": 100 * overlap, "margin_pct": 100 * margin}
+
+
+def control_for(curve, target):
+    """The control voltage that gives the target frequency, by linear interpolation on a rising curve."""
+    points = sorted(curve)
+    vcs, freqs = [v for v, _ in points], [f for _, f in points]
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise MeasureError("the tuning curve does not rise with vc")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise MeasureError(f"{target / 1e6:.1f} MHz lies outside the curve, {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz")
+    return float(np.interp(target, freqs, vcs))
+
+
+def loop_cycles(reference, feedback, clock):
+    """Per reference cycle: its edge, the feedback offset and the clock cycles in the feedback period that starts there.
+
+    A reference edge counts when a feedback edge lies within half a period of it and another feedback edge follows.
+    """
+    reference, feedback, clock = (np.asarray(edges, float) for edges in (reference, feedback, clock))
+    if reference.size < 3 or feedback.size < 3:
+        raise MeasureError("too few reference or feedback edges to pair")
+    half = 0.5 * float(np.median(np.diff(reference)))
+    times, offsets, counts = [], [], []
+    for edge in reference:
+        index = int(np.argmin(np.abs(feedback - edge)))
+        if abs(feedback[index] - edge) < half and index + 1 < feedback.size:
+            start, stop = feedback[index], feedback[index + 1]
+            times.append(edge)
+            offsets.append(start - edge)
+            counts.append(int(np.searchsorted(clock, stop, "left") - np.searchsorted(clock, start, "left")))
+    return np.array(times), np.array(offsets), np.array(counts)
+
+
+def locked_cycles(offsets, counts, ratio, window=10, tolerance=10e-12):
+    """Final reference cycles in lock: offset within tolerance of the mean of the last window, and ratio clock cycles.
+
+    offsets and counts run over the same reference cycles, in order.
+    """
+    offsets, counts = np.asarray(offsets, float), np.asarray(counts)
+    if offsets.size != counts.size:
+        raise MeasureError(f"{offsets.size} offsets but {counts.size} cycle counts")
+    if offsets.size < window:
+        raise MeasureError(f"only {offsets.size} reference cycles, fewer than the {window} that the mean needs")
+    mean = float(np.mean(offsets[-window:]))
+    good = (np.abs(offsets - mean) <= tolerance) & (counts == ratio)
+    run = 0
+    for ok in good[::-1]:
+        if not ok:
+            break
+        run += 1
+    return run, mean
+
+
+def settled_span(offsets, last):
+    """Peak-to-peak of the offsets over the last cycles."""
+    offsets = np.asarray(offsets, float)
+    if offsets.size < last:
+        raise MeasureError(f"only {offsets.size} cycles, fewer than {last}")
+    tail = offsets[-last:]
+    return float(tail.max() - tail.min())
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean power drawn from a supply over [start, stop], from the current into it."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.3g} to {stop:.3g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    charge = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+    return abs(charge / (stop - start)) * volts
+
+
+def static_phase_error(mean_offset, mismatch_terms):
+    """Worst static phase error: the mean offset's magnitude plus the largest mismatch term's magnitude."""
+    terms = [float(term) for term in mismatch_terms]
+    if not terms:
+        raise MeasureError("no mismatch term given")
+    if not all(math.isfinite(term) for term in [mean_offset, *terms]):
+        raise MeasureError("a static phase term is not finite")
+    return abs(mean_offset) + max(abs(term) for term in terms)

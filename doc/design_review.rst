@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases
+through it. Each finding below is kept with its failing case, its severity, the fix, and the test or run that shows
+the fix holds. A finding whose part is not built yet is pending, with its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - The bias cell had no band input, so it copied the tail's current density and not I_T. With 300 and 600 MHz
+       in different bands, fn(N = 12) / fn(N = 24) came out 1.35 to 1.57 at tt.
+     - band1:band0 enter ``pll_bias``, whose copy of I_T switches the ring's own tail legs.
+     - ``bench/pll_bias.sp`` (bench ``bias``): Icp and I_R at N = 12 and N = 24 on bands two apart. The model
+       rows bandwidth_tracking and damping_constant are pending.
+   * - DR-2
+     - serious
+     - With MR's legs switched by band, MR's current density moved 6x between N = 12 and 24, and vx reached
+       0.80 to 0.96 V at slow, -40 C, 1.14 V, where CP2's UP source has no headroom.
+     - MR is one fixed device and the resistor mirror's output is weighted by band, so I_R and vx are the same at
+       every N and band. vx must stay at or below 0.70 V at slow, -40 C, 1.14 V.
+     - ``bench/pll_bias.sp`` and ``bench/pll_cp.sp``, run by hand at ``--corner ss --at temp=-40``.
+   * - DR-3
+     - serious
+     - A 40-cycle loop run from a 2 ns step ended with -21 to -140 ps of transient, which landed in the static
+       phase error, and a count of ``near`` passed the lock rows even at a damping of 0.3.
+     - The loop run lasts at least 100 reference cycles and settles below 5 ps before its last 16. A cycle is
+       locked when its offset is within 10 ps of the mean of the last ten and the fb period holds exactly N
+       clock cycles.
+     - ``bench/pll_bench.py loop`` (benches ``loop_n24`` and ``loop_n12``), 120 cycles; ``tests/test_pllmeas.py``.
+   * - DR-4
+     - serious
+     - When the reference stops, ``near`` never updates, so ``locked`` stays high while vc falls.
+     - ``pll_refmon``, clocked by fb, drops lock and the pumps' enable after four fb edges with no reference edge.
+     - pending (``review_dr4``): the logic is not built yet.
+   * - DR-5
+     - serious
+     - Counting started as the preset switched, so band edges read 40 to 90 counts inward.
+     - The controller waits 32 reference cycles after every preset, band change and BIAS. The preset source
+       impedance is at most 2 kOhm.
+     - ``bench/pll_lf.sp`` (bench ``lf``): the preset settling time. The logic bench's cold start is pending.
+   * - DR-6
+     - serious
+     - A VCO at -92 dBc/Hz at 1 MHz alone used most of the 15 ps jitter budget.
+     - VCO phase noise at most -97 dBc/Hz at 1 MHz at the slow corner.
+     - pending (``review_dr6``): phase noise by source comes with the model.
+   * - DR-7
+     - moderate
+     - The reference's V-V converter was dead below the NMOS threshold, so the window from 0.30 V lost its lower
+       part and Kvco doubled.
+     - A PMOS level shift ahead of the converter's NMOS keeps it active over the whole window.
+     - ``bench/pll_vv.sp`` (bench ``vv``) over the whole window; the ``vco`` bench.
+   * - DR-8
+     - moderate
+     - ``clk_out`` followed ``out_en`` alone, so the fabric could see bursts during calibration and a runt at
+       disable.
+     - The gate is out_en and LOCKED together, retimed on the VCO clock, and the ring stops only after the gate
+       has closed.
+     - ``bench/pll_obuf.sp`` (bench ``obuf``): disable and enable at 600 MHz, no pulse under 0.75 ns. The logic
+       check that the gate is closed outside LOCKED is pending.
+   * - DR-9
+     - moderate
+     - At 1.14 V a 2.0x band left the worst target 18 % of margin, and the overlap row could not see it.
+     - Bands of at least 2.1x at 1.2 V, taps at 0.27, 0.5 and 0.69 of VDD, and the row band_margin.
+     - the ``vco`` bench's ``margin_pct``.
+   * - DR-10
+     - moderate
+     - With G = 3 and fn = 0.6 MHz the peaking reached 2.0 dB and the bandwidth 2.5 MHz at +25 % in fn.
+     - fn = 0.5 MHz, G = 4, damping 1.05, budgeted with the third pole and the sampling delay.
+     - the loop numbers in the README; the model rows are pending.
+   * - DR-11
+     - moderate
+     - The CPU table left out the faults, the pump layout's configuration and the loop bench's own block runs.
+     - The table counts them, and the loop bench measures only what its run needs.
+     - The CPU time of the loop runs is in the README; the whole CI time is pending (``review_dr11``).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B-1
+     - serious
+     - The plan's Icp of 2.5 uA came from wn^2 = Icp Kvco / (N C1) with Kvco in rad/s/V, which drops the 2 pi of
+       the detector's gain. The behavioural loop rang at fn of about 0.2 MHz with damping near 0.4.
+     - Icp is about 15 uA at 600 MHz. R, C1, C2 and G are unchanged.
+     - the behavioural loop, then ``loop_n24`` at tt.

@@ -63,6 +63,17 @@ def frequency(edges, start=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def steady_frequency(edges, periods=4, spread=0.01):
+    """Frequency over the last periods, refused unless they agree within the spread (a ring still starting up)."""
+    edges = np.asarray(edges, float)
+    if edges.size < periods + 1:
+        raise MeasureError(f"only {edges.size} edges, too few for {periods} periods")
+    last = np.diff(edges[-periods - 1:])
+    if (last.max() - last.min()) / last.mean() > spread:
+        raise MeasureError(f"the last {periods} periods differ by more than {100 * spread:g} %, so the oscillation has not settled")
+    return periods / (edges[-1] - edges[-periods - 1])
+
+
 def band_edges(tuning):
     """Lowest and highest frequency of each band from {band: [(vc, f), ...]}, checked for a rising curve."""
     edges = {}

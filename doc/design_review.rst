@@ -103,3 +103,59 @@ Found while building
        the detector's gain. The behavioural loop rang at fn of about 0.2 MHz with damping near 0.4.
      - Icp is about 15 uA at 600 MHz. R, C1, C2 and G are unchanged.
      - the behavioural loop, then ``loop_n24`` at tt.
+
+Second review
+-------------
+
+A second reading of the plan found five more cases. Each was checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - serious
+     - I_R copies I_T, which rises with frequency, so a rise of vc lifts I_R and vx, and C1 carries that back to
+       vc. With gm/ID = 8 the gain of this path is about 0.5 at N = 12 and would latch the loop at 1.
+     - The I_R mirror's gate is low-passed at about 27 to 43 kHz (rhigh and a MOS capacitor), far below the loop's
+       bandwidth, so the path has a gain of about 0.03 at 0.5 MHz. The loop equations and the model must carry the
+       path from I_T through I_R to vx.
+     - ``bench/pll_bias.sp`` prints the pole (``ir_pole_khz``). The model's share is pending
+       (``review_ir_path``).
+   * - R2-2
+     - serious
+     - Cold start at N = 12 at the fast corner: CAL presets the top band to its high tap, fb runs above 75 MHz,
+       four fb edges fit in one reference period, ``pll_refmon`` flags a lost reference, and the sequencer enters
+       LOCKING from an unfinished CAL in a band that cannot reach 300 MHz.
+     - Outside LOCKED, ``pll_refmon`` trips only after eight fb edges, and a loss during CAL restarts CAL.
+       The rule is in the controller's description in the README.
+     - pending (``review_refmon_cal``): the logic is not built yet. The top band reaches 1.37 GHz at ff
+       (``vco`` bench), so the case is real.
+   * - R2-3
+     - serious
+     - No transistor run used an odd ratio, so a divider that misses its one divide-by-3 cycle at the slow corner
+       would lock N = 23 at 550 MHz unnoticed, and the lock rows would still pass.
+     - ``bench/pll_div.sp`` runs the transistor divider at N = 12, 13, 23 and 24 at the VCO's top frequency plus
+       10 % and counts every fb period. The loop benches count a cycle as locked only when its fb period holds
+       exactly N clock cycles.
+     - bench ``div`` (``div_errors``); ``bench/pllmeas.py`` ``locked_cycles`` and its tests. The model bench's
+       divider run is pending with the model.
+   * - R2-4
+     - moderate
+     - A negative static phase error passed its row at any size, because the row has only a maximum and the
+       mean offset could cancel the mismatch term.
+     - Static phase error is the magnitude of the mean offset plus the largest magnitude of the mismatch terms.
+     - ``bench/pllmeas.py`` ``static_phase_error`` and its tests, with offsets of both signs. The printed row waits
+       for the pump bench's mismatch term (pending).
+   * - R2-5
+     - serious
+     - A pump that fails in the field stops the loop from locking, and the self-test, which starts only in lock,
+       never reports it.
+     - ``bist_start`` is accepted whenever the PLL is enabled, and if lock is not reached within 512 reference
+       cycles the test sets ``lock_fault`` and ``bist_done``.
+     - pending (``review_bist_nolock``): the logic is not built yet. The rule is in the controller's description.

@@ -12,3 +12,112 @@ which leaves out the 2 pi of the phase detector's gain (Icp / 2 pi per radian). 
 fn of about 0.2 MHz and a damping factor of about 0.4. Icp is now about 15 uA at 600 MHz, which gives the planned
 fn = 0.5 MHz and damping of about 1.05 with R, C1 and G unchanged. The same stand-in loop then locked in under 80
 cycles.
+
+Pump sinks lost their current over the window
+---------------------------------------------
+
+A single long NMOS sink (L = 2 um) moved its current by 20 % between vc = 0.30 and 0.85 V, because of DIBL. The
+sinks and sources now have wide-swing cascodes at L = 1 um, and both pumps stay within 1.4 % over the window.
+
+Pump stack out of headroom at 15 uA
+-----------------------------------
+
+Moving Icp from 2.5 to 15 uA with the first-pass devices left the DN stack with no headroom at vc = 0.30 V. The
+unit devices were resized to about 1 uA/um or less, with 0.8 um NMOS and 1.6 um PMOS switches. Wider switches
+(2.4 to 4.8 um), tried first, raised the charge per update to 0.5 to 2.5 fC and were dropped.
+
+Dump amplifiers too weak
+------------------------
+
+A five-transistor follower as the dump amplifier has a gain near 20 with sg13_lv devices, so the dump node sat
+up to 12 mV from vc at the window ends and each update left 0.15 to 0.7 fC. A complementary folded cascode on the
+pump's own cascode gates brought the offset under 1 mV at tt. It then rang for about 20 ns after a long update,
+which 0.3 pF on each dump node cured.
+
+Preset too slow at the slow corner
+----------------------------------
+
+vc took 1356 ns to settle after a preset change at ss, against the controller's wait of 1280 ns, because C1
+charged through MR (3.6 kOhm at ss) and MR cuts off on large down steps. The ladder is now 1.2 kOhm with larger
+switches, and a 0.40 VDD tap holds vx while the preset is on, so C1 no longer settles through MR. The worst case
+is now 370 ns at ss.
+
+Band steps too small
+--------------------
+
+With leg counts in the ratio of the planned band steps, the bands came out only 1.22 to 1.29 times apart, because
+every leg switched on adds its own gate and channel capacitance. A fixed 75 fF capacitor on every stage node and
+legs of 9, 14, 21 and 34 units restored steps near 1.35.
+
+V-V converter clamp and level shift
+-----------------------------------
+
+A cascode current limit in the converter ate the headroom under vctrl, so its output sat at the limit over the
+whole window. The clamp is now the saturating tail of the converter's upper pair. The PMOS follower that the plan
+puts ahead of the converter's NMOS runs out of headroom above vc = 0.6 V, so it drives only the lower path and a
+degenerated NMOS pair takes the top of the window.
+
+Ring started in the wrong mode
+------------------------------
+
+A perfectly balanced ring sat at its balanced point for about 20 ns, and then ran a few cycles at twice its
+frequency before it settled. A 10 fF imbalance on stage 1 starts it, the tuning measurement takes the frequency
+from the last four periods only and refuses a run whose last periods still differ, and the loop runs start the
+ring from a snapshot of its running nodes.
+
+Ring enable kicked vctrl
+------------------------
+
+Raising en pushed vctrl to 1.29 V, because the load source nodes floated low while the ring was off. The load
+switches now follow the band bits only, so a disabled ring floats up to VDD.
+
+I_R did not follow the square law
+---------------------------------
+
+With the resistor mirror weighted in proportion to each band's beta, I_R spread about 3x over the bands, because
+this ring draws nearly the same I_T at a given frequency in every band, and I_T grows as f^1.3, not f^2. The band
+weights are now fitted at each band's middle ratio (19, 22, 25 and 27). I_R still drifts by up to 29 % within a
+band (55 uA at N = 12 in band 1 at tt), which the damping spread will show once the model exists.
+
+Divider never left reset in its bench
+-------------------------------------
+
+The counter and divider benches drove rst from an inverter whose input stepped high at 0 ns, so rst stayed high
+and fb never rose. The source now steps so that rst is high for the first 2 ns only.
+
+Reset pulse too long, complementary outputs skewed
+--------------------------------------------------
+
+A seven-inverter reset chain gave a 400 ps reset pulse at tt, and a 0.5/1 um pass gate left upb 9 to 12 ps ahead
+of up. Three inverters (292 ps at tt, 213 ps at ff) and a 0.4/0.8 um pass gate bring the skew under 3 ps at tt.
+
+Monitor drew current in reset
+-----------------------------
+
+The monitor drew 198 uA while held in reset, because the PMOS pair of its start edge-detect NOR was wired in
+parallel. It is a series stack now, and the reset current is 8.5 nA. Its reset flop also came out of reset with
+q = 1 when reset fell while the clock was high, because the master latch was reset through a NOR. The master now
+uses a NAND with the inverted reset.
+
+Buffer duty cycle
+-----------------
+
+clk_out first ran at 51.6 % duty, because the first inverters switched below mid-rail and the NAND's pull-up was
+weak. First inverters at P/N 2.2, a 2.2 um NAND PMOS and a 7 um first driver PMOS give 49.6 to 49.9 % at all three
+corners.
+
+Loop run started with the reference ahead of fb
+-----------------------------------------------
+
+The first short transistor run put the first reference edge 0.5 ns after the expected first fb edge, but the
+counter leaves reset at zero and counts down through 15, so fb first rose 29 clock cycles after the reset. The
+PFD saw 40 ns of UP before the first fb edge and pushed vc 0.12 V away from lock. The run now places the reference
+from the counter's real first edge.
+
+Whole transistor loop too slow for CI
+-------------------------------------
+
+The whole transistor deck holds 1665 transistors (788 of them in the monitor) and took 52 ms a time point on this
+machine under load, so 120 reference cycles at N = 24 (about 150,000 time points) would take about two hours of
+CPU. Both loop benches therefore use the two-run form: a settling run with the oscillator and dividers fitted in
+the phase domain, and ten transistor cycles started in lock.

@@ -30,7 +30,7 @@ def test_missing_netlist_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     done = run(["vco"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "none.spice"),
-                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"})
+                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2"})
     assert done.returncode != 0 and "none.spice" in done.stderr
 
 
@@ -38,7 +38,7 @@ def test_garbled_supply_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     done = run(["vco"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header),
-                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2V"})
+                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2V"})
     assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr
 
 
@@ -46,7 +46,7 @@ def test_ratio_outside_the_range_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     done = run(["loop", "25"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header),
-                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"})
+                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2"})
     assert done.returncode != 0 and "12 to 24" in done.stderr
 
 

@@ -206,3 +206,16 @@ def test_read_table_refuses_bad_files(name):
 def test_read_table_refuses_a_missing_column():
     with pytest.raises(pllmeas.MeasureError):
         pllmeas.read_table(CASES / "wrdata_good.dat", ["time", "v(fb)"])
+
+
+def test_steady_frequency_takes_the_last_periods():
+    edges = np.concatenate([[0.0, 0.5e-9, 1.0e-9], 1.0e-9 + np.arange(1, 7) * 2e-9])
+    assert pllmeas.steady_frequency(edges) == pytest.approx(500e6)
+
+
+def test_steady_frequency_refuses_a_ring_still_starting():
+    edges = np.cumsum([0.0, 1.0e-9, 1.0e-9, 1.0e-9, 2.0e-9, 2.0e-9])
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.steady_frequency(edges)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.steady_frequency([0.0, 1e-9, 2e-9])

@@ -1,0 +1,220 @@
+* pll_bias testbench: Icp and I_R from a running ring at N = 12 (bands 1 and 0) and N = 24 (band 3)
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vss vss 0 0
+
+* ring, with vctrl through a kit resistor of about 1 kOhm
+vvc vcs 0 {vctrl_set} ac 1
+Xrv vcs vctrl vss rppd w=1u l=3.5u
+Xvco vctrl band1 band0 vco_en outp outn vbn vdd vss pll_vco
+Xlp vss outp vss vss sg13_lv_nmos w=1.5u l=0.26u
+Xln vss outn vss vss sg13_lv_nmos w=1.5u l=0.26u
+
+* control bits, each from a kit inverter; the sources hold the complement
+.param vctrl_set=0.52 en_n=0 band1_n=0 band0_n=0 ratio4_n=0 ratio3_n=0 ratio2_n=0 ratio1_n=0 ratio0_n=0
+vvco_en vco_en_n 0 0
+vben ben_n 0 {en_n}
+vb1 band1_n 0 {band1_n}
+vb0 band0_n 0 {band0_n}
+vr4 ratio4_n 0 {ratio4_n}
+vr3 ratio3_n 0 {ratio3_n}
+vr2 ratio2_n 0 {ratio2_n}
+vr1 ratio1_n 0 {ratio1_n}
+vr0 ratio0_n 0 {ratio0_n}
+Xiv vco_en vco_en_n vdd vss sg13g2_inv_1
+Xie en ben_n vdd vss sg13g2_inv_1
+Xib1 band1 band1_n vdd vss sg13g2_inv_1
+Xib0 band0 band0_n vdd vss sg13g2_inv_1
+Xir4 ratio4 ratio4_n vdd vss sg13g2_inv_1
+Xir3 ratio3 ratio3_n vdd vss sg13g2_inv_1
+Xir2 ratio2 ratio2_n vdd vss sg13g2_inv_1
+Xir1 ratio1 ratio1_n vdd vss sg13g2_inv_1
+Xir0 ratio0 ratio0_n vdd vss sg13g2_inv_1
+
+* bias cell on its own supply
+Xdut vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 icp ir en vddb vss pll_bias
+
+* icp into a diode like the pump input
+vmicp icp icp_load 0
+Xcp icp_load icp_load vss vss sg13_lv_nmos w=2u l=1u
+
+* ir into a copy of the filter's MR and its wire strip
+* The whole pll_lf is not used here, because with its preset ladder on vc the operating point
+* of ring and filter together did not converge at ss, -40 C.
+vmir ir ir_load 0
+Xrw ir_load vx vss rppd w=2u l=1u
+Xmr vx vx vss vss sg13_lv_nmos w=5u l=1u ng=2
+
+.ic v(outp)=0.6 v(outn)=0.9
+.option method=trap
+
+* A 1 TOhm shunt on every node lets the operating point of ring and bias converge at ss, -40 C.
+* It adds about 1 pA a node, well under the power-down figure.
+.option rshunt=1e12
+
+.control
+let vsup = @vdd[dc]
+let fref = 25e6
+
+* one pass per case: ratio and band bits, then a bounded secant search on vctrl
+let cases = 3
+let case = 0
+while case < cases
+  if case = 0
+    let nratio = 12
+    alterparam band1_n = $&vsup
+    alterparam band0_n = 0
+    alterparam ratio4_n = $&vsup
+    alterparam ratio3_n = 0
+    alterparam ratio2_n = 0
+    alterparam ratio1_n = $&vsup
+    alterparam ratio0_n = $&vsup
+  end
+  if case = 1
+    let nratio = 12
+    alterparam band1_n = $&vsup
+    alterparam band0_n = $&vsup
+  end
+  if case = 2
+    let nratio = 24
+    alterparam band1_n = 0
+    alterparam band0_n = 0
+    alterparam ratio4_n = 0
+    alterparam ratio3_n = 0
+    alterparam ratio2_n = $&vsup
+    alterparam ratio1_n = $&vsup
+    alterparam ratio0_n = $&vsup
+  end
+  let target = nratio * fref
+
+  let vnext = 0.5
+  let vlast = 0
+  let flast = 0
+  let have_last = 0
+  let step = 0
+  let done = 0
+  while step < 7
+    let vsim = vnext
+    alterparam vctrl_set = $&vnext
+    reset
+    tran 20p 50n
+
+    * frequency from the rising crossings of outp - outn after 15 ns
+    * Counting crossings cannot fail the way a .meas does when the ring is slow or stopped.
+    let points = length(time)
+    let above = (v(outp) - v(outn)) gt 0
+    let now_above = above[1,points-1]
+    let was_above = above[0,points-2]
+    let stamp_time = time[1,points-1]
+    let rising = (now_above gt was_above) * (stamp_time gt 15e-9)
+    let count = mean(rising) * (points - 1)
+    let stamps = rising * stamp_time
+    let last = vecmax(stamps)
+    let first = vecmin(stamps + (1 - rising))
+    let fnow = 0
+    if count > 2.5
+      let fnow = (count - 1) / (last - first)
+    end
+    if abs(fnow / target - 1) < 0.003
+      let done = 1
+      break
+    end
+
+    * secant step, at most 50 mV, or a plain step when there is no usable last point
+    if fnow = 0
+      let vnew = vnext - 0.05
+      let have_last = 0
+    else
+      if have_last = 0
+        let vnew = vnext - 0.04
+        if fnow > target
+          let vnew = vnext + 0.04
+        end
+      else
+        let vnew = vnext + 0.02
+        if fnow > target
+          let vnew = vnext - 0.02
+        end
+        if abs(fnow - flast) > 1e6
+          let vnew = vnext + (target - fnow) * (vnext - vlast) / (fnow - flast)
+        end
+      end
+      let have_last = 1
+      let vlast = vnext
+      let flast = fnow
+    end
+    if vnew > vnext + 0.05
+      let vnew = vnext + 0.05
+    end
+    if vnew < vnext - 0.05
+      let vnew = vnext - 0.05
+    end
+    let vnext = vnew
+    let step = step + 1
+  end
+
+  meas tran icp_avg avg i(vmicp) from=25n to=50n
+  meas tran ir_avg avg i(vmir) from=25n to=50n
+  meas tran vx_avg avg v(vx) from=25n to=50n
+  meas tran supply_avg avg i(vddb) from=25n to=50n
+  let icp_ua = icp_avg * 1e6
+  let ir_ua = ir_avg * 1e6
+  let supply_ua = -supply_avg * 1e6
+  let f_mhz = fnow / 1e6
+  if case = 0
+    echo "f_n12_mhz = $&f_mhz"
+    echo "vctrl_n12 = $&vsim"
+    echo "icp_n12_ua = $&icp_ua"
+    echo "ir_n12_ua = $&ir_ua"
+    echo "vx_n12 = $&vx_avg"
+    echo "supply_n12_ua = $&supply_ua"
+    echo "search_n12_ok = $&done"
+  end
+  if case = 1
+    echo "f_n12_band0_mhz = $&f_mhz"
+    echo "vctrl_n12_band0 = $&vsim"
+    echo "icp_n12_band0_ua = $&icp_ua"
+    echo "ir_n12_band0_ua = $&ir_ua"
+    echo "vx_n12_band0 = $&vx_avg"
+    echo "search_n12_band0_ok = $&done"
+  end
+  if case = 2
+    echo "f_n24_mhz = $&f_mhz"
+    echo "vctrl_n24 = $&vsim"
+    echo "icp_n24_ua = $&icp_ua"
+    echo "ir_n24_ua = $&ir_ua"
+    echo "vx_n24 = $&vx_avg"
+    echo "supply_n24_ua = $&supply_ua"
+    echo "search_n24_ok = $&done"
+  end
+  let case = case + 1
+end
+
+* I_R low-pass, from vbn to the ir output at N = 24
+reset
+ac dec 20 1k 1g
+let ir_gain = mag(i(vmir) / v(vbn))
+let ir_norm = ir_gain / ir_gain[0]
+let icp_gain = mag(i(vmicp) / v(vbn))
+let icp_norm = icp_gain / icp_gain[0]
+meas ac ir_pole when ir_norm=0.7071
+meas ac icp_pole when icp_norm=0.7071
+let ir_pole_khz = ir_pole / 1e3
+let icp_pole_mhz = icp_pole / 1e6
+echo "ir_pole_khz = $&ir_pole_khz"
+echo "icp_pole_mhz = $&icp_pole_mhz"
+
+* power-down with the ring still running
+alterparam en_n = $&vsup
+reset
+op
+let pd_supply_na = -i(vddb) * 1e9
+let pd_icp_na = i(vmicp) * 1e9
+let pd_ir_na = i(vmir) * 1e9
+echo "pd_supply_na = $&pd_supply_na"
+echo "pd_icp_na = $&pd_icp_na"
+echo "pd_ir_na = $&pd_ir_na"
+.endc
+
+.end

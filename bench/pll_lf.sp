@@ -1,0 +1,116 @@
+* pll_lf testbench
+
+.param vstart=0 b1=0 b0=1
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* preset code, applied at 100 ns through kit inverters
+vp1 p1n 0 pulse({vdd} {vdd*(1-b1)} 100n 100p 100p 10u 20u)
+vp0 p0n 0 pulse({vdd} {vdd*(1-b0)} 100n 100p 100p 10u 20u)
+Xi1 preset1 p1n vdd vss sg13g2_inv_1
+Xi0 preset0 p0n vdd vss sg13g2_inv_1
+
+* vc held at its start value until 100 ns by a transmission gate
+vst vst 0 {vstart}
+vhold hin 0 pulse(0 {vdd} 100n 100p 100p 10u 20u)
+Xh1 hold hin vdd vss sg13g2_inv_1
+Xh2 holdb hold vdd vss sg13g2_inv_1
+Xhn vc hold vst vss sg13_lv_nmos w=20u l=0.13u
+Xhp vc holdb vst vdd sg13_lv_pmos w=40u l=0.13u
+
+* I_R of about 45 uA through a kit resistor
+Xrir vdd ir vss rppd w=1u l=61u
+
+vmlf vdd vddlf 0
+Xlf vc vx ir preset1 preset0 vddlf vss pll_lf
+
+* second filter for MR, I_R swept through a kit resistor
+vsw sws 0 0.93
+Xrsw sws ir2 vss rppd w=1u l=38u
+Xlf2 vc2 vx2 ir2 lo lo vdd vss pll_lf
+vc2 vc2 0 0.6
+Xll lo vdd vdd vss sg13g2_inv_1
+
+.option method=trap
+
+.control
+dc vsw 0.75 1.15 0.002
+let iir = -i(vsw)
+meas dc vx_44ua_v find v(vx2) when iir=44e-6
+meas dc vx_v find v(vx2) when iir=45e-6
+meas dc vx_46ua_v find v(vx2) when iir=46e-6
+let rmr = (vx_46ua_v - vx_44ua_v) / 2e-6
+echo "r_mr_ohm = $&rmr"
+
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let idle = i(vmlf) * 1e6
+echo "lf_supply_ua_preset_off = $&idle"
+set worst = 0
+
+* every start against every tap
+* Starts at 0 V, at each tap (1 to 3) and at the top of the window (4) cover up and down steps
+* between the taps.
+foreach start 0 1 2 3 4
+  let vbegin = 0
+  if $start = 1
+    let vbegin = 0.27 * $supply
+  end
+  if $start = 2
+    let vbegin = 0.5 * $supply
+  end
+  if $start = 3
+    let vbegin = 0.69 * $supply
+  end
+  if $start = 4
+    let vbegin = $supply - 0.35
+  end
+  set vbegin = "$&vbegin"
+  alterparam vstart = $vbegin
+  foreach tap 1 2 3
+    if $tap = 1
+      alterparam b1 = 0
+      alterparam b0 = 1
+    end
+    if $tap = 2
+      alterparam b1 = 1
+      alterparam b0 = 0
+    end
+    if $tap = 3
+      alterparam b1 = 1
+      alterparam b0 = 1
+    end
+    if $tap ne $start
+      reset
+      tran 1n 2u 0 1n
+      let last = length(v(vc)) - 1
+      let vfinal = v(vc)[last]
+      let away = abs(v(vc) - vfinal) gt 2e-3
+      let settle = (vecmax(time * away) - 100e-9) * 1e9
+      if $start = 0
+        let tapshare = vfinal / $supply
+        let ladder = i(vmlf)[last] * 1e6
+        let vxclamp = v(vx)[last]
+        echo "preset_v_tap$tap = $&vfinal"
+        echo "preset_share_tap$tap = $&tapshare"
+        echo "preset_settle_ns_from_zero_tap$tap = $&settle"
+        if $tap = 2
+          echo "lf_supply_ua_preset_on = $&ladder"
+          echo "vx_preset_v = $&vxclamp"
+        end
+      end
+      if $start = 4
+        echo "preset_settle_ns_from_top_tap$tap = $&settle"
+      end
+      if settle > $worst
+        set worst = "$&settle"
+      end
+    end
+  end
+end
+echo "preset_settle_ns = $worst"
+.endc
+
+.end

@@ -1,0 +1,148 @@
+pll_pfd phase and reset figures
+* Offset is the fb edge less the ref edge, so a positive offset means ref
+* leads and UP is the wider pulse.
+
+.param tref=40n tedge=50p
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vddp vddp 0 {vdd}
+
+* reference
+vref refsrc 0 pulse({vdd} 0 10n {tedge} {tedge} {tref/2} {tref})
+
+vfb_m2000 fbsrc_m2000 0 pulse({vdd} 0 {10n-2000p} {tedge} {tedge} {tref/2} {tref})
+vfb_m200 fbsrc_m200 0 pulse({vdd} 0 {10n-200p} {tedge} {tedge} {tref/2} {tref})
+vfb_m50 fbsrc_m50 0 pulse({vdd} 0 {10n-50p} {tedge} {tedge} {tref/2} {tref})
+vfb_0 fbsrc_0 0 pulse({vdd} 0 10n {tedge} {tedge} {tref/2} {tref})
+vfb_p50 fbsrc_p50 0 pulse({vdd} 0 {10n+50p} {tedge} {tedge} {tref/2} {tref})
+vfb_p200 fbsrc_p200 0 pulse({vdd} 0 {10n+200p} {tedge} {tedge} {tref/2} {tref})
+vfb_p2000 fbsrc_p2000 0 pulse({vdd} 0 {10n+2000p} {tedge} {tedge} {tref/2} {tref})
+
+* offset -2000 ps
+xr_m2000 ref_m2000 refsrc vdd vss sg13g2_inv_1
+xf_m2000 fb_m2000 fbsrc_m2000 vdd vss sg13g2_inv_1
+x_m2000 ref_m2000 fb_m2000 up_m2000 upb_m2000 dn_m2000 dnb_m2000 near_m2000 vdd vss pll_pfd
+xcup_m2000 up_m2000 vss cap_cmim w=1.8u l=1.8u
+xcupb_m2000 upb_m2000 vss cap_cmim w=1.8u l=1.8u
+xcdn_m2000 dn_m2000 vss cap_cmim w=1.8u l=1.8u
+xcdnb_m2000 dnb_m2000 vss cap_cmim w=1.8u l=1.8u
+xn_m2000 nearload_m2000 near_m2000 vdd vss sg13g2_inv_1
+
+* offset -200 ps
+xr_m200 ref_m200 refsrc vdd vss sg13g2_inv_1
+xf_m200 fb_m200 fbsrc_m200 vdd vss sg13g2_inv_1
+x_m200 ref_m200 fb_m200 up_m200 upb_m200 dn_m200 dnb_m200 near_m200 vdd vss pll_pfd
+xcup_m200 up_m200 vss cap_cmim w=1.8u l=1.8u
+xcupb_m200 upb_m200 vss cap_cmim w=1.8u l=1.8u
+xcdn_m200 dn_m200 vss cap_cmim w=1.8u l=1.8u
+xcdnb_m200 dnb_m200 vss cap_cmim w=1.8u l=1.8u
+xn_m200 nearload_m200 near_m200 vdd vss sg13g2_inv_1
+
+* offset -50 ps
+xr_m50 ref_m50 refsrc vdd vss sg13g2_inv_1
+xf_m50 fb_m50 fbsrc_m50 vdd vss sg13g2_inv_1
+x_m50 ref_m50 fb_m50 up_m50 upb_m50 dn_m50 dnb_m50 near_m50 vdd vss pll_pfd
+xcup_m50 up_m50 vss cap_cmim w=1.8u l=1.8u
+xcupb_m50 upb_m50 vss cap_cmim w=1.8u l=1.8u
+xcdn_m50 dn_m50 vss cap_cmim w=1.8u l=1.8u
+xcdnb_m50 dnb_m50 vss cap_cmim w=1.8u l=1.8u
+xn_m50 nearload_m50 near_m50 vdd vss sg13g2_inv_1
+
+* offset 0 ps
+xr_0 ref_0 refsrc vdd vss sg13g2_inv_1
+xf_0 fb_0 fbsrc_0 vdd vss sg13g2_inv_1
+x_0 ref_0 fb_0 up_0 upb_0 dn_0 dnb_0 near_0 vddp vss pll_pfd
+xcup_0 up_0 vss cap_cmim w=1.8u l=1.8u
+xcupb_0 upb_0 vss cap_cmim w=1.8u l=1.8u
+xcdn_0 dn_0 vss cap_cmim w=1.8u l=1.8u
+xcdnb_0 dnb_0 vss cap_cmim w=1.8u l=1.8u
+xn_0 nearload_0 near_0 vdd vss sg13g2_inv_1
+
+* offset 50 ps
+xr_p50 ref_p50 refsrc vdd vss sg13g2_inv_1
+xf_p50 fb_p50 fbsrc_p50 vdd vss sg13g2_inv_1
+x_p50 ref_p50 fb_p50 up_p50 upb_p50 dn_p50 dnb_p50 near_p50 vdd vss pll_pfd
+xcup_p50 up_p50 vss cap_cmim w=1.8u l=1.8u
+xcupb_p50 upb_p50 vss cap_cmim w=1.8u l=1.8u
+xcdn_p50 dn_p50 vss cap_cmim w=1.8u l=1.8u
+xcdnb_p50 dnb_p50 vss cap_cmim w=1.8u l=1.8u
+xn_p50 nearload_p50 near_p50 vdd vss sg13g2_inv_1
+
+* offset 200 ps
+xr_p200 ref_p200 refsrc vdd vss sg13g2_inv_1
+xf_p200 fb_p200 fbsrc_p200 vdd vss sg13g2_inv_1
+x_p200 ref_p200 fb_p200 up_p200 upb_p200 dn_p200 dnb_p200 near_p200 vdd vss pll_pfd
+xcup_p200 up_p200 vss cap_cmim w=1.8u l=1.8u
+xcupb_p200 upb_p200 vss cap_cmim w=1.8u l=1.8u
+xcdn_p200 dn_p200 vss cap_cmim w=1.8u l=1.8u
+xcdnb_p200 dnb_p200 vss cap_cmim w=1.8u l=1.8u
+xn_p200 nearload_p200 near_p200 vdd vss sg13g2_inv_1
+
+* offset 2000 ps
+xr_p2000 ref_p2000 refsrc vdd vss sg13g2_inv_1
+xf_p2000 fb_p2000 fbsrc_p2000 vdd vss sg13g2_inv_1
+x_p2000 ref_p2000 fb_p2000 up_p2000 upb_p2000 dn_p2000 dnb_p2000 near_p2000 vdd vss pll_pfd
+xcup_p2000 up_p2000 vss cap_cmim w=1.8u l=1.8u
+xcupb_p2000 upb_p2000 vss cap_cmim w=1.8u l=1.8u
+xcdn_p2000 dn_p2000 vss cap_cmim w=1.8u l=1.8u
+xcdnb_p2000 dnb_p2000 vss cap_cmim w=1.8u l=1.8u
+xn_p2000 nearload_p2000 near_p2000 vdd vss sg13g2_inv_1
+
+.option method=trap
+.tran 20p 90n
+
+* UP less DN width over the cycle around the ref edge at 50 ns
+.meas tran iu_m2000 integ v(up_m2000) from=40n to=80n
+.meas tran id_m2000 integ v(dn_m2000) from=40n to=80n
+.meas tran updn_m2000_ps param='(iu_m2000-id_m2000)/vdd*1e12'
+.meas tran iu_m200 integ v(up_m200) from=40n to=80n
+.meas tran id_m200 integ v(dn_m200) from=40n to=80n
+.meas tran updn_m200_ps param='(iu_m200-id_m200)/vdd*1e12'
+.meas tran iu_m50 integ v(up_m50) from=40n to=80n
+.meas tran id_m50 integ v(dn_m50) from=40n to=80n
+.meas tran updn_m50_ps param='(iu_m50-id_m50)/vdd*1e12'
+.meas tran iu_0 integ v(up_0) from=40n to=80n
+.meas tran id_0 integ v(dn_0) from=40n to=80n
+.meas tran updn_0_ps param='(iu_0-id_0)/vdd*1e12'
+.meas tran iu_p50 integ v(up_p50) from=40n to=80n
+.meas tran id_p50 integ v(dn_p50) from=40n to=80n
+.meas tran updn_p50_ps param='(iu_p50-id_p50)/vdd*1e12'
+.meas tran iu_p200 integ v(up_p200) from=40n to=80n
+.meas tran id_p200 integ v(dn_p200) from=40n to=80n
+.meas tran updn_p200_ps param='(iu_p200-id_p200)/vdd*1e12'
+.meas tran iu_p2000 integ v(up_p2000) from=40n to=80n
+.meas tran id_p2000 integ v(dn_p2000) from=40n to=80n
+.meas tran updn_p2000_ps param='(iu_p2000-id_p2000)/vdd*1e12'
+
+* gain in ps of (UP less DN) for each ps of offset
+.meas tran gain param='(updn_p200_ps-updn_m200_ps)/400'
+.meas tran gain_50 param='(updn_p50_ps-updn_m50_ps)/100'
+
+* reset pulse at zero offset
+.meas tran reset_up_ps param='iu_0/vdd*1e12'
+.meas tran reset_dn_ps param='id_0/vdd*1e12'
+
+* complementary outputs at +200 ps
+.meas tran t_up when v(up_p200)='vdd/2' rise=2
+.meas tran t_upb when v(upb_p200)='vdd/2' fall=2
+.meas tran t_dn when v(dn_p200)='vdd/2' rise=2
+.meas tran t_dnb when v(dnb_p200)='vdd/2' fall=2
+.meas tran skew_up_ps param='(t_upb-t_up)*1e12'
+.meas tran skew_dn_ps param='(t_dnb-t_dn)*1e12'
+
+* lock window flag just before the ref edge at 90 ns, as 0 or 1
+.meas tran vnear_p50 find v(near_p50) at=89n
+.meas tran vnear_m50 find v(near_m50) at=89n
+.meas tran vnear_p2000 find v(near_p2000) at=89n
+.meas tran vnear_m2000 find v(near_m2000) at=89n
+.meas tran near_p50 param='vnear_p50 > vdd/2 ? 1 : 0'
+.meas tran near_m50 param='vnear_m50 > vdd/2 ? 1 : 0'
+.meas tran near_p2000 param='vnear_p2000 > vdd/2 ? 1 : 0'
+.meas tran near_m2000 param='vnear_m2000 > vdd/2 ? 1 : 0'
+
+* power of the zero-offset detector
+.meas tran ipfd avg i(vddp) from=30n to=90n
+.meas tran power_uw param='-ipfd*vdd*1e6'
+
+.end

@@ -1,0 +1,129 @@
+# Fabric clock PLL on IHP SG13G2
+
+A clock multiplier for the network-on-chip of a switch ASIC. It multiplies a 25 MHz reference by N = 12 to 24 and
+gives 300 to 600 MHz to the fabric, from 1.2 V ± 5 % over −40 to 125 °C, with sg13_lv devices only. The loop is a
+self-biased adaptive-bandwidth charge-pump PLL after Song et al. ("An Adaptive-Bandwidth CMOS PLL with Low Jitter
+and a Wide Tuning Range", Journal of Semiconductors, 2008): two pumps in the ratio 1:G drive a passive filter whose
+resistor is a diode-connected NMOS biased from the ring's own current, so the bandwidth follows the reference and
+the damping stays put over N. A frequency monitor lets the controller pick the band and test the loop in the field.
+
+## Status
+
+Every analog block and the divider are transistor-level schematics in `spice/`, and the loop locks on them at the
+typical corner. The tuning range, band overlap and band margin hold at all three corners, and power at 600 MHz is
+7.0 mW at tt. Nothing is drawn yet, and the controller (SystemVerilog), the loop model and the self-test run are not
+built. Static phase error, spur, self-test and model agreement are therefore not measured.
+
+The whole transistor loop is too slow for CI (about two CPU hours for 120 reference cycles at N = 24), so both loop
+benches use the two-run form described below. `make lock` runs the one-run transistor deck by hand.
+
+`signoff` is the project's sign-off tool and must be installed to run the checks. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`: every item not met yet is listed with its
+reason in `signoff/pending`, which CI prints.
+
+## Block diagram
+
+```
+            ratio[4:0]                      band[1:0]
+ ref ─┬─► PFD ─up/dn─► CP1 (Icp) ──► vc ──┬─► V-V ─vctrl─► VCO ring ──► obuf ──► clk_out (fabric)
+      │    ▲  near      CP2 (4·Icp) ─► vx │   conv.        + replica ─vbn─┐  │
+      │    │                     filter: C1 vc–vx, MR vx–vss, C2 vc–vss  │  └─► clk_loc ─┬─► ÷2/3 TSPC ─► counter ─► fb
+      │    └───────────────────────── fb ◄──────────────────────────────────────────────┘
+      │          bias (ratio, band): Icp = I_T·M/N, I_R = I_T·M_R(band)/N² ──► CP1, CP2, MR
+      └─► fmon: counts clk_loc/2 over 32 ref cycles ─► count[9:0]
+```
+
+## Results
+
+All figures are from schematics with the PDK's models, junction areas from the model's own defaults, and estimated
+wire loads (`cparasitic`). None is from the model or an extracted layout, because neither exists yet.
+
+RESULTS_TABLE
+
+## Loop design
+
+LOOP_SECTION
+
+## Blocks
+
+| Cell | Function | Testbench (bench name) | Figures at tt |
+|---|---|---|---|
+| `pll_pfd` | NAND-reset PFD, 292 ps reset pulse, `near` flag | `bench/pll_pfd.sp` (`pfd`) | gain 1.08 at ±200 ps, +6 ps at zero offset |
+| `pll_cp` | CP1 and CP2 (4:1), current steering, folded-cascode dump amplifiers | `bench/pll_cp.sp` (`cp`) | 1.2 % UP/DN mismatch over the window, 0.08 fC an update, 0.42 mW |
+| `pll_bias` | copies I_T from vbn through band-switched legs, ÷N mirrors, low-passed I_R | `bench/pll_bias.sp` (`bias`) | Icp 15.4 µA, I_R 46.6 µA at N = 24, I_R pole 39 kHz |
+| `pll_lf` | C1 50 pF, C2 3 pF, MR, preset ladder | `bench/pll_lf.sp` (`lf`) | R = 2.68 kΩ, preset settles in 240 ns (370 ns at ss) |
+| `pll_vv` | inverting V-V converter, clamp on vctrl | `bench/pll_vv.sp` (`vv`) | K_VV = 0.29, active over the whole window |
+| `pll_vco` | four symmetric-load stages, replica bias, two band bits | `bench/pll_vco.sp` (`ring`) | 3.4 mW at 600 MHz |
+| `pll_obuf` | differential-to-CMOS, retimed fabric gate into 1 pF | `bench/pll_obuf.sp` (`obuf`) | duty 49.9 %, 1.9 mW, no pulse under 0.83 ns on disable |
+| `pll_prescaler` | TSPC ÷2/3 | `bench/pll_prescaler.sp` (`prescaler`) | ÷2 and ÷3 at 1.1 GHz |
+| `pll_counter` | 4-bit down counter, one ÷3 cycle for odd N | `bench/pll_counter.sp` (`counter`) | N = 12 and 13 |
+| `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles | `bench/pll_fmon.sp` (`fmon`) | 384 counts at 600 MHz |
+
+`spice/pll_div.spice` (prescaler and counter) and `spice/pll_core.spice` (everything) are the levels above. Each
+testbench runs by `signoff sim signoff/pll.toml BENCH --corner tt` (or `ss`, `ff`). The block figures above are from
+those runs at tt. The sizes in the cells are taken from the gm/ID and delay tables in `tools/gmid/`, which
+`tools/gmid/gmid_tables.py` generates from the PDK.
+
+## Pins of pll_core
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref | in | 25 MHz reference |
+| ratio4..ratio0 | in | N, 12 to 24 |
+| band1, band0 | in | ring band, 0 (slowest) to 3 |
+| preset1, preset0 | in | vc preset: 00 off, 01 0.27·VDD, 10 0.5·VDD, 11 0.69·VDD |
+| en | in | bias, converter and ring enable |
+| cp_en | in | pump enable; low holds vc on C1 |
+| out_en | in | fabric clock enable, retimed in the buffer |
+| div_rst | in | divider reset |
+| mon_start, mon_rst | in | monitor start and reset |
+| clk_out | out | fabric clock, drives 1 pF |
+| fb | out | divided clock, as seen by the PFD |
+| near | out | both detector pulses under 1 ns at the last reference edge |
+| count9..count0, done | out | monitor count (16·N at lock) and its done flag |
+| vdd, vss | supply | 1.2 V ± 5 % |
+
+## Controller (not built yet)
+
+`pll_ctrl` is the SystemVerilog controller that will drive these pins from the reference clock. Its sequence is OFF,
+BIAS, CAL, LOCKING, LOCKED. CAL presets vc to the low and high taps in each band, waits 32 reference cycles after
+every preset or band change, counts the ring with the monitor and picks the band whose target count 16·N lies
+furthest inside its two counts. The rules below come from the design review and bind the RTL when it is written.
+
+- `pll_refmon`, clocked by fb, drops lock and `cp_en` after four fb edges with no reference edge while LOCKED, and
+  after eight outside LOCKED, because the top band at its high tap runs fb above 75 MHz at the fast corner. A loss of
+  reference during CAL restarts CAL.
+- `bist_start` is accepted whenever the PLL is enabled. If lock is not reached within 512 reference cycles, the test
+  sets `lock_fault` and `bist_done`.
+- The fabric clock is enabled by `out_en` and LOCKED together, and the ring stops only after the gate has closed.
+
+## Running
+
+Two commands do all the set-up on a fresh machine with ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT` and
+`signoff`:
+
+| Command | What it does |
+|---|---|
+| `make test` | CI's check: the Python tests, then `signoff run signoff/pll.toml` whole, then the open items |
+| `make lock` | the one-run transistor loop at tt, N = 24, with its figures and `doc/lock_transient.png` |
+| `make vco`, `make blocks` | the tuning bench, and every block testbench once at tt |
+| `make tables` | regenerates the gm/ID and delay tables |
+
+`.ci/run` installs what is missing (apt and pip packages) and calls `make test`. The Python packages are numpy,
+pytest and matplotlib (`requirements.txt`).
+
+## Run cost
+
+RUN_COST
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | the cells, one subcircuit a file, and the levels `pll_div` and `pll_core` |
+| `bench/` | block testbenches, the bench script `pll_bench.py`, its measurements `pllmeas.py`, the lock plot |
+| `bench/behavioural/` | stand-ins for every cell, used only to close the first loop and to swap blocks one at a time |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tools/gmid/` | the gm/ID and delay tables and their generator |
+| `tests/` | tests of the measurements and the bench script; `tests/cases/` holds their inputs |
+| `doc/` | the design review (`design_review.rst`) and the design failures met so far (`failures.rst`) |

@@ -332,16 +332,16 @@ def settling_run(setting, ratio, band, points, vc_start, cycles):
     return run_loop(setting, "settling", deck, ratio, counted=False)
 
 
-def transistor_run(setting, ratio, band, start, ring, cycles, monitor=True):
+def transistor_run(setting, ratio, band, start, ring, cycles, late, monitor=True):
     """Every loop block on transistors, the ring started oscillating and vc and vx preset, for a few reference cycles.
 
     The counter leaves reset at zero and counts down through 15, so its first fb edge comes FIRST_FB_CLOCKS clock
-    cycles and FB_DELAY after the reset is released; the first reference edge is placed REFERENCE_EARLY before it.
+    cycles and FB_DELAY after the reset is released; the first reference edge is placed late by that much after it.
     """
     target = ratio * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
     release = 1e-9
-    first_reference = release + FIRST_FB_CLOCKS / target + FB_DELAY - REFERENCE_EARLY
+    first_reference = release + FIRST_FB_CLOCKS / target + FB_DELAY + late
     stop = first_reference + (cycles + 0.5) * period
     preset = dict(start) | {f"xvco.{node}": volts for node, volts in ring.items() if node not in ("outp", "outn")}
     preset |= {"outp": ring["outp"], "outn": ring["outn"]}
@@ -358,7 +358,7 @@ def loop_bench(setting, ratio, cycles, whole):
     setting.figure("vc_start_v", vc_start)
     if whole:
         print("note: one run, every block on transistors (the whole deck)")
-        wave, times, offsets, counts, cpu = transistor_run(setting, ratio, band, {"vc": vc_start}, ring, cycles)
+        wave, times, offsets, counts, cpu = transistor_run(setting, ratio, band, {"vc": vc_start}, ring, cycles, REFERENCE_LATE)
         settled, power_wave, power_times = (times, offsets, counts), wave, times
     else:
         print("note: two runs. locked_cycles and the offsets come from the settling run, with the oscillator and "
@@ -371,7 +371,8 @@ def loop_bench(setting, ratio, cycles, whole):
         setting.figure("settling_cpu_s", cpu)
         setting.figure("settled_vc_v", start["vc"])
         power_wave, power_times, t_offsets, t_counts, t_cpu = transistor_run(setting, ratio, band, start, ring,
-                                                                             IN_LOCK_CYCLES, monitor=False)
+                                                                             IN_LOCK_CYCLES, -REFERENCE_EARLY,
+                                                                             monitor=False)
         setting.figure("transistor_cpu_s", t_cpu)
         setting.figure("transistor_cycles", power_times.size)
         setting.figure("count_errors", int(np.sum(t_counts != ratio)))

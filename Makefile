@@ -22,10 +22,10 @@ test: pytest
 	echo; echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 
-# The closed loop at the typical corner, N = 24, and its plot
+# The whole transistor loop at the typical corner, N = 24, and its plot (about two CPU hours)
 lock: deps
-	$(SIGNOFF) sim $(CONFIG) loop_n24 --corner tt
-	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.loop_n24/spec/loop_n24/tt doc/lock_transient.png
+	$(SIGNOFF) sim $(CONFIG) lock_n24 --corner tt
+	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.lock_n24/spec/lock_n24/tt transistor doc/lock_transient.png
 
 vco:
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt

@@ -20,12 +20,12 @@ RATIOS = range(12, 25)
 BANDS = range(4)
 STEPS_PER_CYCLE = 50
 SETTLING_STEP = 200e-12
-FIRST_FB_CLOCKS = 29
-FB_DELAY = 0.6e-9
+# The counter leaves reset at zero and counts down through 15 first, so fb first rises about 30 clock cycles later
+FIRST_FB_CLOCKS = 32
 REFERENCE_EARLY = 0.2e-9
 IN_LOCK_CYCLES = 10
 TUNING_CYCLES = 12
-LOOP_CYCLES = 120
+LOOP_CYCLES = 100
 SETTLED_CYCLES = 16
 REFERENCE_LATE = 2e-9
 LEAF_CELLS = ("pll_pfd", "pll_cp", "pll_bias", "pll_lf", "pll_vv", "pll_vco", "pll_obuf", "pll_prescaler", "pll_counter", "pll_fmon")
@@ -211,8 +211,10 @@ def controls(setting, ratio, band):
 def loop_deck(setting, title, ratio, band, start, stop, step, release, first_reference, extra=()):
     """pll_core with the reference through kit inverters, the divider released at release, and vc and vx preset."""
     vdd, period = setting.vdd, 1 / REFERENCE_HZ
+    # The operating point with vc held by .ic fails at ff and -40 C without a path from every node to ground, so
+    # rshunt adds 1 TOhm on each node: under 1.3 pA, a millionth of the pump current.
     lines = [f"* {title}, N = {ratio}, {setting.corner}", *extra, setting.includes("pll_div", "pll_core"),
-             ".option method=trap", f"vdd vdd 0 {vdd}", f"vdrive drive 0 {vdd}", *controls(setting, ratio, band)]
+             ".option method=trap rshunt=1e12", f"vdd vdd 0 {vdd}", f"vdrive drive 0 {vdd}", *controls(setting, ratio, band)]
     lines += [
         "* reference through kit inverters",
         f"vrefsrc refsrc 0 pulse(0 {vdd} {first_reference:.6g} 50p 50p {0.5 * period - 50e-12:.6g} {period:.6g})",
@@ -335,19 +337,28 @@ def settling_run(setting, ratio, band, points, vc_start, cycles):
 def transistor_run(setting, ratio, band, start, ring, cycles, late, monitor=True):
     """Every loop block on transistors, the ring started oscillating and vc and vx preset, for a few reference cycles.
 
-    The counter leaves reset at zero and counts down through 15, so its first fb edge comes FIRST_FB_CLOCKS clock
-    cycles and FB_DELAY after the reset is released; the first reference edge is placed late by that much after it.
+    A short run with the reference held finds the first fb edge after the divider's reset, which the same start
+    reproduces exactly; the loop run then places its first reference edge late by that much after it.
     """
     target = ratio * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
+    step = 1 / (STEPS_PER_CYCLE * target)
     release = 1e-9
-    first_reference = release + FIRST_FB_CLOCKS / target + FB_DELAY + late
-    stop = first_reference + (cycles + 0.5) * period
     preset = dict(start) | {f"xvco.{node}": volts for node, volts in ring.items() if node not in ("outp", "outn")}
     preset |= {"outp": ring["outp"], "outn": ring["outn"]}
     extra = [] if monitor else [f".include {ROOT / 'bench/behavioural/pll_fmon.spice'}"]
-    deck = loop_deck(setting, "transistor run", ratio, band, preset, stop, 1 / (STEPS_PER_CYCLE * target), release,
-                     first_reference, extra)
+
+    search = release + (FIRST_FB_CLOCKS + 8) / target
+    deck = loop_deck(setting, "first fb edge", ratio, band, preset, search, step, release, 10 * search, extra)
+    ngspice(setting, "first_fb", deck.replace("loop.dat", "first_fb.dat"))
+    wave = pllmeas.read_table(setting.folder / "first_fb.dat", ["time", "v(fb)"])
+    edges = pllmeas.crossings(wave["time"], wave["v(fb)"], setting.vdd / 2)
+    if edges.size == 0:
+        raise BenchError(f"no fb edge within {search * 1e9:.0f} ns of the divider's reset")
+
+    first_reference = edges[0] + late
+    stop = first_reference + (cycles + 0.5) * period
+    deck = loop_deck(setting, "transistor run", ratio, band, preset, stop, step, release, first_reference, extra)
     return run_loop(setting, "transistor", deck, ratio)
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient plot from a loop run's folder: vc and the reference-to-fb offset per cycle."""
+"""Lock transient plot from a loop run: vc, vx and the reference-to-fb offset of each cycle."""
 
 import sys
 from pathlib import Path
@@ -14,12 +14,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pllmeas  # noqa: E402
 
 
-def main(folder, output):
+TITLES = {
+    "transistor": "every block on transistors",
+    "settling": "oscillator and dividers fitted, the rest on transistors",
+}
+
+
+def main(folder, run, output):
     folder = Path(folder)
-    wave = pllmeas.read_table(folder / "loop.dat", ["time", "v(xcore.vc)", "v(xcore.vx)"])
-    cycles = np.loadtxt(folder / "cycles.dat", ndmin=2)
+    if run not in TITLES:
+        raise pllmeas.MeasureError(f"no run named {run}; choose one of {', '.join(TITLES)}")
+    wave = pllmeas.read_table(folder / f"{run}.dat", ["time", "v(xcore.vc)", "v(xcore.vx)"])
+    cycles = np.loadtxt(folder / f"{run}_cycles.dat", ndmin=2)
     if cycles.shape[1] != 3:
-        raise pllmeas.MeasureError(f"{folder / 'cycles.dat'} does not have three columns")
+        raise pllmeas.MeasureError(f"{folder / (run + '_cycles.dat')} does not have three columns")
     keep = slice(None, None, max(1, wave["time"].size // 4000))
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
@@ -33,14 +41,14 @@ def main(folder, output):
     bottom.set_xlabel("time (us)")
     bottom.set_yscale("symlog", linthresh=10)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(f"Closed loop on transistors, {folder.name}, schematic")
+    figure.suptitle(f"N = 24 at {folder.name}, {TITLES[run]}, schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_lock.py RUN_FOLDER transistor|settling OUTPUT.png")
     try:
         main(*sys.argv[1:])
     except (OSError, pllmeas.MeasureError) as error:

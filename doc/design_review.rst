@@ -38,7 +38,8 @@ First review
      - The loop run lasts at least 100 reference cycles and settles below 5 ps before its last 16. A cycle is
        locked when its offset is within 10 ps of the mean of the last ten and the fb period holds exactly N
        clock cycles.
-     - ``bench/pll_bench.py loop`` (benches ``loop_n24`` and ``loop_n12``), 120 cycles; ``tests/test_pllmeas.py``.
+     - ``bench/pll_bench.py loop`` (benches ``loop_n24`` and ``loop_n12``): a 100-cycle settling run and ten
+       transistor cycles started in lock, whose CPU time is in the README; ``tests/test_pllmeas.py``.
    * - DR-4
      - serious
      - When the reference stops, ``near`` never updates, so ``locked`` stays high while vc falls.
@@ -103,6 +104,22 @@ Found while building
        the detector's gain. The behavioural loop rang at fn of about 0.2 MHz with damping near 0.4.
      - Icp is about 15 uA at 600 MHz. R, C1, C2 and G are unchanged.
      - the behavioural loop, then ``loop_n24`` at tt.
+   * - B-2
+     - moderate
+     - The PMOS follower that the plan puts ahead of the V-V converter's NMOS runs out of headroom above
+       vc = 0.6 V at every corner, so the converter would be dead at the top of the window.
+     - The follower feeds a degenerated NMOS for the lower part of the window, and a degenerated NMOS pair
+       against 0.63 VDD takes the top. The pair's tail current is the clamp on vctrl. This changes the plan's
+       converter, and the change has not had a review of its own yet.
+     - ``bench/pll_vv.sp`` (bench ``vv``): active from 0 V to the top of the window at tt, ss and ff. The review
+       of the change is pending (``review_vv_change``).
+   * - B-3
+     - moderate
+     - This ring draws nearly the same I_T at a given frequency in every band, and I_T grows as f^1.3 rather than
+       f^2, so a resistor mirror weighted in proportion to each band's beta spread I_R about 3x.
+     - The band weights of the resistor mirror are fitted at each band's middle ratio. I_R still moves by up to
+       29 % within a band.
+     - ``bench/pll_bias.sp``; the spread is pending (``ir_spread``) until the model rows measure the damping.
 
 Second review
 -------------

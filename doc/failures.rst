@@ -111,8 +111,10 @@ Loop run started with the reference ahead of fb
 
 The first short transistor run put the first reference edge 0.5 ns after the expected first fb edge, but the
 counter leaves reset at zero and counts down through 15, so fb first rose 29 clock cycles after the reset. The
-PFD saw 40 ns of UP before the first fb edge and pushed vc 0.12 V away from lock. The run now places the reference
-from the counter's real first edge.
+PFD saw 40 ns of UP before the first fb edge and pushed vc 0.12 V away from lock. A fixed estimate of that first
+edge then missed by 1 to 10 ns across corners, because the ring's first cycles after its snapshot differ. The
+transistor run now starts with a short run that holds the reference and finds the first fb edge, which the same
+start reproduces, and places the reference from it.
 
 Whole transistor loop too slow for CI
 -------------------------------------

@@ -42,7 +42,31 @@ RESULTS_TABLE
 
 ## Loop design
 
-LOOP_SECTION
+CP1 drives vc with Icp and CP2 drives vx, the node between C1 and the diode MR, with G·Icp. C1 is charged by CP1
+alone while MR carries both pumps' current, so for the same damping C1 is 1/(1 + G) of a single-pump filter.
+
+    ωn² = Icp·Kvco / (N·C1)   (Kvco in Hz/V)      ζ = ½·(1 + G)·R·C1·ωn,   R = 1/gm(MR)
+
+Icp = I_T·M/N and I_R = I_T·M_R(band)/N², both copied from the ring's tail current I_T through legs switched like
+the ring's own, so ωn follows the reference and ζ stays near its design value over N. The numbers below are hand
+calculations from the block benches at tt (schematic), not a model run.
+
+| Quantity | N = 12, 300 MHz | N = 24, 600 MHz | Source |
+|---|---|---|---|
+| Band (of 0 to 3) | 0 | 3 | bench `vco`, best margin |
+| Kvco at lock | 0.55 GHz/V | 0.9 GHz/V | ring and V-V tuning |
+| Icp | about 11 µA | 15.4 µA | bench `bias` |
+| G, C1, C2 | 4, 50 pF, 3 pF | 4, 50 pF, 3 pF | `spice/pll_lf.spice` |
+| I_R, R | 46 µA, 2.7 kΩ | 47 µA, 2.7 kΩ | benches `bias` and `lf` |
+| fn | 0.50 MHz | 0.54 MHz | hand calculation |
+| ζ | 1.04 | 1.14 | hand calculation |
+| Third pole | about 21 MHz | about 21 MHz | R·C1·C2/(C1 + C2) |
+
+The plan sized Icp at 2.5 µA from ωn² = Icp·Kvco/(N·C1) with Kvco in rad/s/V, which drops the 2π of the
+detector's gain. The first behavioural loop rang, and Icp is now six times larger (see `doc/failures.rst`).
+
+The I_R mirror is low-passed at about 40 kHz. Without that, a rise of vc lifts I_T, I_R and vx, and C1 carries the
+rise back to vc, a positive feedback path with a gain of about 0.5 at N = 12.
 
 ## Blocks
 
@@ -114,7 +138,28 @@ pytest and matplotlib (`requirements.txt`).
 
 ## Run cost
 
-RUN_COST
+The first loop measured what a loop run costs, at tt on this machine (8 cores, with up to eight ngspice runs at
+once, one thread each). The whole transistor deck holds 1665 transistors and took about 52 ms of CPU a time point.
+A 60 ns piece of it took 213 CPU seconds, so 120 reference cycles at N = 24 (about 150,000 time points at 50 steps
+a VCO cycle) would take about two CPU hours, far beyond the 30 CPU minutes that a corner's two loop runs may take.
+Both loop benches therefore use the two-run form, the N = 12 run first and then the N = 24 run:
+
+1. A settling run of 100 reference cycles from a 2 ns phase step, with the oscillator and dividers replaced by a
+   phase-domain model fitted to the same bench's tuning run at that corner (frequency and vbn against vc), and the
+   PFD, pumps, bias and filter on transistors. `locked_cycles`, the offsets and `settled_pp_ps` come from this run.
+2. Ten reference cycles with every loop block on transistors, started at the settled vc and vx with the ring
+   running, which must show N clock cycles in every fb period (`count_errors = 0`) and a correction of the right
+   sign (`transistor_correction_ps` opposite in sign to `transistor_first_offset_ps`). `power_mw` comes from this
+   run. The monitor, held in reset and outside the loop, is left out of it.
+
+| Bench at tt | Settling run | Transistor run | Whole bench, with its tuning runs |
+|---|---|---|---|
+| `loop_n24` | 358 s | 677 s | 19.1 CPU minutes |
+| `loop_n12` | 353 s | 465 s | 15.4 CPU minutes |
+
+These runs had 120 settling cycles; the benches now run 100. Together they take about 34 CPU minutes at tt, which
+is over the 30-minute budget, so that item stays open (`loop_cpu_budget` in `signoff/pending`). The one-run deck
+is kept for `make lock`, RUN_LOCK_SENTENCE
 
 ## Files
 

@@ -117,7 +117,8 @@ RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "outp", "outn")
 
 
 def tuning_deck(setting, band, levels, name, snapshot=False):
-    """One converter and ring for each vc level in one band, each ring output loaded like the buffer's input."""
+    """One converter and ring for each vc level in one band, each ring output loaded like the buffer's input and
+    the wire to it in pll_core."""
     vdd = setting.vdd
     b1, b0 = ("high" if bit else "low" for bit in bits(band, 2))
     low, high = guess(setting, band)
@@ -134,6 +135,8 @@ def tuning_deck(setting, band, levels, name, snapshot=False):
             f"xvco{index} vctrl{index} {b1} {b0} en outp{index} outn{index} vbn{index} vdd 0 pll_vco",
             f"xinp{index} 0 outp{index} 0 0 sg13_lv_nmos w=1u l=0.13u",
             f"xinn{index} 0 outn{index} 0 0 sg13_lv_nmos w=1u l=0.13u",
+            f"xwp{index} outp{index} 0 cparasitic c=3f",
+            f"xwn{index} outn{index} 0 cparasitic c=3f",
         ]
         saves += [f"v(outp{index})", f"v(outn{index})", f"v(vbn{index})"]
         if snapshot:
@@ -375,7 +378,8 @@ def loop_bench(setting, ratio, cycles, whole):
         print("note: two runs. locked_cycles and the offsets come from the settling run, with the oscillator and "
               "dividers fitted in the phase domain and the rest on transistors. Power, counts and the correction come "
               "from the transistor run started in lock, in which the monitor (held in reset, outside the loop) is "
-              "left out")
+              "left out. A late fb must raise vc and an early one lower it, so correction_sign_errors counts a "
+              "vc change whose sign differs from that of the mean offset")
         wave, times, offsets, counts, cpu = settling_run(setting, ratio, band, points, vc_start, cycles)
         settled = (times, offsets, counts)
         start = {"vc": float(wave["v(xcore.vc)"][-1]), "vx": float(wave["v(xcore.vx)"][-1])}
@@ -387,8 +391,13 @@ def loop_bench(setting, ratio, cycles, whole):
         setting.figure("transistor_cpu_s", t_cpu)
         setting.figure("transistor_cycles", power_times.size)
         setting.figure("count_errors", int(np.sum(t_counts != ratio)))
+        # vc as the first reference edge arrives, against its mean over the half period after the last one
+        time, vc = power_wave["time"], power_wave["v(xcore.vc)"]
+        vc_change = pllmeas.mean_over(time, vc, power_times[-1], time[-1]) - float(np.interp(power_times[0], time, vc))
         setting.figure("transistor_first_offset_ps", t_offsets[0] * 1e12)
-        setting.figure("transistor_correction_ps", (t_offsets[-1] - t_offsets[0]) * 1e12)
+        setting.figure("transistor_mean_offset_ps", float(np.mean(t_offsets)) * 1e12)
+        setting.figure("transistor_vc_change_mv", vc_change * 1e3)
+        setting.figure("correction_sign_errors", int(pllmeas.correction_sign(t_offsets, vc_change) < 0))
         cpu += t_cpu
 
     times, offsets, counts = settled

@@ -161,6 +161,17 @@ def locked_cycles(offsets, counts, ratio, window=10, tolerance=10e-12):
     return run, mean
 
 
+def correction_sign(offsets, vc_change):
+    """+1 when vc moved the way that removes the mean offset (fb late, fb - ref > 0, needs vc up), -1 when not.
+
+    The ring's frequency rises with vc. A run whose vc did not move, or whose mean offset is zero, decides nothing.
+    """
+    mean = float(np.mean(np.asarray(offsets, float)))
+    if mean == 0 or vc_change == 0 or not math.isfinite(mean) or not math.isfinite(vc_change):
+        raise MeasureError("the correction's sign is undecided: no mean offset or no change of vc")
+    return 1 if (mean > 0) == (vc_change > 0) else -1
+
+
 def settled_span(offsets, last):
     """Peak-to-peak of the offsets over the last cycles."""
     offsets = np.asarray(offsets, float)
@@ -170,16 +181,20 @@ def settled_span(offsets, last):
     return float(tail.max() - tail.min())
 
 
-def average_power(time, current, volts, start, stop):
-    """Mean power drawn from a supply over [start, stop], from the current into it."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
+def mean_over(time, values, start, stop):
+    """Time-weighted mean of a waveform over [start, stop]."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"the window {start:.3g} to {stop:.3g} s lies outside the run")
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
-    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    charge = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
-    return abs(charge / (stop - start)) * volts
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t))) / (stop - start)
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean power drawn from a supply over [start, stop], from the current into it."""
+    return abs(mean_over(time, current, start, stop)) * volts
 
 
 def static_phase_error(mean_offset, mismatch_terms):

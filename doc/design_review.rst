@@ -22,15 +22,18 @@ First review
      - The bias cell had no band input, so it copied the tail's current density and not I_T. With 300 and 600 MHz
        in different bands, fn(N = 12) / fn(N = 24) came out 1.35 to 1.57 at tt.
      - band1:band0 enter ``pll_bias``, whose copy of I_T switches the ring's own tail legs.
-     - ``bench/pll_bias.sp`` (bench ``bias``): Icp and I_R at N = 12 and N = 24 on bands two apart. The model
-       rows bandwidth_tracking and damping_constant are pending.
+     - ``bench/pll_bias.sp`` (bench ``bias``): Icp and I_R at N = 12 (band 1) and N = 24 (band 3). At tt
+       Icp is 11.7 and 15.4 uA and I_R 54.9 and 46.6 uA. The model rows bandwidth_tracking and
+       damping_constant are pending.
    * - DR-2
      - serious
      - With MR's legs switched by band, MR's current density moved 6x between N = 12 and 24, and vx reached
        0.80 to 0.96 V at slow, -40 C, 1.14 V, where CP2's UP source has no headroom.
      - MR is one fixed device and the resistor mirror's output is weighted by band, so I_R and vx are the same at
        every N and band. vx must stay at or below 0.70 V at slow, -40 C, 1.14 V.
-     - ``bench/pll_bias.sp`` and ``bench/pll_cp.sp``, run by hand at ``--corner ss --at temp=-40``.
+     - ``bench/pll_bias.sp`` and ``bench/pll_cp.sp``, run by hand at ``--corner ss --at temp=-40``: vx is
+       0.530 V with 45 uA into MR (bench ``cp``), and 0.558 V and 0.536 V at N = 12 and 24 with the bias cell's
+       own I_R (bench ``bias``).
    * - DR-3
      - serious
      - A 40-cycle loop run from a 2 ns step ended with -21 to -140 ps of transient, which landed in the static
@@ -50,7 +53,8 @@ First review
      - Counting started as the preset switched, so band edges read 40 to 90 counts inward.
      - The controller waits 32 reference cycles after every preset, band change and BIAS. The preset source
        impedance is at most 2 kOhm.
-     - ``bench/pll_lf.sp`` (bench ``lf``): the preset settling time. The logic bench's cold start is pending.
+     - ``bench/pll_lf.sp`` (bench ``lf``): vc settles within 2 mV in 240, 370 and 153 ns at tt, ss and ff,
+       against the 1280 ns wait. The logic bench's cold start is pending.
    * - DR-6
      - serious
      - A VCO at -92 dBc/Hz at 1 MHz alone used most of the 15 ps jitter budget.
@@ -61,20 +65,21 @@ First review
      - The reference's V-V converter was dead below the NMOS threshold, so the window from 0.30 V lost its lower
        part and Kvco doubled.
      - A PMOS level shift ahead of the converter's NMOS keeps it active over the whole window.
-     - ``bench/pll_vv.sp`` (bench ``vv``) over the whole window; the ``vco`` bench.
+     - ``bench/pll_vv.sp`` (bench ``vv``) over the whole window at tt, ss and ff; the ``vco`` bench gives
+       band averages of 0.44 to 0.97 GHz/V at tt.
    * - DR-8
      - moderate
      - ``clk_out`` followed ``out_en`` alone, so the fabric could see bursts during calibration and a runt at
        disable.
      - The gate is out_en and LOCKED together, retimed on the VCO clock, and the ring stops only after the gate
        has closed.
-     - ``bench/pll_obuf.sp`` (bench ``obuf``): disable and enable at 600 MHz, no pulse under 0.75 ns. The logic
-       check that the gate is closed outside LOCKED is pending.
+     - ``bench/pll_obuf.sp`` (bench ``obuf``): disable and enable at 600 MHz, shortest pulse 0.83 ns at tt, ss
+       and ff. The logic check that the gate is closed outside LOCKED is pending.
    * - DR-9
      - moderate
      - At 1.14 V a 2.0x band left the worst target 18 % of margin, and the overlap row could not see it.
      - Bands of at least 2.1x at 1.2 V, taps at 0.27, 0.5 and 0.69 of VDD, and the row band_margin.
-     - the ``vco`` bench's ``margin_pct``.
+     - the ``vco`` bench's ``margin_pct``: 22.7, 20.6 and 27.1 % at tt, ss and ff.
    * - DR-10
      - moderate
      - With G = 3 and fn = 0.6 MHz the peaking reached 2.0 dB and the bandwidth 2.5 MHz at +25 % in fn.

@@ -219,3 +219,27 @@ def test_steady_frequency_refuses_a_ring_still_starting():
         pllmeas.steady_frequency(edges)
     with pytest.raises(pllmeas.MeasureError):
         pllmeas.steady_frequency([0.0, 1e-9, 2e-9])
+
+
+def test_correction_sign_in_both_directions():
+    assert pllmeas.correction_sign([80e-12, 120e-12], 2e-3) == 1
+    assert pllmeas.correction_sign([-80e-12, -120e-12], -2e-3) == 1
+    assert pllmeas.correction_sign([80e-12, 120e-12], -2e-3) == -1
+    assert pllmeas.correction_sign([-80e-12, -120e-12], 2e-3) == -1
+    # the mean decides, not the first cycle
+    assert pllmeas.correction_sign([-10e-12, 50e-12, 60e-12], 1e-3) == 1
+
+
+def test_correction_sign_refuses_an_undecided_run():
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.correction_sign([10e-12, -10e-12], 1e-3)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.correction_sign([10e-12, 20e-12], 0.0)
+
+
+def test_mean_over_a_known_ramp():
+    time = np.linspace(0, 10e-9, 11)
+    assert pllmeas.mean_over(time, time * 1e9, 2e-9, 6e-9) == pytest.approx(4.0)
+    assert pllmeas.mean_over(time, time * 1e9, 2.5e-9, 3.5e-9) == pytest.approx(3.0)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.mean_over(time, time, 6e-9, 2e-9)

@@ -148,9 +148,10 @@ Both loop benches therefore use the two-run form, the N = 12 run first and then 
    phase-domain model fitted to the same bench's tuning run at that corner (frequency and vbn against vc), and the
    PFD, pumps, bias and filter on transistors. `locked_cycles`, the offsets and `settled_pp_ps` come from this run.
 2. Ten reference cycles with every loop block on transistors, started at the settled vc and vx with the ring
-   running, which must show N clock cycles in every fb period (`count_errors = 0`) and a correction of the right
-   sign (`transistor_correction_ps` opposite in sign to `transistor_first_offset_ps`). `power_mw` comes from this
-   run. The monitor, held in reset and outside the loop, is left out of it.
+   running, and the first reference edge 0.2 ns ahead of the first fb edge (found by a short run with the
+   reference held). It must show N clock cycles in every fb period (`count_errors = 0`) and a correction of the
+   right sign: vc must rise when fb is late on average and fall when it is early (`correction_sign_errors = 0`).
+   `power_mw` comes from this run. The monitor, held in reset and outside the loop, is left out of it.
 
 | Bench at tt | Settling run | Transistor run | Whole bench, with its tuning runs |
 |---|---|---|---|

@@ -9,13 +9,14 @@ the damping stays put over N. A frequency monitor lets the controller pick the b
 
 ## Status
 
-Every analog block and the divider are transistor-level schematics in `spice/`, and the loop locks on them at the
-typical corner. The tuning range, band overlap and band margin hold at all three corners, and power at 600 MHz is
-7.0 mW at tt. Nothing is drawn yet, and the controller (SystemVerilog), the loop model and the self-test run are not
-built. Static phase error, spur, self-test and model agreement are therefore not measured.
+Every analog block, the divider and the monitor are transistor-level schematics in `spice/`. The loop locks at tt,
+ss and ff at N = 12 and N = 24, in the two-run form described under Run cost, with the PFD, pumps, bias and filter on
+transistors throughout. The tuning range, band overlap and band margin hold at all three corners, and power at
+600 MHz is 7.0 mW at tt. Nothing is drawn yet, and the controller (SystemVerilog), the loop model and the self-test
+run are not built, so static phase error, spur, self-test and model agreement are not measured.
 
-The whole transistor loop is too slow for CI (about two CPU hours for 120 reference cycles at N = 24), so both loop
-benches use the two-run form described below. `make lock` runs the one-run transistor deck by hand.
+The one-run loop with every block on transistors is too slow for CI (about two CPU hours for 120 reference cycles
+at N = 24), so CI uses the two-run form. `make lock` runs the one-run deck by hand.
 
 `signoff` is the project's sign-off tool and must be installed to run the checks. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`: every item not met yet is listed with its
@@ -38,7 +39,47 @@ reason in `signoff/pending`, which CI prints.
 All figures are from schematics with the PDK's models, junction areas from the model's own defaults, and estimated
 wire loads (`cparasitic`). None is from the model or an extracted layout, because neither exists yet.
 
-RESULTS_TABLE
+The rows below are from one `signoff run signoff/pll.toml` (through `.ci/run` on a clean clone at commit
+b40e7b5). Worst means the worst of tt, ss and ff where the row holds at every corner.
+
+| Row | Limit | Value | Corner | Netlist | Run |
+|---|---|---|---|---|---|
+| range_low | ≤ 300 MHz | 217.9 MHz (tt 172.4, ss 146.6) | ff | schematic | bench `vco` |
+| range_high | ≥ 600 MHz | 755.9 MHz (tt 995.4, ff 1371) | ss | schematic | bench `vco` |
+| band_overlap | ≥ 5 % | 48.3 % (tt 57.2, ff 69.7) | ss | schematic | bench `vco` |
+| band_margin | ≥ 10 % | 20.8 % (tt 22.9, ff 27.4) | ss | schematic | bench `vco` |
+| lock_tt | ≥ 10 cycles | 46 | tt | schematic | bench `loop_n24`, settling run |
+| lock_600 | ≥ 10 cycles | 39 (tt 46, ff 56) | ss | schematic | bench `loop_n24`, settling run |
+| lock_300 | ≥ 10 cycles | 40 (tt 44, ff 60) | ss | schematic | bench `loop_n12`, settling run |
+| power | ≤ 30 mW | 7.02 mW | tt | schematic | bench `loop_n24`, transistor run |
+
+Every other row of the specification is open and listed in `signoff/pending`: the model rows (peaking, bandwidth,
+tracking, damping, jitter, the temperature ramp), static phase error, reference spur, self-test, model agreement,
+and the logic and flow rows.
+
+The loop benches print more than their rows. These figures are from the same run.
+
+| Figure | N = 24 tt | N = 24 ss | N = 24 ff | N = 12 tt | N = 12 ss | N = 12 ff | Run |
+|---|---|---|---|---|---|---|---|
+| band | 3 | 3 | 2 | 0 | 1 | 0 | tuning |
+| vc at lock (V) | 0.479 | 0.572 | 0.555 | 0.610 | 0.512 | 0.513 | tuning |
+| mean fb − ref, last 10 cycles (ps) | −15.7 | −11.5 | −19.1 | −21.7 | −8.0 | −16.4 | settling |
+| peak-to-peak, last 16 cycles (ps) | 1.4 | 4.8 | 0.5 | 3.0 | 2.6 | 0.8 | settling |
+| fb periods with other than N clocks | 0 | 0 | 0 | 0 | 0 | 0 | transistor |
+| correction of the wrong sign | 0 | 1 | 0 | 0 | 0 | 0 | transistor |
+| power (mW) | 7.02 | 6.92 | 6.94 | 3.39 | 3.22 | 3.68 | transistor |
+
+The mean offset is the loop's own static offset, without the pump mismatch term, so it is not the static phase
+error row. In the transistor run at ss and N = 24 the mean offset was +10 ps and vc fell by 0.15 mV, the wrong way
+by a margin within the run's ripple. At ff both transistor runs started about 4 to 5 ns away from the settled phase
+and vc moved 160 to 265 mV in the right direction, so at ff the ring on transistors does not yet start where the
+fitted oscillator settled. Both are open items (`in_lock_correction`, `in_lock_start_ff`).
+
+The lock transient below is the N = 24 settling run at tt (PFD, pumps, bias and filter on transistors, oscillator
+and dividers fitted to the tuning at tt), from a 2 ns phase step, plotted by `bench/plot_lock.py` from the CI run
+above. `make lock` replaces it with the plot of the one-run deck.
+
+![Lock transient](doc/lock_transient.png)
 
 ## Loop design
 
@@ -53,13 +94,13 @@ calculations from the block benches at tt (schematic), not a model run.
 
 | Quantity | N = 12, 300 MHz | N = 24, 600 MHz | Source |
 |---|---|---|---|
-| Band (of 0 to 3) | 0 | 3 | bench `vco`, best margin |
-| Kvco at lock | 0.55 GHz/V | 0.9 GHz/V | ring and V-V tuning |
-| Icp | about 11 µA | 15.4 µA | bench `bias` |
+| Band (of 0 to 3) | 0 | 3 | benches `loop_n12` and `loop_n24`, best margin |
+| Kvco at lock | 0.56 GHz/V | 0.93 GHz/V | near-target tuning of benches `loop_n12` and `loop_n24`, CI run |
+| Icp | about 11 µA | 15.4 µA | bench `bias` at N = 24; at N = 12 in band 0, 0.6·I_T/N with I_T of about 215 µA from bench `ring` |
 | G, C1, C2 | 4, 50 pF, 3 pF | 4, 50 pF, 3 pF | `spice/pll_lf.spice` |
 | I_R, R | 46 µA, 2.7 kΩ | 47 µA, 2.7 kΩ | benches `bias` and `lf` |
-| fn | 0.50 MHz | 0.54 MHz | hand calculation |
-| ζ | 1.04 | 1.14 | hand calculation |
+| fn | 0.50 MHz | 0.55 MHz | hand calculation |
+| ζ | 1.06 | 1.15 | hand calculation |
 | Third pole | about 21 MHz | about 21 MHz | R·C1·C2/(C1 + C2) |
 
 The plan sized Icp at 2.5 µA from ωn² = Icp·Kvco/(N·C1) with Kvco in rad/s/V, which drops the 2π of the
@@ -136,6 +177,16 @@ Two commands do all the set-up on a fresh machine with ngspice 45, the IHP SG13G
 `.ci/run` installs what is missing (apt and pip packages) and calls `make test`. The Python packages are numpy,
 pytest and matplotlib (`requirements.txt`).
 
+## How the loop was closed
+
+The loop was first closed with every block a behavioural stand-in (`bench/behavioural/`, B-sources and XSPICE),
+through the same bench script with `PLL_STAND_IN=all`, which prefixes every figure it prints with `behavioural_`
+so that a stand-in run can never be read as a row. That run exposed the pump current that was 2π too small, and
+locked once it was fixed. A run with only the PFD on transistors was stopped after 15 CPU minutes, because the
+stand-ins' XSPICE bridges made every PFD edge expensive, so the next run had every block on transistors. The loop
+decks that CI runs hold no stand-in of the plan's blocks except the fitted oscillator and dividers of the settling
+run and the monitor left out of the ten-cycle run, as described below.
+
 ## Run cost
 
 The first loop measured what a loop run costs, at tt on this machine (8 cores, with up to eight ngspice runs at
@@ -153,14 +204,16 @@ Both loop benches therefore use the two-run form, the N = 12 run first and then 
    right sign: vc must rise when fb is late on average and fall when it is early (`correction_sign_errors = 0`).
    `power_mw` comes from this run. The monitor, held in reset and outside the loop, is left out of it.
 
-| Bench at tt | Settling run | Transistor run | Whole bench, with its tuning runs |
-|---|---|---|---|
-| `loop_n24` | 358 s | 677 s | 19.1 CPU minutes |
-| `loop_n12` | 353 s | 465 s | 15.4 CPU minutes |
+| Bench at tt | Settling run | First-fb search | Transistor run | Whole bench, wall time |
+|---|---|---|---|---|
+| `loop_n24` | 275 s | 104 s | 685 s | 1197 s |
+| `loop_n12` | 265 s | 119 s | 457 s | 974 s |
 
-These runs had 120 settling cycles; the benches now run 100. Together they take about 34 CPU minutes at tt, which
-is over the 30-minute budget, so that item stays open (`loop_cpu_budget` in `signoff/pending`). The one-run deck
-is kept for `make lock`, RUN_LOCK_SENTENCE
+The run columns are ngspice's own analysis times, and the whole-bench column is the wall time of the bench, whose
+runs are single-threaded, in the CI run above (nine benches at once on eight cores, beside one more run). The two
+loop benches took 36 minutes together at tt by that measure, over the 30 CPU minutes allowed a corner, so that item
+stays open (`loop_cpu_budget` in `signoff/pending`). The `vco` bench took 139 s. The whole CI run took 22 minutes
+and 113 CPU minutes. The one-run deck is kept for `make lock`, RUN_LOCK_SENTENCE
 
 ## Files
 

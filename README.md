@@ -213,7 +213,10 @@ The run columns are ngspice's own analysis times, and the whole-bench column is 
 runs are single-threaded, in the CI run above (nine benches at once on eight cores, beside one more run). The two
 loop benches took 36 minutes together at tt by that measure, over the 30 CPU minutes allowed a corner, so that item
 stays open (`loop_cpu_budget` in `signoff/pending`). The `vco` bench took 139 s. The whole CI run took 22 minutes
-and 113 CPU minutes. The one-run deck is kept for `make lock`, RUN_LOCK_SENTENCE
+and 113 CPU minutes. The one-run deck is kept for `make lock`. It was run once at tt
+(N = 24, 120 reference cycles, the cells of commit a5ab60f) and was stopped by the bench's time limit of 120
+minutes, after about two CPU hours, before it finished. Its limit is now 360 minutes, and a finished run is an
+open item (`lock_one_run`).
 
 ## Files
 

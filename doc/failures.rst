@@ -116,6 +116,14 @@ edge then missed by 1 to 10 ns across corners, because the ring's first cycles a
 transistor run now starts with a short run that holds the reference and finds the first fb edge, which the same
 start reproduces, and places the reference from it.
 
+Loop operating point failed at the fast corner
+----------------------------------------------
+
+At ff (1.26 V, -40 C) the transistor loop run found no operating point with vc and vx held by .ic: gmin and source
+stepping both failed, and the transient start stopped on a time step too small. The bias testbench had met the same
+at ss and -40 C. The loop decks now set rshunt = 1e12, which puts 1 TOhm from every node to ground (under 1.3 pA,
+a millionth of the pump current), and the operating point converges at every corner.
+
 Whole transistor loop too slow for CI
 -------------------------------------
 

@@ -71,9 +71,9 @@ The loop benches print more than their rows. These figures are from the same run
 
 The mean offset is the loop's own static offset, without the pump mismatch term, so it is not the static phase
 error row. In the transistor run at ss and N = 24 the mean offset was +10 ps and vc fell by 0.15 mV, the wrong way
-by a margin within the run's ripple. At ff both transistor runs started about 4 to 5 ns away from the settled phase
-and vc moved 160 to 265 mV in the right direction, so at ff the ring on transistors does not yet start where the
-fitted oscillator settled. Both are open items (`in_lock_correction`, `in_lock_start_ff`).
+by a margin within the run's ripple. At ff both transistor runs started 0.1 ns from the reference but drifted to a
+mean offset of 4 to 5 ns while vc moved 160 to 265 mV the right way, so at ff the ring on transistors does not run
+where the fitted oscillator settled. Both are open items (`in_lock_correction`, `in_lock_start_ff`).
 
 The lock transient below is the N = 24 settling run at tt (PFD, pumps, bias and filter on transistors, oscillator
 and dividers fitted to the tuning at tt), from a 2 ns phase step, plotted by `bench/plot_lock.py` from the CI run

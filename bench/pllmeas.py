@@ -54,15 +54,6 @@ def crossings(time, signal, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def frequency(edges, start=0.0):
-    """Mean frequency from rising-edge times after start, over whole periods."""
-    edges = np.asarray(edges, float)
-    edges = edges[edges >= start]
-    if edges.size < 3:
-        raise MeasureError(f"only {edges.size} edges after {start:.3g} s, too few for a frequency")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
 def steady_frequency(edges, periods=4, spread=0.01):
     """Frequency over the last periods, refused unless they agree within the spread (a ring still starting up)."""
     edges = np.asarray(edges, float)

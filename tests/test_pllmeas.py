@@ -13,11 +13,6 @@ import pllmeas  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def square(frequency, stop, phase=0.0, step=1e-12, vdd=1.2):
-    time = np.arange(0, stop, step)
-    return time, np.where(np.sin(2 * math.pi * (frequency * time + phase)) >= 0, vdd, 0.0)
-
-
 # edges and frequency
 
 def test_rising_and_falling_edges_of_a_ramp():
@@ -25,20 +20,6 @@ def test_rising_and_falling_edges_of_a_ramp():
     signal = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
     assert pllmeas.crossings(time, signal, 0.25) == pytest.approx([0.25, 2.25])
     assert pllmeas.crossings(time, signal, 0.25, rising=False) == pytest.approx([1.75, 3.75])
-
-
-def test_frequency_of_a_square_wave():
-    time, signal = square(600e6, 50e-9)
-    edges = pllmeas.crossings(time, signal, 0.6)
-    assert pllmeas.frequency(edges) == pytest.approx(600e6, rel=1e-4)
-    assert pllmeas.frequency(edges, start=20e-9) == pytest.approx(600e6, rel=1e-4)
-
-
-def test_frequency_needs_edges():
-    with pytest.raises(pllmeas.MeasureError):
-        pllmeas.frequency([1e-9, 2e-9])
-    with pytest.raises(pllmeas.MeasureError):
-        pllmeas.frequency([1e-9, 2e-9, 3e-9, 4e-9], start=3.5e-9)
 
 
 def test_crossings_refuse_unequal_lengths():

@@ -12,21 +12,27 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pllmeas  # noqa: E402
-from pll_bench import RING_NODES, ring_snapshot  # noqa: E402
+from pll_bench import RING_NODES, divider_preset, ring_snapshot  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 25e6
 RATIOS = (12, 13, 23, 24)
 OVERDRIVE = 1.1
-PERIODS = 3
+# One fb period is counted. It starts where the counter reloads N and passes every count and the divide-by-3
+# cycle, and the sources repeat every clock, so later periods start from the same state. In the CI run of c894c21,
+# which counted three periods, all 72 held N clocks and fb's delay from its clock moved by 3 ps at most at the top
+# frequency (52 ps, under half a step, at N x 25 MHz). The prescaler from before its hold fix, with f2 fed from
+# Xq1b, still counted 11.99 clocks at N = 13, ff and 325 MHz.
+PERIODS = 1
 TOLERANCE = 0.25
 STEPS_PER_CLOCK = 25
 RING_STEPS = 50
-# A ring started from its snapshot is measured over the last 4 of about 9 cycles. At tt its top frequency came
-# within 0.1 % of a 16-cycle run started from the balanced operating point.
-RING_CYCLES = 9
-# clocks before the first fb edge (about 4 from the preset count) and after the last counted one
-LEAD_CLOCKS = 6
+# A ring started from its snapshot is measured over the last 4 of about 7 cycles. With 9 cycles its top frequency
+# at tt came within 0.1 % of a 16-cycle run started from the balanced operating point, and 7 cycles gave both
+# rings' frequencies within 0.02 % of 9 at tt, ss and ff.
+RING_CYCLES = 7
+# clocks before the first fb edge (1.7 to 2.5 from the preset count) and after the last counted one
+LEAD_CLOCKS = 3.5
 SOURCE_POINTS = 32
 HARMONICS = 5
 RPPD_OHM_PER_SQUARE = 260.0
@@ -136,20 +142,34 @@ def harmonics(values, count=HARMONICS):
     return float(spectrum[0].real), terms
 
 
+def sine_terms(values, frequency):
+    """Offset, amplitude, frequency and phase of each series sine that repeats the sampled cycle at the frequency."""
+    if not frequency > 0:
+        raise pllmeas.MeasureError(f"the source frequency must be positive, not {frequency!r}")
+    mean, terms = harmonics(values)
+    return [(mean if k == 1 else 0.0, amplitude, k * frequency, phase)
+            for k, (amplitude, phase) in enumerate(terms, start=1)]
+
+
+def sine_vector(term):
+    offset, amplitude, frequency, phase = term
+    return f"{offset:.5f} {amplitude:.5f} {frequency:.6e} 0 0 {phase:.3f}"
+
+
 def sine_stack(name, node, values, frequency):
     """Series sine sources from node to ground that repeat the sampled cycle at the given frequency.
 
     Sines put no breakpoints in the run, where a PWL of the same cycle doubled its time points.
     """
-    if not frequency > 0:
-        raise pllmeas.MeasureError(f"the source frequency must be positive, not {frequency!r}")
-    mean, terms = harmonics(values)
+    terms = sine_terms(values, frequency)
     nodes = [node] + [f"{name}_{k}" for k in range(1, len(terms))] + ["0"]
-    lines = []
-    for k, (amplitude, phase) in enumerate(terms, start=1):
-        offset = mean if k == 1 else 0.0
-        lines.append(f"v{name}{k} {nodes[k - 1]} {nodes[k]} sin({offset:.5f} {amplitude:.5f} {k * frequency:.6e} 0 0 {phase:.3f})")
-    return lines
+    return [f"v{name}{k} {nodes[k - 1]} {nodes[k]} sin({sine_vector(term)})" for k, term in enumerate(terms, start=1)]
+
+
+def sine_alters(name, values, frequency):
+    """Control lines that set the stack's sources to the cycle at another frequency."""
+    terms = sine_terms(values, frequency)
+    return [f"alter @v{name}{k}[sin] = [ {sine_vector(term)} ]" for k, term in enumerate(terms, start=1)]
 
 
 def fb_periods(fb_edges, clock_hz, ratio, periods=PERIODS, tolerance=TOLERANCE):
@@ -168,13 +188,120 @@ def fb_periods(fb_edges, clock_hz, ratio, periods=PERIODS, tolerance=TOLERANCE):
     return counts, wrong
 
 
+# fb load
+
+MOS_MODEL = re.compile(r"^sg13_\w+_[np]mos$")
+
+
+def subcircuits(text):
+    """Pins, default parameters and instance lines of every subcircuit in a netlist, nested ones included."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found, open_cells = {}, []
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            pins = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            found[words[1]] = (pins, defaults, [])
+            open_cells.append(words[1])
+        elif words[0] == ".ends":
+            if not open_cells:
+                raise BenchError(".ends without .subckt in the netlist")
+            open_cells.pop()
+        elif open_cells and words[0].startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            found[open_cells[-1]][2].append((words[0], nodes[:-1], nodes[-1], params))
+    if open_cells:
+        raise BenchError(f"subcircuit {open_cells[-1]} has no .ends")
+    return found
+
+
+def parameter(value, scope):
+    """A parameter value, either as written or the name of one in the scope, in braces or not."""
+    name = value[1:-1].strip() if value.startswith("{") and value.endswith("}") else value
+    if name in scope:
+        return scope[name]
+    if re.fullmatch(r"[-+]?[\d.]+(e[-+]?\d+)?[a-z]*", name):
+        return name
+    raise BenchError(f"parameter {value} is neither a number nor a parameter in scope")
+
+
+def gate_load(text, cell, pin, supplies):
+    """Copies of the transistors whose gates sit on one pin of a cell, found through its hierarchy.
+
+    supplies maps the cell's supply pins to the bench's nets. Each copy keeps its model and size and takes its
+    gate from the pin. In a complementary stage its drain goes to a node of its own, shared with the copies whose
+    drains shared a node in the cell. A gate in a stack, or one whose drain no copy of the other type pulls back,
+    is copied with its drain and source on its bulk's supply, so it loads the pin with its gate capacitance alone
+    (the Miller part of its drain overlap is left out). A pin that reaches a drain, a source, a bulk off the
+    supplies or anything but a transistor gate can't be copied this way, so it fails.
+    """
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    pins, defaults, _ = cells[cell]
+    if pin not in pins:
+        raise BenchError(f"{cell} has no pin {pin}")
+    rails = set(supplies.values())
+    copies = []
+
+    def visit(name, nets, scope, path, depth):
+        if depth > 20:
+            raise BenchError(f"{cell} nests its subcircuits deeper than 20 levels")
+        for instance, nodes, model, params in cells[name][2]:
+            here = [nets.get(node, "fbl_" + f"{path}.{node}".strip(".").replace(".", "_")) for node in nodes]
+            if pin not in here:
+                continue
+            values = {key: parameter(value, scope) for key, value in params.items()}
+            where = f"{path}.{instance}".strip(".")
+            if MOS_MODEL.match(model):
+                if len(here) != 4 or here.count(pin) != 1 or here[1] != pin:
+                    raise BenchError(f"{pin} reaches {cell}.{where} other than at its gate")
+                drain, _, source, bulk = here
+                if bulk not in rails:
+                    raise BenchError(f"{cell}.{where} has its bulk off the supplies")
+                if source not in rails:
+                    drain = source = bulk
+                copies.append((where, drain, source, bulk, model, values))
+            elif model in cells:
+                inner_pins, inner_defaults, _ = cells[model]
+                if len(inner_pins) != len(here):
+                    raise BenchError(f"{cell}.{where} has {len(here)} nodes for the {len(inner_pins)} pins of {model}")
+                visit(model, dict(zip(inner_pins, here)), inner_defaults | values, where, depth + 1)
+            else:
+                raise BenchError(f"{pin} reaches {cell}.{where}, a {model}, which is not a transistor")
+
+    top = {name: supplies.get(name, f"fbl_{name}") for name in pins}
+    visit(cell, top | {pin: pin}, dict(defaults), "", 0)
+    if not copies:
+        raise BenchError(f"{pin} of {cell} reaches no transistor gate")
+    # A copy's drain needs a copy of the other type on it, or it would float whenever its own copy is off
+    unpaired = {index for index, copy in enumerate(copies)
+                if copy[1] not in rails and {other[4][-4:] for other in copies if other[1] == copy[1]} != {"nmos", "pmos"}}
+    return [(where, bulk, bulk, bulk, model, values) if index in unpaired else (where, drain, source, bulk, model, values)
+            for index, (where, drain, source, bulk, model, values) in enumerate(copies)]
+
+
+def gate_load_lines(copies, pin, cell):
+    return [f"xfbl_{where.replace('.', '_')} {drain} {pin} {source} {bulk} {model} "
+            + " ".join(f"{key}={value}" for key, value in values.items()) + f" $ as {where} in {cell}"
+            for where, drain, source, bulk, model, values in copies]
+
+
 # Decks
 
 def converter_deck(setting, levels, name):
     """The V-V converter swept over the vc levels, for the rings' starting snapshots."""
     lines = [f"* converter levels at {setting.corner}", setting.includes(), ".option itl1=400",
              f"vdd vdd 0 {setting.vdd}", "vc vc 0 0.5", "xvv vc vctrl vdd vdd 0 pll_vv",
-             ".control", "set wr_singlescale", "set wr_vecnames",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"dc vc {min(levels) - 0.01:.4f} {max(levels) + 0.01:.4f} 0.005",
              f"wrdata {name}.dat v(vctrl)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -219,7 +346,7 @@ def ring_deck(setting, band, vc, vctrl, frequency_guess, cycles, name):
              "xw_outp outp 0 cparasitic c=3f", "xw_outn outn 0 cparasitic c=3f",
              ".ic " + " ".join(start),
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) i(vring)", "run",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) i(vring)", "run",
              f"wrdata {name}.dat v(outp) v(outn) i(vring)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -230,33 +357,36 @@ def measure_ring(setting, band, vc, vctrl, frequency_guess, name):
     return ring_drive(table["time"], table["v(outp)"], table["v(outn)"], -table["i(vring)"])
 
 
-def case_deck(setting, ratio, clock_hz, drive, name):
-    """Ring-shaped sources into pll_obuf, which clocks pll_div as in pll_core; fb drives a PFD and its wire."""
+def ratio_pins(ratio, vdd):
+    """Each ratio pin of pll_div, ratio4 first, with its level for N."""
+    if not 0 <= ratio < 32:
+        raise BenchError(f"N = {ratio} does not fit the five ratio pins")
+    return [(f"ratio{bit}", vdd if ratio >> bit & 1 else 0.0) for bit in range(4, -1, -1)]
+
+
+def case_deck(setting, cases, drive, fb_load, name):
+    """Ring-shaped sources into pll_obuf, which clocks pll_div as in pll_core; fb drives the PFD's gates and its wire.
+
+    cases lists (name, N, clock) for one drive. The circuit is read once and each case is a run of its own with
+    the sources and ratio pins altered, because reading the models and the devices cost about 2 s a deck at tt.
+    """
     vdd = setting.vdd
-    period = 1 / clock_hz
     resistor = source_resistance(drive["swing"], drive["current"])
     length = min(40.0, max(0.5, resistor / RPPD_OHM_PER_SQUARE))
-    levels = {f"ratio{4 - index}": "vdd" if ratio >> (4 - index) & 1 else "0" for index in range(5)}
-    # The counter starts from count 3, so the first fb edge comes two counter clocks later, not the 16 that
-    # follow a reset. Each flop's master and slave are set, because a flop whose output alone was set went
-    # back to its latches' state at the first step. The period up to the first fb edge is not counted.
-    start = {}
-    for flop, output, level in (("xc0", "c0", 1), ("xc1", "c1", 1), ("xc2", "c2", 0), ("xc3", "c3", 0), ("xf", "fbq", 0)):
-        high, low = (vdd, 0) if level else (0, vdd)
-        start |= {f"xdiv.xcnt.{flop}.m": high, f"xdiv.xcnt.{flop}.mf": high, f"xdiv.xcnt.{output}": high,
-                  f"xdiv.xcnt.{flop}.mb": low, f"xdiv.xcnt.{flop}.s": low, f"xdiv.xcnt.{output}b": low}
-    # The run starts from these levels without an operating point, because the operating point with the latches
-    # preset needed gmin stepping and cost about 9 s a case at tt. Every other node starts at 0 V and settles
-    # within the first clock, and fb's driver starts low so that fb can't rise at the start.
-    start |= {"xdiv.xcnt.fb1": vdd, "fb": 0}
-    stop = (PERIODS * ratio + LEAD_CLOCKS) * period
-    step = period / STEPS_PER_CLOCK
+    first = cases[0][2]
+    # The divider starts at a count of 2 (divider_preset), so the first fb edge follows the first counter clock,
+    # not the 14 or so that follow a reset. The period up to the first fb edge is not counted. Each run starts
+    # from an operating point with these nodes held, because with uic the dynamic nodes moved by up to 0.7 V at
+    # the first step and the first fb edge came 14 clocks late.
+    start = divider_preset(vdd) | {"fb": 0}
     lines = [
-        f"* divider at N = {ratio} clocked at {clock_hz / 1e6:.1f} MHz, {setting.corner}",
-        setting.includes("pll_div"), ".option method=trap", f"vdd vdd 0 {vdd}",
+        f"* divider at N = {', '.join(str(ratio) for _, ratio, _ in cases)} clocked at "
+        f"{', '.join(f'{clock_hz / 1e6:.1f}' for clock_hz in sorted({clock_hz for _, _, clock_hz in cases}))} MHz, "
+        f"{setting.corner}",
+        setting.includes("pll_div"), ".option method=trap rshunt=1e12", f"vdd vdd 0 {vdd}",
         "* ring-shaped outputs through the ring's output resistance",
-        *sine_stack("p", "sp", drive["outp"], clock_hz),
-        *sine_stack("n", "sn", drive["outn"], clock_hz),
+        *sine_stack("p", "sp", drive["outp"], first),
+        *sine_stack("n", "sn", drive["outn"], first),
         f"xrp sp outp 0 rppd w=1u l={length:.2f}u",
         f"xrn sn outn 0 rppd w=1u l={length:.2f}u",
         "xw_outp outp 0 cparasitic c=3f", "xw_outn outn 0 cparasitic c=3f",
@@ -270,29 +400,38 @@ def case_deck(setting, ratio, clock_hz, drive, name):
         "xmon_p2 mon_ckn 0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u",
         "xmon_n1 mon_ckn clk_loc mon_g 0 sg13_lv_nmos w=1u l=0.13u",
         "xmon_n2 mon_g 0 0 0 sg13_lv_nmos w=1u l=0.13u",
-        "* divider, its reset held low by a kit inverter",
+        "* divider, its reset held low by a kit inverter and its ratio pins on sources at either rail",
         "xrst div_rst vdd vdd 0 sg13g2_inv_1",
-        f"xdiv clk_loc {levels['ratio4']} {levels['ratio3']} {levels['ratio2']} {levels['ratio1']} {levels['ratio0']} "
-        "div_rst fb vdd 0 pll_div",
+        *(f"v{pin} {pin} 0 {level:g}" for pin, level in ratio_pins(cases[0][1], vdd)),
+        "xdiv clk_loc ratio4 ratio3 ratio2 ratio1 ratio0 div_rst fb vdd 0 pll_div",
         "xw_fb fb 0 cparasitic c=23f",
-        "xpfd 0 fb 0 up upb dn dnb near vdd 0 pll_pfd",
+        "* fb's load in pll_pfd, copied from the netlist. In pll_core fb reaches only these gates, and the whole",
+        "* detector, with ref held low, took 45 % of a case's CPU (N = 12 at 300 MHz and tt).",
+        *fb_load,
         ".ic " + " ".join(f"v({node})={volts}" for node, volts in start.items()),
-        f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
-        ".control", "set wr_singlescale", "set wr_vecnames", "save v(clk_loc) v(fb)", "run",
-        f"wrdata {name}.dat v(clk_loc) v(fb)", ".endc", ".end",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(clk_loc) v(fb)",
     ]
+    for case, ratio, clock_hz in cases:
+        period = 1 / clock_hz
+        step = period / STEPS_PER_CLOCK
+        stop = (PERIODS * ratio + LEAD_CLOCKS) * period
+        lines += [f"* N = {ratio} at {clock_hz / 1e6:.1f} MHz",
+                  *sine_alters("p", drive["outp"], clock_hz), *sine_alters("n", drive["outn"], clock_hz),
+                  *(f"alter v{pin} dc = {level:g}" for pin, level in ratio_pins(ratio, vdd)),
+                  f"tran {step:.3g} {stop:.4g} 0 {step:.3g}", f"wrdata {case}.dat v(clk_loc) v(fb)", "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def count_case(path, vdd, ratio, clock_hz):
     """Clock cycles in each fb period of one case's clk_loc and fb, the wrong periods and clk_loc's frequency.
 
-    The frequency is taken over the counted periods, because the run starts without an operating point and
-    clk_loc's first edges come while the buffer's bias settles.
+    The frequency is taken over the counted periods, because clk_loc's first edges come while the buffer's
+    bias settles from the operating point.
     """
     table = pllmeas.read_table(path, ["time", "v(clk_loc)", "v(fb)"])
     clock = pllmeas.crossings(table["time"], table["v(clk_loc)"], vdd / 2)
-    if clock.size < 2 * ratio:
+    if clock.size < PERIODS * ratio + 1:
         raise pllmeas.MeasureError(f"{path}: clk_loc rose only {clock.size} times, so the buffer did not follow its input")
     fb = pllmeas.crossings(table["time"], table["v(fb)"], vdd / 2)
     if fb.size == 0:
@@ -305,9 +444,10 @@ def count_case(path, vdd, ratio, clock_hz):
     return counts, wrong, (counted.size - 1) / (counted[-1] - counted[0])
 
 
-def run_case(setting, ratio, clock_hz, drive, name):
-    setting.run(name, case_deck(setting, ratio, clock_hz, drive, name))
-    return count_case(setting.folder / f"{name}.dat", setting.vdd, ratio, clock_hz)
+def run_cases(setting, cases, drive, fb_load, name):
+    """Counts, wrong periods and clk_loc's frequency of each case, from one deck."""
+    setting.run(name, case_deck(setting, cases, drive, fb_load, name))
+    return [count_case(setting.folder / f"{case}.dat", setting.vdd, ratio, clock_hz) for case, ratio, clock_hz in cases]
 
 
 def main():
@@ -329,11 +469,16 @@ def main():
         fast = OVERDRIVE * top["frequency"]
         figure("fclk_top_mhz", fast / 1e6)
 
+        copies = gate_load(setting.netlist.read_text(), "pll_pfd", "fb", {"vdd": "vdd", "vss": "0"})
+        fb_load = gate_load_lines(copies, "fb", "pll_pfd")
+        figure("fb_load_transistors", len(copies))
+
         # Each N at its own frequency with the smallest swing, then at the top frequency with the top's swing.
         errors = 0
-        for ratio in RATIOS:
-            for label, clock_hz, drive in (("", ratio * REFERENCE_HZ, bottom), ("_top", fast, top)):
-                counts, wrong, loc_hz = run_case(setting, ratio, clock_hz, drive, f"n{ratio}{label or '_own'}")
+        for group, label, drive in (("own", "", bottom), ("top", "_top", top)):
+            cases = [(f"n{ratio}_{group}", ratio, fast if label else ratio * REFERENCE_HZ) for ratio in RATIOS]
+            results = run_cases(setting, cases, drive, fb_load, f"cases_{group}")
+            for (_, ratio, _), (counts, wrong, loc_hz) in zip(cases, results):
                 errors += wrong
                 figure(f"count_n{ratio}{label}", float(np.mean(counts)) if counts.size else 0.0)
                 figure(f"periods_n{ratio}{label}", counts.size)

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import noise_sources  # noqa: E402
 import pll_bench  # noqa: E402
 import pllmeas  # noqa: E402
 from model import jitter, linear, params as model_params  # noqa: E402
@@ -24,7 +25,9 @@ RING_LEVELS = 5               # vctrl levels a band and temperature
 MEASURED_PERIODS = 2
 SPREAD = 1.2                  # largest frequency ratio within one tuning deck
 RETRIES = 3
-CONVERGED = 1e-3              # the last two periods must agree this closely
+# The means of the last two periods and of the two before must agree this closely. At about 20 steps a cycle some
+# rings alternate long and short periods by 1e-3 for good, which the mean of two, as measured, does not see.
+CONVERGED = 1e-3
 # Tuning runs take 20 steps a cycle. Trap reads a ring slow by k/steps^2 (k near 4.3, so 1.1 % here); one ring run
 # again at 80 steps a cycle measures k at the corner, and every frequency is corrected by it.
 TUNING_STEPS = 20
@@ -35,11 +38,12 @@ STEP_COEFFICIENT = (0.5, 20.0)
 # temperature from the same ring at the corner's, and a ring that has not settled going on from where it stopped
 SEED_CYCLES = 10
 BAND_CYCLES = 6
-LEVEL_CYCLES = 3.5
+LEVEL_CYCLES = 4.5
 TEMPERATURE_CYCLES = 4.5
 CONTINUE_CYCLES = 3.5
 NEAR_WINDOW = 1e-9            # pll_pfd's pulse-width detector, by design (rppd and cap_cmim at about 14 ns x 0.07)
 PUMP_LENGTHS = ("70u", "36u", "20u")
+PUMP_STEP = 0.1
 TAP_SHARES = (0.27, 0.5, 0.69)     # pll_lf's preset taps and its vx clamp, as shares of VDD
 CLAMP_SHARE = 0.40  # rhigh setting Icp near 8, 15 and 25 uA, the range over ratio and corner
 
@@ -97,7 +101,7 @@ def run_deck(setting, name, body, outputs, levels=()):
 
 
 def control(lines):
-    return [".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc"]
+    return [".control", noise_sources.ONE_THREAD, "set wr_singlescale", "set wr_vecnames", *lines, ".endc"]
 
 
 # Converter and rings
@@ -160,9 +164,16 @@ def ring_deck(setting, name, rings, temperature, step, stop, internal):
             entry["frequency"] = MEASURED_PERIODS / (measured[-1] - measured[0])
             entry["steps"] = 1 / (entry["frequency"] * step)
             entry["vbn"] = pllmeas.mean_over(time, table[f"v(vbn{index})"], measured[0], measured[-1])
-            entry["converged"] = abs(periods[-1] / periods[-2] - 1) < CONVERGED
+            entry["converged"] = settled(periods)
         results.append(entry)
     return results
+
+
+def settled(periods):
+    """True once the mean of the last two periods has moved less than CONVERGED from the mean of the two before."""
+    if len(periods) < 3:
+        return False
+    return abs((periods[-1] + periods[-2]) / (periods[-2] + periods[-3]) - 1) < CONVERGED
 
 
 def frequency_groups(estimates):
@@ -213,39 +224,45 @@ def measure_rings(setting, name, rings, temperature, internal, cycles):
                                 f"did not settle to {CONVERGED:g} in its tuning runs")
 
 
-def ring_still_points(setting, levels, internal, temperature):
-    """The ring held still at its balanced DC point in every band and at every vctrl level: node voltages and supply
-    current, {(band, level): {node: volts, "supply": amperes}}. The change between two such points moves a running
-    ring's snapshot to another level or band, and the supply current scales its frequency estimate.
+def ring_still_points(setting, levels, internal):
+    """The ring held still at its balanced DC point in every band, at every vctrl level and at each temperature: node
+    voltages and supply current, {temperature: {(band, level): {node: volts, "supply": amperes}}}. The change between
+    two such points moves a running ring's snapshot to another level, band or temperature, and the supply current
+    scales its frequency estimate.
 
     One ring takes the bands in turn through kit inverters, because Newton needs far more iterations a point with
-    several rings in one matrix, and source stepping goes first, because gmin stepping fails here at seconds a try."""
+    several rings in one matrix, and source stepping goes first, because gmin stepping fails here at seconds a try.
+    The three temperatures share one deck, which loads the models and the ring once."""
     vdd = setting.vdd
-    body = [*logic_nets(), f"vdd vdd 0 {vdd}", ".option gminsteps=0", f".temp {temperature}", f"vs vs 0 {levels[0]:.5f}",
+    body = [*logic_nets(), f"vdd vdd 0 {vdd}", ".option gminsteps=0", f"vs vs 0 {levels[0]:.5f}",
             "xr vs vctrl0 0 rppd w=1u l=2u", "vbit1 bit1 0 0", "vbit0 bit0 0 0",
             "xbit1 band1 bit1 vdd 0 sg13g2_inv_1", "xbit0 band0 bit0 vdd 0 sg13g2_inv_1", f"vring vring 0 {vdd}",
             "x0 vctrl0 band1 band0 hi outp0 outn0 vbn0 vring 0 pll_vco", *ring_load(0)]
     saves = ["v(outp0)", "v(outn0)", "v(vbn0)", "i(vring)"] + [f"v(x0.{node})" for node in internal]
     spacing = (levels[-1] - levels[0]) / (len(levels) - 1)
-    tag = TEMPERATURES.index(temperature)
     runs, outputs = [], {}
-    for band in BANDS:
-        name = f"still{tag}_{band}.dat"
-        runs += [f"alter vbit1 dc = {0 if band & 2 else vdd}", f"alter vbit0 dc = {0 if band & 1 else vdd}",
-                 f"dc vs {levels[0]:.5f} {levels[-1] + 0.1 * spacing:.5f} {spacing:.5f}", f"wrdata {name} {' '.join(saves)}"]
-        outputs[name] = ["v-sweep", *saves]
-    tables = run_deck(setting, f"model_still{tag}", body + control(runs), outputs)
-    points = {}
-    for band in BANDS:
-        table = tables[f"still{tag}_{band}.dat"]
-        if table["v-sweep"].size != len(levels):
-            raise CharacterisationError(f"the still ring gave {table['v-sweep'].size} points in band {band}, not {len(levels)}")
-        for number in range(len(levels)):
-            point = {node: float(table[f"v(x0.{node})"][number]) for node in internal}
-            point |= {port: float(table[f"v({port}0)"][number]) for port in ("outp", "outn", "vbn")}
-            point |= {"supply": -float(table["i(vring)"][number]), "vctrl": float(levels[number])}
-            points[band, number] = point
-    return points
+    for tag, temperature in enumerate(TEMPERATURES):
+        runs.append(f"option temp={temperature}")
+        for band in BANDS:
+            name = f"still{tag}_{band}.dat"
+            runs += [f"alter vbit1 dc = {0 if band & 2 else vdd}", f"alter vbit0 dc = {0 if band & 1 else vdd}",
+                     f"dc vs {levels[0]:.5f} {levels[-1] + 0.1 * spacing:.5f} {spacing:.5f}", f"wrdata {name} {' '.join(saves)}"]
+            outputs[name] = ["v-sweep", *saves]
+    tables = run_deck(setting, "model_still", body + control(runs), outputs)
+    found = {}
+    for tag, temperature in enumerate(TEMPERATURES):
+        points = found[temperature] = {}
+        for band in BANDS:
+            table = tables[f"still{tag}_{band}.dat"]
+            if table["v-sweep"].size != len(levels):
+                raise CharacterisationError(f"the still ring gave {table['v-sweep'].size} points in band {band} at "
+                                            f"{temperature:g} C, not {len(levels)}")
+            for number in range(len(levels)):
+                point = {node: float(table[f"v(x0.{node})"][number]) for node in internal}
+                point |= {port: float(table[f"v({port}0)"][number]) for port in ("outp", "outn", "vbn")}
+                point |= {"supply": -float(table["i(vring)"][number]), "vctrl": float(levels[number])}
+                points[band, number] = point
+    return found
 
 
 def shifted(snapshot, source, target):
@@ -297,7 +314,7 @@ def tuning_tables(setting, corner_temperature):
     grid = np.round(np.arange(low, high + 1e-9, VC_STEP), 4)
     ends = [float(np.interp(v, vc_dc, row)) for row in vctrl_dc for v in (low, high)]
     vctrl_levels = np.linspace(min(ends), max(ends), RING_LEVELS)
-    still = {corner_temperature: ring_still_points(setting, vctrl_levels, internal, corner_temperature)}
+    still = ring_still_points(setting, vctrl_levels, internal)
     middle = RING_LEVELS // 2
     measured = {}
 
@@ -337,15 +354,16 @@ def tuning_tables(setting, corner_temperature):
         record(rings, measure_rings(setting, name, rings, corner_temperature, internal, BAND_CYCLES))
     other_levels(corner_temperature, "")
 
-    # At the other temperatures each band's middle ring from its own at the corner's temperature, the estimate scaled
-    # by the still supply current (within about 6 % of the frequency), then the other levels as before. A ring
-    # settles about two periods sooner from its neighbour level than from another temperature.
+    # At the other temperatures each band's middle ring from its own at the corner's temperature, moved by the change
+    # of its still point and its estimate scaled by the still supply current (within about 6 % of the frequency),
+    # then the other levels as before.
     for temp in TEMPERATURES:
         if temp == corner_temperature:
             continue
         tag = f"t{TEMPERATURES.index(temp)}"
-        still[temp] = ring_still_points(setting, vctrl_levels, internal, temp)
-        rings = [ring(temp, band, middle, measured[corner_temperature, band, middle]["snapshot"],
+        rings = [ring(temp, band, middle,
+                      shifted(measured[corner_temperature, band, middle]["snapshot"], still[corner_temperature][band, middle],
+                              still[temp][band, middle]),
                       measured[corner_temperature, band, middle]["frequency"]
                       * still[temp][band, middle]["supply"] / still[corner_temperature][band, middle]["supply"])
                  for band in BANDS]
@@ -392,11 +410,13 @@ def pump_tables(setting, vx_hold):
     currents = [f"i(vmi{name})" for name in names]
     into_vc = [f"i(vmc{name})" for name in names]
     into_vx = [f"i(vmx{name})" for name in names]
-    runs = [f"dc vvc 0.1 {vdd - 0.1:.4f} 0.1", f"wrdata pump_vc.dat {' '.join(into_vc + currents)} v(icpup1)",
-            f"dc vvx 0.1 {vdd - 0.1:.4f} 0.1", f"wrdata pump_vx.dat {' '.join(into_vx)}"]
+    # The sweeps take 50 mV steps and keep every other point. From 100 mV steps Newton failed at most points at ff
+    # and fell back on source stepping, four times the CPU for the same currents.
+    runs = [f"dc vvc 0.1 {vdd - 0.1:.4f} {PUMP_STEP / 2}", f"wrdata pump_vc.dat {' '.join(into_vc + currents)} v(icpup1)",
+            f"dc vvx 0.1 {vdd - 0.1:.4f} {PUMP_STEP / 2}", f"wrdata pump_vx.dat {' '.join(into_vx)}"]
     tables = run_deck(setting, "model_pumps", body + control(runs),
                       {"pump_vc.dat": ["v-sweep", *into_vc, *currents, "v(icpup1)"], "pump_vx.dat": ["v-sweep", *into_vx]})
-    vc_table, vx_table = tables["pump_vc.dat"], tables["pump_vx.dat"]
+    vc_table, vx_table = (every_other(tables[file], PUMP_STEP) for file in ("pump_vc.dat", "pump_vx.dat"))
     middle = vc_table["v-sweep"].size // 2
     levels = []
     rows = {"cp1_up": [], "cp1_dn": [], "cp2_up": [], "cp2_dn": []}
@@ -413,6 +433,15 @@ def pump_tables(setting, vx_hold):
     leak = list(-vc_table["i(vmcidle1)"])
     return {"icp_a": levels, "vc_v": list(vc_table["v-sweep"]), "vx_v": list(vx_table["v-sweep"]),
             **{f"{name}_per_icp": value for name, value in rows.items()}, "leak_vc_a": leak}, float(vc_table["v(icpup1)"][middle])
+
+
+def every_other(table, step):
+    """Every other point of a DC sweep's table, which must then lie on the given step."""
+    kept = {name: values[::2] for name, values in table.items()}
+    sweep = kept["v-sweep"]
+    if sweep.size < 2 or not np.allclose(np.diff(sweep), step, rtol=1e-3):
+        raise CharacterisationError(f"a sweep kept at every other point does not lie on {step:g} V steps")
+    return kept
 
 
 def filter_tables(setting):
@@ -729,7 +758,6 @@ def bench(setting):
     model_cpu = cpu_self() - start_model
 
     # jitter at N = 24 from the noise sources at the model's own lock point
-    import noise_sources
     point = rows[24]["point"]
     start_noise = cpu_children() + cpu_self()
     sources = noise_sources.sources(setting, 24, point.band, point.vc)

@@ -38,6 +38,9 @@ OUTLIERS = 2
 # Gate transitions between the last edge retimed on the ring and the pump switches, both inputs together:
 # buffer 3, prescaler 4, counter flop and fb buffer 5, detector flop and output inverters 6 on each side.
 EDGE_TRANSITIONS = 24
+# ngspice evaluates devices on two OpenMP threads unless told otherwise. The second thread spins while it waits,
+# which costs 12 to 15 % more CPU in a ring transient for the same result, and more on a busy machine.
+ONE_THREAD = "set num_threads=1"
 # Bias-cell legs on vbn in each band, the load the ring's replica sees besides its own tails
 BIAS_UNITS = {0: 9, 1: 14, 2: 21, 3: 34}
 
@@ -47,21 +50,33 @@ BIAS_UNITS = {0: 9, 1: 14, 2: 21, 3: 34}
 def read_raw(path):
     """Vectors of an ASCII raw file as {name: array}; names that repeat get their columns in a list."""
     try:
-        lines = Path(path).read_text().splitlines()
+        head, separator, body = Path(path).read_text().partition("\nValues:\n")
     except OSError as error:
         raise pllmeas.MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = head.splitlines()
     try:
+        if not separator:
+            raise ValueError
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:")
         names = [lines[start + 1 + index].split()[1] for index in range(count)]
-        values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
     except (StopIteration, ValueError, IndexError):
         raise pllmeas.MeasureError(f"{path} is not an ngspice ASCII raw file") from None
-    if points < 1 or len(values) != count * points:
-        raise pllmeas.MeasureError(f"{path} holds {len(values)} values, not {count} x {points}")
+
+    # each point is its index followed by one value a variable
+    words = body.split()
+    if points < 1 or len(words) != (count + 1) * points:
+        raise pllmeas.MeasureError(f"{path} holds {len(words) - max(points, 0)} values, not {count} x {points}")
+    rows = [words[row * (count + 1):(row + 1) * (count + 1)] for row in range(points)]
+    if [row[0] for row in rows] != [str(index) for index in range(points)]:
+        raise pllmeas.MeasureError(f"{path} does not number its points 0 to {points - 1}")
+    values = [value for row in rows for value in row[1:]]
     try:
-        data = np.array([complex(*map(float, value.split(","))) if "," in value else float(value) for value in values])
+        if any("," in value for value in values):
+            data = np.array([complex(*map(float, value.split(","))) if "," in value else float(value) for value in values])
+        else:
+            data = np.array(values, dtype=float)
     except ValueError:
         raise pllmeas.MeasureError(f"{path} holds a value that is not a number") from None
     if not np.all(np.isfinite(data)):
@@ -265,7 +280,7 @@ def converter_deck(setting, band, vc):
              *ring_loads(band), "ediff sdiff 0 vctrl vbn 1",
              "* gmin stepping fails here before source stepping succeeds, at a few seconds an analysis",
              ".option gminsteps=0",
-             ".control", "set filetype=ascii", "op", "write converter_op.raw all",
+             ".control", ONE_THREAD, "set filetype=ascii", "op", "write converter_op.raw all",
              "ac dec 40 1k 100meg", "write converter_gain.raw v(vctrl) v(vbn)"]
     for index, output in enumerate(("v(vctrl)", "v(vbn)", "v(sdiff)")):
         lines += [f"noise {output} vvc dec 40 1k 100meg", f"setplot noise{2 * index + 1}",
@@ -302,7 +317,7 @@ def kick_deck(setting, band, vc, vctrl, vbn, period, kicks=KICKS):
                for number, sign in enumerate("+-"[:kicks])],
              ".ic " + " ".join(start),
              f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-             ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saves)}", "run",
+             ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saves)}", "run",
              f"wrdata kicks.dat {' '.join(saves)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", (width + step) * current, width + step, saves
 
@@ -323,7 +338,7 @@ def frozen_deck(setting, band, vctrl, vbn, snapshots, still):
     for node in RING_NODES:
         lines.append(f"vh{node} {node if node.startswith('out') else 'xvco.' + node} 0 {snapshots[0][node]:.5f}")
     lines += ["hp sp 0 vhoutp 1", "hn sn 0 vhoutn 1", "hc sc sp vhoutn 1",
-              ".control", "set filetype=ascii"]
+              ".control", ONE_THREAD, "set filetype=ascii"]
     plot = 0
     for index, snapshot in enumerate(snapshots):
         lines += [f"alter vh{node} dc={snapshot[node]:.5f}" for node in RING_NODES]
@@ -359,7 +374,7 @@ def pump_deck(setting, ratio, band, vc, vbn):
              "xwvc vc 0 cparasitic c=15f", "xwvx vx 0 cparasitic c=12f",
              "xwicp icp 0 cparasitic c=9f", "xwir ir 0 cparasitic c=9f",
              "hsc sc 0 vch 1", "hsx sx 0 vxh 1",
-             ".control", "set filetype=ascii", "op", "let vx_op = v(vx)", "write pump_op.raw v(vx)",
+             ".control", ONE_THREAD, "set filetype=ascii", "op", "let vx_op = v(vx)", "write pump_op.raw v(vx)",
              "alter vxh dc = $&vx_op", "alter rlink resistance = 1e-3"]
     plot = 0
     for state, source in (("on", 0), ("off", vdd)):
@@ -375,11 +390,12 @@ def pump_deck(setting, ratio, band, vc, vbn):
 def edge_deck(setting):
     """The detector's reset pulse with the pumps as its load, and a kit inverter driving a fanout of four for its
     edge. The detector's and divider's own gates sit inside their cells, so the kit's minimum inverter stands for
-    them."""
+    them. The detector is held in reset until 400 ps before both edges, so its flops start cleared whatever state
+    the operating point would find for them and have armed before the edges (they arm in about 200 ps at tt)."""
     vdd, period = setting.vdd, 1 / REFERENCE_HZ
     lines = [f"* detector reset pulse and gate edge", setting.includes(), ".option method=trap", f"vdd vdd 0 {vdd}",
-             "vrst rst 0 0", "vcpen cpen 0 0",
-             f"vedge edge 0 pulse(0 {vdd} 0.2n 50p 50p {0.5 * period:.6g} {period:.6g})",
+             f"vrst rst 0 pwl(0 {vdd} 50p {vdd} 100p 0)", "vcpen cpen 0 0",
+             f"vedge edge 0 pulse(0 {vdd} 0.5n 50p 50p {0.5 * period:.6g} {period:.6g})",
              "xd1 edgeb edge vdd 0 sg13g2_inv_1", "xd2 ref edgeb vdd 0 sg13g2_inv_4",
              "xd3 fbb edge vdd 0 sg13g2_inv_1", "xd4 fb fbb vdd 0 sg13g2_inv_4",
              "xpfd ref fb rst up upb dn dnb near vdd 0 pll_pfd",
@@ -389,8 +405,8 @@ def edge_deck(setting):
              "xg1 gmid gin vdd 0 sg13g2_inv_1", "xg2 gout gmid vdd 0 sg13g2_inv_1",
              *[f"xl{index} gl{index} gout vdd 0 sg13g2_inv_1" for index in range(4)],
              "xwg gout 0 cparasitic c=3f",
-             ".tran 2p 1.6n 0 2p",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata edges.dat v(up) v(dn) v(gout)",
+             ".tran 2p 2n 0 2p",
+             ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames", "run", "wrdata edges.dat v(up) v(dn) v(gout)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -401,7 +417,7 @@ def gate_deck(setting):
     vdd = setting.vdd
     lines = [f"* gate noise and drive", setting.includes(), f"vdd vdd 0 {vdd}",
              f"vqin qin 0 {vdd} ac 1", "xq qout qin vdd 0 sg13g2_inv_1", f"vqout qout 0 {vdd / 2:.4f}",
-             "hq sq 0 vqout 1", ".control", "set filetype=ascii"]
+             "hq sq 0 vqout 1", ".control", ONE_THREAD, "set filetype=ascii"]
     for index, level in enumerate((vdd, 0)):
         lines += [f"alter vqin dc = {level}", "op", f"write gate_op{index}.raw i(vqout)",
                   "noise v(sq) vqin lin 2 5g 10g", f"setplot noise{2 * index + 1}",

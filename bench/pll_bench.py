@@ -20,8 +20,9 @@ RATIOS = range(12, 25)
 BANDS = range(4)
 STEPS_PER_CYCLE = 50
 SETTLING_STEP = 200e-12
-# The counter leaves reset at zero and counts down through 15 first, so fb first rises about 30 clock cycles later
-FIRST_FB_CLOCKS = 32
+# The transistor run presets the divider at a count of 2, so fb first rises one counter clock (two or three
+# clock cycles) in
+FIRST_FB_CLOCKS = 4
 REFERENCE_EARLY = 0.2e-9
 IN_LOCK_CYCLES = 10
 TUNING_CYCLES = 12
@@ -118,10 +119,12 @@ RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "outp", "outn")
 # Differential share of the swing on each stage at a rising output crossing, read from a running ring (band 2, tt);
 # the same shape holds within a few percent over the window and the bands
 RING_SHAPE = (0.86, 0.96, 0.70, 0.0)
-SETTLING_PERIODS = 3
+# A ring started from its snapshot has settled after two periods: with three, no range figure moved by more than
+# 0.13 % at any corner
+SETTLING_PERIODS = 2
 MEASURED_PERIODS = 2
-# span of a snapshot ring's run about its expected frequency, in step and in length: wide for a band's first level,
-# which has only the plan to go by, and narrow once a measured level has corrected the plan
+# span of a snapshot ring's run about its expected frequency, in step and in length: wide for a level that has only
+# the plan to go by, and narrow once a measured level of its band or the previous band has corrected the plan
 FIRST_SPAN = 0.2
 EXPECTED_SPAN = 0.08
 
@@ -153,7 +156,7 @@ CONVERTER_LEVELS = {}
 def converter_sweep(setting, levels):
     vdd = setting.vdd
     lines = [f"* converter levels at {setting.corner}", setting.includes(), ".option itl1=400", f"vdd vdd 0 {vdd}",
-             f"ven en 0 {vdd}", "vc vc 0 0.5", "xvv vc vctrl en vdd 0 pll_vv", ".control", "set wr_singlescale",
+             f"ven en 0 {vdd}", "vc vc 0 0.5", "xvv vc vctrl en vdd 0 pll_vv", ".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames", f"dc vc {min(levels) - 0.01:.4f} {max(levels) + 0.01:.4f} 0.005",
              "wrdata converter_levels.dat v(vctrl)", ".endc", ".end"]
     ngspice(setting, "converter_levels", "\n".join(lines) + "\n")
@@ -180,7 +183,7 @@ def tuning_deck(setting, band, levels, name, snapshot=False, vctrls=None, estima
     else:
         fastest, slowest = estimate
         step = 1 / (STEPS_PER_CYCLE * fastest)
-        stop = (SETTLING_PERIODS + MEASURED_PERIODS + 1.5) / slowest
+        stop = (SETTLING_PERIODS + MEASURED_PERIODS + 1) / slowest
     # The operating point needs source stepping; gmin stepping, tried first by default, costs seconds a deck
     lines = [f"* tuning of band {band} at {setting.corner}", setting.includes(), ".option method=trap gminsteps=0",
              f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0"]
@@ -205,7 +208,7 @@ def tuning_deck(setting, band, levels, name, snapshot=False, vctrls=None, estima
             start += [f"v({node}{index})={volts:.4f}" for node, volts in nodes.items() if node in RING_NODES[6:]]
     if start:
         lines.append(".ic " + " ".join(start))
-    lines += [f".tran {step:.3g} {stop:.3g} 0 {step:.3g}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {step:.3g} {stop:.3g} 0 {step:.3g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(saves)}", "run", f"wrdata {name}.dat {' '.join(saves)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -236,26 +239,32 @@ def ring_point(setting, band, vc, vctrl, name, near, expected, span):
     raise BenchError(f"band {band} at vc = {vc:.3f} V did not run at a frequency it could be measured at")
 
 
-def tuning(setting, band, levels, near=False):
+def expected_frequency(setting, band, vc, measured, scale=None):
+    """Where a ring at vc should run: a line through the two measured points of its band nearest vc, the plan
+    scaled by the one measured point's error, or else the plan scaled by another band's error (scale)."""
+    planned = planned_frequency(setting, band, vc)
+    if len(measured) == 1:
+        return planned * measured[0][1] / planned_frequency(setting, band, measured[0][0])
+    if len(measured) > 1:
+        (vc1, f1), (vc2, f2) = sorted(sorted(measured, key=lambda point: abs(point[0] - vc))[:2])
+        return f2 + (f2 - f1) * (vc - vc2) / (vc2 - vc1) if vc2 != vc1 else f2
+    return planned * (scale or 1.0)
+
+
+def tuning(setting, band, levels, near=False, known=(), scale=None):
     """Frequency at each vc level of one band, from the ring's differential output.
 
     With near, each point also gives its mean vbn and the ring's node voltages at its last rising output crossing,
-    so a loop run can start the ring already oscillating.
+    so a loop run can start the ring already oscillating. Points of the band already measured (known), or another
+    band's measured share of the plan (scale), set the first level's run as narrowly as the later ones.
     """
     vctrls = converter_levels(setting, levels)
-    curve, measured = [], []
+    curve, measured = [], list(known)
     for index, (vc, vctrl) in enumerate(zip(levels, vctrls)):
         name = f"tuning{band}_{index}" + ("_near" if near else "")
-        # the plan for the first level, the plan scaled by the first level's error for the second, and a line
-        # through the last two measured levels after that
-        expected = planned_frequency(setting, band, vc)
-        if len(measured) == 1:
-            expected *= measured[0][1] / planned_frequency(setting, band, measured[0][0])
-        elif len(measured) > 1:
-            (vc1, f1), (vc2, f2) = measured[-2:]
-            expected = f2 + (f2 - f1) * (vc - vc2) / (vc2 - vc1) if vc2 != vc1 else f2
+        expected = expected_frequency(setting, band, vc, measured, scale)
         try:
-            span = FIRST_SPAN if index == 0 else EXPECTED_SPAN
+            span = FIRST_SPAN if not measured and scale is None else EXPECTED_SPAN
             frequency, edges, table = ring_point(setting, band, vc, vctrl, name, near, expected, span)
         except pllmeas.MeasureError as error:
             raise BenchError(f"band {band} at vc = {vc:.3f} V: {error}") from None
@@ -271,12 +280,22 @@ def tuning(setting, band, levels, near=False):
     return curve
 
 
+def band_curves(setting, bands, levels):
+    """Tuning of each band at the same levels. Each band's first level is expected where the plan puts it, scaled
+    by the previous band's error there: the plan's error moved by under 5 % from band to band at every corner."""
+    curves, scale = {}, None
+    for band in sorted(bands):
+        curves[band] = tuning(setting, band, levels, scale=scale)
+        scale = curves[band][0][1] / planned_frequency(setting, band, levels[0])
+    return curves
+
+
 def window(vdd):
     return 0.30, vdd - 0.35
 
 
 def band_edges(setting, bands=BANDS):
-    return pllmeas.band_edges({band: tuning(setting, band, window(setting.vdd)) for band in bands})
+    return pllmeas.band_edges(band_curves(setting, bands, window(setting.vdd)))
 
 
 def candidates(setting, target):
@@ -291,7 +310,7 @@ def vco_bench(setting):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     bottom, top = window(setting.vdd)
     levels = [float(level) for level in np.linspace(bottom, top, TUNING_LEVELS)]
-    curves = {band: tuning(setting, band, levels) for band in BANDS}
+    curves = band_curves(setting, BANDS, levels)
     edges = pllmeas.band_edges(curves)
     for band, (low, high) in sorted(edges.items()):
         setting.figure(f"band{band}_low_mhz", low / 1e6)
@@ -310,11 +329,14 @@ def vco_bench(setting):
 TRANSISTOR_STEP = 0.75e-9
 # pfd_rst falls this long after a falling reference edge, as the controller releases it
 LOCKING_DELAY = 0.3e-9
-# 400 ps gave the mean offset of 200 ps within 0.1 ps, and one locked cycle less, at N = 24 and tt in 26 % less CPU
+# 500 ps saved 4 % of the iterations with the figures unchanged, but with the set/clear detector the run at N = 12
+# and tt stopped at 129 ns with "Timestep too small" on an fb edge, which 400 ps passes. 600 ps moved the first
+# offset by 2.9 ps at N = 24 and ff, because fb's fitted edge was sampled more coarsely.
 SETTLING_MAX_STEP = 400e-12
-# A ring started from a snapshot creeps by about 0.25 % over its first 50 ns (600 MHz, tt), so the point that the
-# settling run locks near is measured over the last FIT_MEASURE of a run FIT_RUN long
-FIT_RUN = 80e-9
+# The point that the settling run locks near is measured over the last FIT_MEASURE of a run FIT_RUN long. Started
+# from a near ring's snapshot, the ring read within 0.002 % over 20 to 40 ns of what it read over 60 to 80 ns, at both
+# ratios and every corner (the loop benches' 80 ns runs in CI at c894c21).
+FIT_RUN = 40e-9
 FIT_MEASURE = 20e-9
 LOOP_VECTORS = ("v(ref)", "v(fb)", "v(xcore.clk_loc)", "v(xcore.vc)", "v(xcore.vx)", "v(xcore.xbias.filtered_gate)",
                 "v(pfd_rst)", "i(vdd)")
@@ -334,8 +356,9 @@ def reference_pulse(vdd, fall):
 
 
 def loop_deck(setting, title, ratio, band, start, stop, step, release, fall, locking, extra=(), control=("run",)):
-    """pll_core with the reference through kit inverters, the divider released at release, vc and vx preset, and
-    pfd_rst released at locking as the controller releases it on entering LOCKING."""
+    """pll_core with the reference through kit inverters, vc and vx preset, and pfd_rst released at locking as the
+    controller releases it on entering LOCKING. The divider is released from reset at release, or with release None
+    is never reset, so that its preset state stands."""
     vdd = setting.vdd
     # The operating point with vc held by .ic fails at ff and -40 C without a path from every node to ground, so
     # rshunt adds 1 TOhm on each node: under 1.3 pA, a millionth of the pump current.
@@ -347,7 +370,8 @@ def loop_deck(setting, title, ratio, band, start, stop, step, release, fall, loc
         "xref1 refb refsrc drive 0 sg13g2_inv_1",
         "xref2 ref refb drive 0 sg13g2_inv_4",
         "* divider reset",
-        f"vrstsrc rstsrc 0 pwl(0 0 {release:.4g} 0 {release + 50e-12:.4g} {vdd})",
+        f"vrstsrc rstsrc 0 pwl(0 0 {release:.4g} 0 {release + 50e-12:.4g} {vdd})" if release is not None
+        else f"vrstsrc rstsrc 0 {vdd}",
         "xrst div_rst rstsrc drive 0 sg13g2_inv_1",
         "* entering LOCKING: the detector leaves reset just after a falling reference edge",
         f"vlocksrc locksrc 0 pulse(0 {vdd} {locking:.9g} 50p 50p 1 2)",
@@ -361,7 +385,7 @@ def loop_deck(setting, title, ratio, band, start, stop, step, release, fall, loc
         "xload clk_out 0 cap_cmim w=25.8u l=25.8u",
         ".ic " + " ".join(f"v(xcore.{node})={volts:.4f}" for node, volts in start.items()),
         f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
-        ".control", "set wr_singlescale", "set wr_vecnames",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"save {' '.join(LOOP_VECTORS)}",
         *control,
         "rusage everything",
@@ -391,7 +415,7 @@ def settled_point(setting, band, vc, ring, expected):
              "xinp 0 outp 0 0 sg13_lv_nmos w=1u l=0.13u", "xinn 0 outn 0 0 sg13_lv_nmos w=1u l=0.13u",
              "xwp outp 0 cparasitic c=3f", "xwn outn 0 cparasitic c=3f", "xwv vctrl 0 cparasitic c=9f",
              "xwb vbn 0 cparasitic c=12f",
-             ".ic " + " ".join(start), f".tran {step:.3g} {FIT_RUN:.3g} 0 {step:.3g}", ".control", "set wr_singlescale",
+             ".ic " + " ".join(start), f".tran {step:.3g} {FIT_RUN:.3g} 0 {step:.3g}", ".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames", f"save {' '.join(saves)}", "run", f"wrdata settled_point.dat {' '.join(saves)}",
              ".endc", ".end"]
     ngspice(setting, "settled_point", "\n".join(lines) + "\n")
@@ -423,10 +447,12 @@ def start_point(setting, ratio):
     low, high = window(setting.vdd)
     ends = [(low, edges[band][0]), (high, edges[band][1])]
     estimate = low + (high - low) * (target - edges[band][0]) / (edges[band][1] - edges[band][0])
+    known = list(ends)
     for spread in (0.06, 0.02):
         levels = sorted({min(high, max(low, estimate + step)) for step in (-spread, 0.0, spread)})
-        points = tuning(setting, band, levels, near=True)
+        points = tuning(setting, band, levels, near=True, known=known)
         near = [(vc, f) for vc, f, _, _ in points]
+        known += near
         estimate = pllmeas.control_for(sorted(dict(ends + near).items()), target)
         if near[0][1] <= target <= near[-1][1]:
             break
@@ -517,22 +543,46 @@ def settling_run(setting, ratio, band, points, vc_start, cycles):
     return run_loop(setting, "settling", deck, ratio, counted=False)
 
 
+def divider_preset(vdd):
+    """pll_div at a count of 2 just after the counter clock's rising edge, with fb low and the prescaler's output high.
+
+    The counter holds its count inverted (d = not count) in TSPC flops, so every node is set, stacks included: a
+    stack node left at 0 V rose to the supply at the first step and lifted the dynamic count nodes through the
+    gates it shares with them. The prescaler's output stage starts high too, because from 0 V it rose at once and
+    clocked the counter early. fb then first rises a counter clock or two in.
+    """
+    high, low, stacked = vdd, 0.0, vdd - 0.4
+    count = {"d0": high, "d1": low, "d2": high, "d3": high, "d0b": low, "d1b": high, "d2b": low, "d3b": low,
+             "lb": high, "l": low, "mcb": high, "xmcn.mid": low,
+             "x0": low, "x1": low, "x2": high, "x3": high, "xl": low,
+             "y0": low, "y1": high, "y2": low, "y3": low, "yl": low,
+             "s0": high, "s1": high, "s2": high, "s3": high, "sl": high,
+             "u0": high, "u1a": high, "u1b": high, "u2a": high, "u2b": high, "u2c": high, "u3a": high, "u3b": high,
+             "u3c": high, "n0": low, "n1a": low, "n1c": low, "n1e": low, "n2a": low, "n2d": stacked, "n2e": low,
+             "n2g": low, "n3a": low, "n3e": low, "nla": low, "nlb": low, "nlc": low,
+             "xd0.sy": low, "xd1.sy": low, "xd2.sy": low, "xd3.sy": low, "xl.sy": low,
+             "xd0.sq": stacked, "xd1.sq": low, "xd2.sq": stacked, "xd3.sq": stacked, "xl.sq": stacked}
+    nodes = {f"xdiv.xcnt.{node}": volts for node, volts in count.items()}
+    nodes |= {"xdiv.xpre.q1": low, "xdiv.xpre.q1b": high, "xdiv.xpre.q1d": high, "xdiv.xpre.o1": low,
+              "xdiv.out": high}
+    return nodes
+
+
 def transistor_run(setting, ratio, band, start, ring, cycles, late, monitor=True):
     """Every loop block on transistors, the ring started oscillating and the slow nodes preset, for a few cycles.
 
-    The run stops at the first fb edge after the divider's reset and places the reference then, so that the next
-    fb edge comes late behind a rising reference edge by minus late. The detector and pumps are released just after
-    the falling edge ahead of it, as the controller releases them on entering LOCKING, so no fb edge falls between
-    the release and the first comparison.
+    The counter starts preset and out of reset, so fb first rises a few clock cycles in. The run stops at that edge
+    and places the reference then, so that the next fb edge comes late behind a rising reference edge by minus
+    late. The detector and pumps are released just after the falling edge ahead of it, as the controller releases
+    them on entering LOCKING, so no fb edge falls between the release and the first comparison.
     """
     vdd, target, period = setting.vdd, ratio * REFERENCE_HZ, 1 / REFERENCE_HZ
     step = 1 / (STEPS_PER_CYCLE * target)
-    release = 1e-9
     preset = dict(start) | {f"xvco.{node}": volts for node, volts in ring.items() if node not in ("outp", "outn")}
-    preset |= {"outp": ring["outp"], "outn": ring["outn"]}
+    preset |= {"outp": ring["outp"], "outn": ring["outn"]} | divider_preset(vdd)
     extra = [] if monitor else [f".include {ROOT / 'bench/behavioural/pll_fmon.spice'}"]
 
-    search = release + (FIRST_FB_CLOCKS + 8) / target
+    search = (FIRST_FB_CLOCKS + 8) / target
     fall = period + late - 0.5 * period
     finish = fall + 0.5 * period + (cycles + 0.5) * period
     half = vdd / 2
@@ -551,9 +601,12 @@ def transistor_run(setting, ratio, band, start, ring, cycles, late, monitor=True
         "stop when time > $&finish",
         "resume",
     ]
-    deck = loop_deck(setting, "transistor run", ratio, band, preset, search + finish, step, release, 1.0, 1.0, extra,
+    deck = loop_deck(setting, "transistor run", ratio, band, preset, search + finish, step, None, 1.0, 1.0, extra,
                      control)
     wave, times, offsets, counts, cpu, log = run_loop(setting, "transistor", deck, ratio)
+    # ngspice only warns about a preset node that the deck lacks, such as a flop of a counter whose nets changed
+    if "IC on non-existent node" in log:
+        raise BenchError(f"the transistor run presets a node that pll_core does not have; see {setting.folder / 'transistor.log'}")
 
     # the first fb edge that placed the reference must be the run's first rising fb edge, within the search
     found = re.search(r"^first_fb_s = (\S+)", log, re.M)
@@ -563,7 +616,7 @@ def transistor_run(setting, ratio, band, start, ring, cycles, late, monitor=True
     except ValueError:
         first_fb = float("nan")
     if edges.size == 0 or not first_fb <= search or abs(first_fb - edges[0]) > step:
-        raise BenchError(f"no fb edge within {search * 1e9:.0f} ns of the divider's reset to place the reference on")
+        raise BenchError(f"no fb edge within {search * 1e9:.0f} ns of the start to place the reference on")
     return wave, times, offsets, counts, cpu
 
 
@@ -649,14 +702,15 @@ def loop_bench(setting, ratio, cycles, whole):
     setting.figure("vc_start_v", vc_start)
     setting.figure("tuning_cpu_s", tuning_cpu)
     if whole:
-        print("note: one run, every block on transistors (the whole deck)")
+        print("note: one run, every block on transistors (the whole deck), the counter preset")
         wave, times, offsets, counts, cpu = transistor_run(setting, ratio, band, {"vc": vc_start}, ring, cycles, REFERENCE_LATE)
         settled, power_wave, power_times = (times, offsets, counts), wave, times
     else:
         print("note: two runs. locked_cycles and the offsets come from the settling run, with the oscillator and "
               "dividers fitted in the phase domain and the rest on transistors. Power, counts, the correction and the "
               "fit come from the transistor run, started at the settled vc, vx and I_R gate with fb "
-              f"{TRANSISTOR_STEP * 1e9:g} ns late, in which the monitor (held in reset, outside the loop) is left out. "
+              f"{TRANSISTOR_STEP * 1e9:g} ns late and the counter preset so that fb first rises a few clock cycles in, "
+              "in which the monitor (held in reset, outside the loop) is left out. "
               "A late fb must raise vc and an early one lower it, so correction_sign_errors counts a vc_drift_mv, "
               "vc's change between 1 ns ahead of the first comparison and 1 ns ahead of the edge after the tenth, "
               "whose sign differs from that of the mean offset")

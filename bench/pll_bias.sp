@@ -63,6 +63,7 @@ Xmr vx vx vss vss sg13_lv_nmos w=5u l=1u ng=2
 .option rshunt=1e12
 
 .control
+set num_threads=1
 let vsup = @vdd[dc]
 let fref = 25e6
 

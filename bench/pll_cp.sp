@@ -66,6 +66,7 @@ vlfc lfc 0 0.6
 .option method=trap
 
 .control
+set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"

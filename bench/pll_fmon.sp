@@ -41,6 +41,7 @@ xld nd done vdd vss sg13g2_inv_1
 .save v(vdd) i(vmon) v(done) v(xmon.gate) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 
 .control
+set num_threads=1
 * 600 MHz, then 300 MHz on the same monitor
 foreach mhz 600 300
   let hz = $mhz*1e6

@@ -35,6 +35,7 @@ Xll lo vdd vdd vss sg13g2_inv_1
 .option method=trap
 
 .control
+set num_threads=1
 dc vsw 0.75 1.15 0.002
 let iir = -i(vsw)
 meas dc vx_44ua_v find v(vx2) when iir=44e-6

@@ -33,6 +33,7 @@ xmon mon_in clk_loc vdd vss sg13g2_inv_1
 .tran 2p {t_stop}
 
 .control
+set num_threads=1
 run
 meas tran vsup avg v(vdd_buf) from=1n to=2n
 let vmid = vsup/2

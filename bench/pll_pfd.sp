@@ -9,7 +9,8 @@ vss vss 0 0
 vddp vddp 0 {vdd}
 
 * Each output carries the pump switches' gates that it drives in pll_core, one
-* unit in CP1 and four in CP2, and its 20 um wire.
+* unit in CP1 and four in CP2, and its 20 um wire. UP and UPB each drive 8 um
+* of PMOS gate, twice the 4 um of NMOS gate on DN and DNB.
 .subckt pumpload_p g vss vdd
 xsw vdd g vdd vdd sg13_lv_pmos w=1.6u l=0.13u m=5
 xw g vss cparasitic c=3f
@@ -128,6 +129,19 @@ xldn_rdn dn_rdn vss vdd pumpload_n
 xldnb_rdn dnb_rdn vss vdd pumpload_n
 xn_rdn nearload_rdn near_rdn vdd vss sg13g2_inv_1
 
+* Holding a state for a whole reference period. fb rises once and stays
+* high, so after the first comparison DN's flop stays cleared with its clock
+* high and, from the ref edge at 50 ns, UP stays high to the end of the run.
+vfb_hold fbsrc_hold 0 pwl(0 {vdd} {10n-200p} {vdd} {10n-200p+tedge} 0)
+xr_hold ref_hold refsrc vdd vss sg13g2_inv_1
+xf_hold fb_hold fbsrc_hold vdd vss sg13g2_inv_1
+x_hold ref_hold fb_hold vss up_hold upb_hold dn_hold dnb_hold near_hold vdd vss pll_pfd
+xlup_hold up_hold vss vdd pumpload_p
+xlupb_hold upb_hold vss vdd pumpload_p
+xldn_hold dn_hold vss vdd pumpload_n
+xldnb_hold dnb_hold vss vdd pumpload_n
+xn_hold nearload_hold near_hold vdd vss sg13g2_inv_1
+
 .option method=trap
 .tran 20p 90n
 
@@ -178,6 +192,12 @@ xn_rdn nearload_rdn near_rdn vdd vss sg13g2_inv_1
 .meas tran t_dnb when v(dnb_p200)='vdd/2' fall=2
 .meas tran skew_up_ps param='(t_upb-t_up)*1e12'
 .meas tran skew_dn_ps param='(t_dnb-t_dn)*1e12'
+.meas tran t_upf when v(up_p200)='vdd/2' fall=2
+.meas tran t_upbr when v(upb_p200)='vdd/2' rise=2
+.meas tran t_dnf when v(dn_p200)='vdd/2' fall=2
+.meas tran t_dnbr when v(dnb_p200)='vdd/2' rise=2
+.meas tran skew_upf_ps param='(t_upbr-t_upf)*1e12'
+.meas tran skew_dnf_ps param='(t_dnbr-t_dnf)*1e12'
 
 * lock window flag just before the ref edge at 90 ns, as 0 or 1
 .meas tran vnear_p50 find v(near_p50) at=89n
@@ -215,8 +235,21 @@ xn_rdn nearload_rdn near_rdn vdd vss sg13g2_inv_1
 .meas tran first_error_up_held_ps param='first_updn_up_held_ps-updn_p200_ps'
 .meas tran first_error_dn_held_ps param='first_updn_dn_held_ps-updn_m200_ps'
 
+* held states: UP's lowest level over its 40 ns pulse and DN's highest level
+* from the end of the first comparison
+.meas tran vup_hold_min min v(up_hold) from=51n to=90n
+.meas tran vdn_hold_max max v(dn_hold) from=11n to=90n
+.meas tran vupb_hold_max max v(upb_hold) from=51n to=90n
+.meas tran hold_up_min_mv param='vup_hold_min*1e3'
+.meas tran hold_dn_max_mv param='vdn_hold_max*1e3'
+.meas tran hold_upb_max_mv param='vupb_hold_max*1e3'
+
 * power of the zero-offset detector
 .meas tran ipfd avg i(vddp) from=30n to=90n
 .meas tran power_uw param='-ipfd*vdd*1e6'
+
+.control
+set num_threads=1
+.endc
 
 .end

@@ -49,4 +49,8 @@ xl3s out3s vdd vdd vss vss vss vss mc3s fb3s vdd vss pll_counter
 .meas tran tx2s when v(x3s.xf2.x)='vdd/2' fall=2
 .meas tran hold_margin_ps param='(tx2s-ty2s)*1e12'
 
+.control
+set num_threads=1
+.endc
+
 .end

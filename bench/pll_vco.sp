@@ -39,6 +39,7 @@ vcopy copy 0 0.45
 .option method=trap gminsteps=0
 
 .control
+set num_threads=1
 let top = vdd_c - 0.35
 foreach band 0 1 2 3
   if $band = 0

@@ -32,6 +32,7 @@ iprobe vss vbn dc 0
 .ic v(xvco.p1)=1.10 v(xvco.n1)=0.55 v(xvco.p2)=1.12 v(xvco.n2)=0.51 v(xvco.p3)=1.04 v(xvco.n3)=0.59 v(outp)=0.82 v(outn)=0.82
 .option gminsteps=0
 .control
+set num_threads=1
 dc vvc 0 $&vdd_c 0.01
 let top = vdd_c - 0.35
 let gain = -deriv(v(vctrl))

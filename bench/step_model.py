@@ -35,7 +35,7 @@ def state_lines(vdd, state, alter=False):
 
 
 def control(runs):
-    return [".control", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end"]
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end"]
 
 
 def cpu_marks(log):

@@ -257,7 +257,8 @@ Fitted table 0.4 % off at 600 MHz
 
 The transistor ring ran at 597.3 MHz where the settling run's table said 600.0 MHz (N = 24, tt), before any update,
 because the chord across tuning points 60 mV apart lies above the curve. One more ring now runs at the estimated
-lock point for 80 ns, and the fit error is under 0.03 %.
+lock point (for 80 ns at first, now 40 ns, whose last 20 ns read within 0.002 % of the 80 ns run at both N and
+every corner), and the fit error is under 0.03 %.
 
 Tuning runs read the ring slow
 ------------------------------
@@ -393,3 +394,85 @@ The symmetric amplifier with 3.4 pF on vbn peaked by 7.9 times in vbn over vctrl
 for the old amplifier, because both input paths now pass a mirror pole of 100 to 250 MHz where the old one passed
 half the signal around its mirror. vbn now carries 17 pF, which gives 1.07 at worst in a hand AC run at five points.
 
+
+ngspice ran two threads a run
+-----------------------------
+
+The benches were meant to run ngspice on one thread, but ngspice 45 evaluates devices on two OpenMP threads unless
+``num_threads`` is set, and it ignores ``OMP_NUM_THREADS``. The second thread spins, so a ring tuning deck took
+7.3 CPU s against 5.9 with one thread, for byte-identical output. Every deck that the command benches write now
+sets ``num_threads=1`` in its control section.
+
+Tuning at -40 and 125 C read up to 1 % off
+------------------------------------------
+
+When the model bench's tuning runs were shortened, the tables at -40 and 125 C moved by up to 1 % (band 1, -40 C,
+tt). Each band's middle ring there started from the corner's snapshot without the shift of its still point, so it
+rang for about ten periods, and the two-period settling check passed on a swing of that ringing (323.2 MHz against
+320.1 MHz after 40 periods). The snapshot now moves with its still point, and settling is judged on the mean of two
+periods.
+
+Pump sweep fell back on source stepping at ff
+---------------------------------------------
+
+The model bench's pump deck took 35 CPU s at ff against 8 at tt. With 100 mV steps, Newton failed at most points of
+the nine-pump DC sweep, and each failure fell back on source stepping. Sweeping in 50 mV steps and keeping every
+other point gives the same table within 1e-5 at a quarter of the CPU.
+
+Detector's arming keeper fought its pull-up
+-------------------------------------------
+
+The first lean detector drew 61 uW against 9.3 uW before. The NMOS keeper that holds ``arm`` low after a clear was
+gated by ``firedb`` alone, so it was on for the whole low half of the reference and fought the arming PMOS stack.
+A series NMOS gated by the flop's clock now lets go while the clock is low, and the detector draws 6.9 uW at tt.
+
+Detector's operating point halfway round the reset loop
+-------------------------------------------------------
+
+With weak keepers on ``firedb``, the model bench stopped with "the detector gave no UP pulse when both inputs rose
+together". Its edge deck started with ``rst`` low, and gmin stepping settled on the reset loop's midpoint (clr
+0.58 V, up 1.07 V, dn 0.95 V), which exists because the loop has an odd number of inversions. The ``firedb``
+keeper is now as wide as the inverter it holds, which gives a clean operating point at tt, ss, ff and at both ends
+of the temperature range, and the edge deck now holds ``rst`` until 400 ps before its edges.
+
+Detector's output pair swap moved the loop's offset
+---------------------------------------------------
+
+The first lean detector drove UP and DN through the pass gate and UPB and DNB through plain inverters. The settled
+offset at N = 24 and tt went from -23 to -70 ps, although the pulse widths matched within 1 ps. A hand deck with the
+real pumps showed 1.08 fC more charge into vc an update, from the changed edge shapes on the vc-side switch gates
+(UPB and DN). With the pass gate back on the complement outputs the difference is 0.22 fC, and the offset -37 ps.
+
+Counter preset lost through its stack nodes
+-------------------------------------------
+
+The first divider run with the TSPC counter preset only the count outputs, the second-stage nodes and the inverters.
+Stack nodes left at 0 V jumped in the first picosecond and lifted the floating count nodes (d0 from 0 to 0.66 V)
+through the gates they share, the prescaler's start clocked a corrupted count, and count_n12 read 8.55 at tt. Every
+counter node is now preset, stacks included, and the divider decks start from an operating point with those nodes
+held (``rshunt=1e12``), because with ``uic`` the floating nodes still moved by up to 0.7 V at the first step.
+
+TSPC counter output dipped while holding a one
+----------------------------------------------
+
+At ff, N = 13 and 325 MHz, one divider period held 29 clocks. At an edge where d3 should stay high, its output
+stack discharged it before the first stage had fallen, and the dip reached bit 3's input through d3's inverter and
+stalled the first stage half-way, so the flop latched a zero. The second stage is now 2 um and the output stage
+0.75 um (1 um in the load flop), and d3's deepest dip is 0.2 to 0.23 V at every corner.
+
+Divider case with KLU stopped
+-----------------------------
+
+With ``.option klu`` the divider case at N = 12, 300 MHz and tt stopped at 137 ns with "Timestep too small" on node
+outp, and took more Newton iterations than the default solver (9686 against 8504). Factoring is under 5 % of the
+divider's CPU, so the divider decks stay on the default solver.
+
+Settling run with a long maximum step
+-------------------------------------
+
+To save CPU the settling run's maximum step was raised from 400 ps. At 2 ns (N = 24, tt) only 99 reference cycles
+were paired, the first offset moved from -2.087 to -2.143 ns and the step error rose to 94 %, because the fitted fb
+edge is an algebraic source with no charge of its own, so the step control barely sees it. At 1 ns and 800 ps the
+loop held but settled_pp_ps moved by 1.8 and 1.3 ps, and at 600 ps the first offset at ff moved by 2.9 ps. At
+500 ps every figure held with the old detector, but with the set/clear detector the run at N = 12 and tt stopped
+at 129 ns with "Timestep too small" as an fb edge began, so the step stays at 400 ps.

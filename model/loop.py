@@ -7,8 +7,14 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 # Largest move of vc or vx on one linearisation. The tuning slope, MR's conductance, I_R's static value and the
-# pump currents are re-linearised at every event and after every such move.
+# pump currents are re-linearised at every event that can change them and after every such move. The divider's
+# crossing changes nothing until its fb edge arrives, so the step after it goes on with the same linearisation.
 LINEARISE_V = 5e-3
+# The blocks' terms are reused while vc and vx lie within REUSE_V of their point (a tenth of LINEARISE_V) and the
+# temperature within REUSE_C (the ring moves by up to 5e-6 of its frequency a millikelvin). In lock that saves about
+# half the table lookups, and it moves the fb edges of a 2 ns step response by under 0.2 ps.
+REUSE_V = 5e-4
+REUSE_C = 1e-3
 HALVINGS = 30
 NEWTON_STEPS = 20
 
@@ -174,6 +180,26 @@ class Flow:
         return [w_end + r * vx_end, vx_end, ir_end / scale, theta_end]
 
 
+class Blocks:
+    """Tuning, bias, MR, leakage and pump terms at one linearisation point (vc, vx, temperature)."""
+
+    def __init__(self, parameters, key, vc, vx, temperature):
+        self.p, self.key = parameters, key
+        self.vc, self.vx, self.temperature = vc, vx, temperature
+        ratio, band, on = key
+        self.leak = parameters.leakage(vc)
+        self.mr = parameters.mr_terms(vx, temperature)
+        self.bias = parameters.bias_terms(vc, ratio, band, temperature) if on else None
+        self.tuning = parameters.tuning_terms(vc, band, temperature) if on else None
+        self._pumps = {}
+
+    def pump(self, name, voltage, icp):
+        found = self._pumps.get(name)
+        if found is None:
+            found = self._pumps[name] = self.p.pump(name, voltage, icp)
+        return found
+
+
 @dataclass
 class Controls:
     """pll_core's control pins as the controller drives them, held for one reference cycle."""
@@ -294,6 +320,8 @@ class Loop:
         self.target = None if self.controls.div_rst else self.p.first_edge_clocks
         self.monitor = Monitor(parameters.monitor)
         self.held_pfd = bool(self.controls.pfd_rst)
+        self._carried = None
+        self._last_blocks = None
         p = parameters
         self._inverse = np.linalg.inv(np.array([[p.c1 + p.c2, -p.c1], [-p.c1, p.c1 + p.cx]])).tolist()
 
@@ -313,25 +341,23 @@ class Loop:
         """x' = A x + b, with x = (vc, vx, I_R, theta), linearised at the present state."""
         p, c = self.p, self.controls
         vc, vx = self.state[0], self.state[1]
-        temp = self.temperature(self.time)
         on = bool(c.en)
-        if on:
-            icp, ir_static, slope = p.bias_terms(vc, c.ratio, c.band, temp)
-        else:
-            icp = 0.0
+        blocks = self._blocks(vc, vx, self.temperature(self.time))
+        vc, vx = blocks.vc, blocks.vx
+        icp, ir_static, slope = blocks.bias if on else (0.0, 0.0, 0.0)
         pumping = on and c.cp_en
-        into_vc = p.leakage(vc)
+        into_vc = blocks.leak
         into_vx = 0.0
         if pumping and self.up:
-            into_vc += p.pump("cp1_up", vc, icp)
-            into_vx += p.pump("cp2_up", vx, icp)
+            into_vc += blocks.pump("cp1_up", vc, icp)
+            into_vx += blocks.pump("cp2_up", vx, icp)
         if pumping and self.dn:
-            into_vc -= p.pump("cp1_dn", vc, icp)
-            into_vx -= p.pump("cp2_dn", vx, icp)
+            into_vc -= blocks.pump("cp1_dn", vc, icp)
+            into_vx -= blocks.pump("cp2_dn", vx, icp)
 
         # i_c = kc + gc vc, i_x = kx + gx vx + I_R
         kc, gc = into_vc, 0.0
-        current, conductance = p.mr_terms(vx, temp)
+        current, conductance = blocks.mr
         kx, gx = into_vx - current + conductance * vx, -conductance
         if c.preset:
             tap, resistance = p.preset[c.preset]
@@ -346,17 +372,29 @@ class Loop:
             rate = 2 * math.pi * p.ir_pole(c.ratio)
             a[2][0], a[2][2] = rate * slope, -rate
             b[2] = rate * (ir_static - slope * vc)
-            frequency, kvco = p.tuning_terms(vc, c.band, temp)
+            frequency, kvco = blocks.tuning
             a[3][0] = kvco
             b[3] = frequency - kvco * vc
         return Flow(a, b, reducible=not c.preset and on)
+
+    def _blocks(self, vc, vx, temperature):
+        """The blocks' terms at (vc, vx, temperature), or the last ones found if they lie within REUSE_V and REUSE_C."""
+        c, last = self.controls, self._last_blocks
+        key = (c.ratio, c.band, c.en)
+        if (last is not None and last.key == key and abs(vc - last.vc) <= REUSE_V and abs(vx - last.vx) <= REUSE_V
+                and abs(temperature - last.temperature) <= REUSE_C):
+            return last
+        self._last_blocks = Blocks(self.p, key, vc, vx, temperature)
+        return self._last_blocks
 
     # Integration between events
 
     def _advance(self, stop):
         """Run to stop, or to the divider's target phase if it comes first; returns that crossing's time or None."""
+        carried, self._carried = self._carried, None
         while self.time < stop:
-            flow = self._system()
+            flow = carried or self._system()
+            carried = None
             rate = flow.rate(self.state)
             speed = max(abs(rate[0]), abs(rate[1]), 1e-30)
             dt = min(stop - self.time, LINEARISE_V / speed)
@@ -372,6 +410,7 @@ class Loop:
                 self.state = flow.propagate(self.state, crossing)
                 self.state[3] = self.target
                 self.time += crossing
+                self._carried = flow
                 return self.time
             self.state = after
             self.time += dt
@@ -418,8 +457,17 @@ class Loop:
         # a flop's release is due only while it is still set, because with unequal reset delays the earlier one
         # has passed while the detector still waits for the later
         times += [t for t, on in ((self.up_off, self.up), (self.dn_off, self.dn)) if t is not None and on]
-        times += [check for _, _, check in self.wide_checks]
+        # A width check can clear near only while its pulse is still on and due to outlast it, so any other check
+        # ends no step. In lock that saves two of the seven linearisations a cycle.
+        times += [check for flop, since, check in self.wide_checks if self._may_stay_on(flop, since, check)]
         return times
+
+    def _may_stay_on(self, flop, since, check):
+        if flop == "up":
+            on, started, off = self.up, self.up_since, self.up_off
+        else:
+            on, started, off = self.dn, self.dn_since, self.dn_off
+        return on and started == since and (off is None or off > check)
 
     def _handle(self, now):
         tolerance = 1e-15

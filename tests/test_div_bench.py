@@ -22,48 +22,65 @@ def edges(*clocks):
 
 
 def test_thirteen_clocks_every_period():
-    counts, wrong = div_bench.fb_periods(edges(13, 13, 13), CLOCK, 13)
+    counts, wrong = div_bench.fb_periods(edges(13, 13, 13), CLOCK, 13, periods=3)
     assert counts == pytest.approx([13, 13, 13])
     assert wrong == 0
 
 
 def test_a_missed_divide_by_three_is_one_wrong_period():
-    counts, wrong = div_bench.fb_periods(edges(13, 12, 13), CLOCK, 13)
+    counts, wrong = div_bench.fb_periods(edges(13, 12, 13), CLOCK, 13, periods=3)
     assert counts[1] == pytest.approx(12)
     assert wrong == 1
 
 
 def test_twelve_clocks_are_wrong_for_thirteen_and_right_for_twelve():
-    assert div_bench.fb_periods(edges(12, 12, 12), CLOCK, 13)[1] == 3
-    assert div_bench.fb_periods(edges(12, 12, 12), CLOCK, 12)[1] == 0
+    assert div_bench.fb_periods(edges(12, 12, 12), CLOCK, 13, periods=3)[1] == 3
+    assert div_bench.fb_periods(edges(12, 12, 12), CLOCK, 12, periods=3)[1] == 0
 
 
 def test_half_and_double_periods_are_wrong():
-    assert div_bench.fb_periods(edges(12, 24, 12), CLOCK, 24)[1] == 2
-    assert div_bench.fb_periods(edges(24, 12, 24), CLOCK, 12)[1] == 2
+    assert div_bench.fb_periods(edges(12, 24, 12), CLOCK, 24, periods=3)[1] == 2
+    assert div_bench.fb_periods(edges(24, 12, 24), CLOCK, 12, periods=3)[1] == 2
 
 
 def test_a_runt_fb_edge_splits_a_period():
-    counts, wrong = div_bench.fb_periods(edges(24, 6.5, 17.5, 24), CLOCK, 24)
+    counts, wrong = div_bench.fb_periods(edges(24, 6.5, 17.5, 24), CLOCK, 24, periods=3)
     assert wrong == 2
     assert counts.size == 3
+    counts, wrong = div_bench.fb_periods(edges(6.5, 17.5, 24), CLOCK, 24)
+    assert counts == pytest.approx([6.5])
+    assert wrong == 1
 
 
 def test_only_the_first_periods_are_counted():
-    counts, wrong = div_bench.fb_periods(edges(23, 23, 23, 22), CLOCK, 23)
+    counts, wrong = div_bench.fb_periods(edges(23, 23, 23, 22), CLOCK, 23, periods=3)
     assert counts.size == 3
     assert wrong == 0
 
 
+def test_one_period_is_counted_by_default():
+    assert div_bench.PERIODS == 1
+    counts, wrong = div_bench.fb_periods(edges(23, 22), CLOCK, 23)
+    assert counts == pytest.approx([23])
+    assert wrong == 0
+    counts, wrong = div_bench.fb_periods(edges(22, 23), CLOCK, 23)
+    assert counts == pytest.approx([22])
+    assert wrong == 1
+
+
 def test_a_period_that_never_ended_is_wrong():
-    counts, wrong = div_bench.fb_periods(edges(24, 24), CLOCK, 24)
+    counts, wrong = div_bench.fb_periods(edges(24, 24), CLOCK, 24, periods=3)
     assert counts.size == 2
     assert wrong == 1
-    assert div_bench.fb_periods(edges(), CLOCK, 24)[1] == 3
+    assert div_bench.fb_periods(edges(), CLOCK, 24, periods=3)[1] == 3
+    counts, wrong = div_bench.fb_periods(edges(), CLOCK, 24)
+    assert counts.size == 0
+    assert wrong == 1
 
 
 def test_a_quarter_clock_off_is_wrong():
     assert div_bench.fb_periods(edges(12.3, 12, 12, 12), CLOCK, 12)[1] == 1
+    assert div_bench.fb_periods(edges(11.7, 12, 12, 12), CLOCK, 12)[1] == 1
     assert div_bench.fb_periods(edges(12.1, 12, 12, 12), CLOCK, 12)[1] == 0
 
 
@@ -84,7 +101,8 @@ def square(time, period, delay, high=0.5):
 
 def write_case(path, ratio, clocks):
     time = np.arange(0, (sum(clocks) + 8) * PERIOD, PERIOD / 40)
-    clock = square(time, PERIOD, 0.1 * PERIOD)
+    # edges halfway between samples, so that each crossing lands exactly on its edge
+    clock = square(time, PERIOD, 0.1125 * PERIOD)
     fb = np.zeros_like(time)
     for start in 2.3e-9 + PERIOD * np.cumsum([0, *clocks]):
         fb[(time >= start) & (time < start + 3 * PERIOD)] = 1.2
@@ -96,11 +114,15 @@ def write_case(path, ratio, clocks):
 
 def test_a_case_file_by_hand(tmp_path):
     path = tmp_path / "n13.dat"
-    write_case(path, 13, [13, 12, 13])
+    write_case(path, 13, [12, 13, 13])
     counts, wrong, clock_hz = div_bench.count_case(path, 1.2, 13, CLOCK)
-    assert counts == pytest.approx([13, 12, 13], abs=0.05)
+    assert counts == pytest.approx([12], abs=0.05)
     assert wrong == 1
     assert clock_hz == pytest.approx(CLOCK, rel=1e-3)
+    write_case(path, 13, [13, 12, 13])
+    counts, wrong, _ = div_bench.count_case(path, 1.2, 13, CLOCK)
+    assert counts == pytest.approx([13], abs=0.05)
+    assert wrong == 0
 
 
 def test_the_clock_is_timed_over_the_counted_periods(tmp_path):
@@ -123,7 +145,20 @@ def test_the_clock_is_timed_over_the_counted_periods(tmp_path):
 def test_a_case_at_half_the_clock_is_all_wrong(tmp_path):
     path = tmp_path / "n12.dat"
     write_case(path, 12, [12, 12, 12])
-    assert div_bench.count_case(path, 1.2, 12, CLOCK / 2)[1] == 3
+    assert div_bench.count_case(path, 1.2, 12, CLOCK / 2)[1] == div_bench.PERIODS
+
+
+def test_a_case_whose_clock_stopped_fails(tmp_path):
+    path = tmp_path / "n12.dat"
+    write_case(path, 12, [12, 12])
+    text = path.read_text().splitlines()
+    rows = [text[0]]
+    for line in text[1:]:
+        time, clock, fb = (float(word) for word in line.split())
+        rows.append(f"{time:.6e} {clock if time < 6e-9 else 0.0:.6e} {fb:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(pllmeas.MeasureError):
+        div_bench.count_case(path, 1.2, 12, CLOCK)
 
 
 def test_a_missing_garbled_or_incomplete_case_fails(tmp_path):
@@ -273,19 +308,122 @@ class Stub:
         return "* models and cells"
 
 
+LOAD = ["xfbl_xff_xclkb_xp fbl_xff_clkb fb vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xff.xclkb.xp in pll_pfd"]
+
+
 def test_case_deck_starts_from_the_preset_count_with_the_gate_closed():
     drive = div_bench.ring_drive(*ring())
-    deck = div_bench.case_deck(Stub(), 13, 325e6, drive, "n13_own")
+    deck = div_bench.case_deck(Stub(), [("n13_own", 13, 325e6)], drive, LOAD, "cases_own")
     lines = deck.splitlines()
-    tran = next(line for line in lines if line.startswith(".tran")).split()
-    assert tran[-1] == "uic"
+    tran = next(line for line in lines if line.startswith("tran")).split()
+    assert tran[-1] != "uic"
+    assert any(line.startswith(".option") and "rshunt=1e12" in line for line in lines)
+    assert float(tran[1]) == pytest.approx(1 / (div_bench.STEPS_PER_CLOCK * 325e6), rel=1e-2)
     assert float(tran[2]) == pytest.approx((div_bench.PERIODS * 13 + div_bench.LEAD_CLOCKS) / 325e6, rel=1e-3)
-    start = dict(word[2:].split(")=") for word in next(line for line in lines if line.startswith(".ic")).split()[1:])
-    # count 3: c0 and c1 high, c2, c3 and the fb flop low, with fb's driver low
-    assert {node: float(volts) for node, volts in start.items() if node.split(".")[-1] in ("c0", "c1", "c2", "c3", "fbq")} == {
-        "xdiv.xcnt.c0": 1.2, "xdiv.xcnt.c1": 1.2, "xdiv.xcnt.c2": 0.0, "xdiv.xcnt.c3": 0.0, "xdiv.xcnt.fbq": 0.0}
-    assert float(start["fb"]) == 0.0 and float(start["xdiv.xcnt.fb1"]) == 1.2
+    start = {node: float(volts) for node, volts in
+             (word[2:].split(")=") for word in next(line for line in lines if line.startswith(".ic")).split()[1:])}
+    # count 2 held inverted (0010, so d1 alone low), with fb low and the prescaler's output high
+    assert [start[f"xdiv.xcnt.d{bit}"] for bit in range(4)] == [1.2, 0.0, 1.2, 1.2]
+    assert start["xdiv.xcnt.lb"] == 1.2 and start["xdiv.xcnt.l"] == 0.0
+    assert start["fb"] == 0.0
+    assert start["xdiv.out"] == 1.2 and start["xdiv.xpre.q1"] == 0.0
     assert next(line for line in lines if line.startswith("xobuf")).split()[3] == "0"
+    assert LOAD[0] in lines
+    assert not any(line.startswith("xpfd") for line in lines)
+
+
+def runs(deck):
+    """The alter lines and the tran line of each run in a case deck."""
+    found, alters = [], []
+    for line in deck.splitlines():
+        if line.startswith("alter"):
+            alters.append(line)
+        elif line.startswith("tran"):
+            found.append((alters, line.split()))
+            alters = []
+    return found
+
+
+def test_case_deck_sets_each_run_to_its_own_n_and_clock():
+    drive = div_bench.ring_drive(*ring())
+    cases = [("n24_own", 24, 600e6), ("n13_own", 13, 325e6)]
+    deck = div_bench.case_deck(Stub(), cases, drive, LOAD, "cases_own")
+    found = runs(deck)
+    assert len(found) == 2
+    for (name, ratio, clock_hz), (alters, tran) in zip(cases, found):
+        levels = {line.split()[1]: float(line.split()[-1]) for line in alters if line.startswith("alter vratio")}
+        assert levels == {f"vratio{bit}": 1.2 * (ratio >> bit & 1) for bit in range(5)}
+        fundamental = next(line for line in alters if line.startswith("alter @vp1[sin]")).split()
+        assert float(fundamental[6]) == pytest.approx(clock_hz, rel=1e-5)
+        assert float(tran[2]) == pytest.approx((div_bench.PERIODS * ratio + div_bench.LEAD_CLOCKS) / clock_hz, rel=1e-3)
+        assert f"wrdata {name}.dat v(clk_loc) v(fb)" in deck
+    # the sources in the netlist start at the first case's clock
+    assert "6.000000e+08" in next(line for line in deck.splitlines() if line.startswith("vp1 "))
+
+
+def test_ratio_pins_by_hand():
+    assert div_bench.ratio_pins(13, 1.2) == [("ratio4", 0.0), ("ratio3", 1.2), ("ratio2", 1.2), ("ratio1", 0.0),
+                                             ("ratio0", 1.2)]
+    assert [level for _, level in div_bench.ratio_pins(24, 1.2)] == [1.2, 1.2, 0.0, 0.0, 0.0]
+    for ratio in (-1, 32):
+        with pytest.raises(div_bench.BenchError):
+            div_bench.ratio_pins(ratio, 1.2)
+
+
+def test_sine_alters_match_the_stack():
+    values = cycle((1, 0.3, 0.0), (2, 0.1, -45.0))
+    stack = div_bench.sine_stack("p", "sp", values, 250e6)
+    alters = div_bench.sine_alters("p", values, 250e6)
+    assert len(alters) == len(stack)
+    for source, alter in zip(stack, alters):
+        name = source.split()[0]
+        assert alter.startswith(f"alter @{name}[sin] = [ ")
+        assert alter.split("[ ")[1].rstrip(" ]") == source.split("sin(")[1].rstrip(")")
+    assert float(div_bench.sine_alters("p", values, 500e6)[1].split()[6]) == pytest.approx(1e9)
+
+
+# fb load
+
+SUPPLIES = {"vdd": "vdd", "vss": "0"}
+
+
+def test_fb_load_copies_every_gate_on_the_pin():
+    copies = div_bench.gate_load((CASES / "div_fb_load.spice").read_text(), "toy_pfd", "fb", SUPPLIES)
+    found = {where: (drain, source, model, values["w"]) for where, drain, source, _, model, values in copies}
+    assert found == {
+        "xff.xclkb.xp": ("fbl_xff_clkb", "vdd", "sg13_lv_pmos", "0.6u"),
+        "xff.xclkb.xn": ("fbl_xff_clkb", "0", "sg13_lv_nmos", "0.3u"),
+        "xdummy.xclkb.xp": ("fbl_xdummy_clkb", "vdd", "sg13_lv_pmos", "0.6u"),
+        "xdummy.xclkb.xn": ("fbl_xdummy_clkb", "0", "sg13_lv_nmos", "0.3u"),
+        "xbuf.xp": ("fbl_fbb", "vdd", "sg13_lv_pmos", "2u"),
+        "xbuf.xn": ("fbl_fbb", "0", "sg13_lv_nmos", "0.5u"),
+    }
+    lines = div_bench.gate_load_lines(copies, "fb", "toy_pfd")
+    assert lines[0].split()[:7] == ["xfbl_xff_xclkb_xp", "fbl_xff_clkb", "fb", "vdd", "vdd", "sg13_lv_pmos", "w=0.6u"]
+    assert all(line.split()[2] == "fb" for line in lines)
+
+
+def test_fb_load_copies_a_stacked_gate_as_a_gate_capacitor():
+    copies = div_bench.gate_load((CASES / "div_fb_load.spice").read_text(), "toy_stack", "fb", SUPPLIES)
+    found = {where: (drain, source, bulk, model) for where, drain, source, bulk, model, _ in copies}
+    # the PMOS sits on a drain that no NMOS copy shares, the NMOS under another device
+    assert found == {"xpb": ("vdd", "vdd", "vdd", "sg13_lv_pmos"), "xnb": ("0", "0", "0", "sg13_lv_nmos")}
+
+
+def test_fb_load_refuses_what_it_cannot_copy():
+    text = (CASES / "div_fb_load.spice").read_text()
+    for cell in ("toy_pass", "toy_wire", "toy_expression", "absent"):
+        with pytest.raises(div_bench.BenchError):
+            div_bench.gate_load(text, cell, "fb", SUPPLIES)
+    with pytest.raises(div_bench.BenchError):
+        div_bench.gate_load(text, "toy_pfd", "clk", SUPPLIES)
+    with pytest.raises(div_bench.BenchError):
+        div_bench.gate_load((CASES / "div_fb_load_unclosed.spice").read_text(), "toy_pfd", "fb", SUPPLIES)
+
+
+def test_fb_load_of_a_pin_with_no_gate_fails():
+    with pytest.raises(div_bench.BenchError):
+        div_bench.gate_load((CASES / "div_fb_load.spice").read_text(), "toy_pfd", "up", SUPPLIES)
 
 
 def test_ring_deck_starts_every_stage_from_its_snapshot():

@@ -117,21 +117,23 @@ def test_loop_deck_drives_reset_and_enable_through_kit_inverters():
 def fake_run(log, first_edge):
     def run_loop(setting, name, deck, ratio, counted=True):
         time = np.linspace(0, 600e-9, 60001)
-        fb = np.where((time % 40e-9) > 20e-9, 1.2, 0.0) * (time > first_edge - 20e-9)
+        fb = np.where(((time - first_edge) % 40e-9) < 20e-9, 1.2, 0.0) * (time >= first_edge)
         wave = {"time": time, "v(fb)": fb}
         return wave, np.array([1.0]), np.array([0.0]), np.array([24]), 1.0, log
     return run_loop
 
 
-@pytest.mark.parametrize("log, good", [
-    ("first_fb_s = 6.0E-08\n", True),
-    ("no edge reported\n", False),
-    ("first_fb_s = 6.0X-08\n", False),
-    ("first_fb_s = 2.0E-07\n", False),
+@pytest.mark.parametrize("log, first_edge, good", [
+    ("first_fb_s = 1.5E-08\n", 15e-9, True),
+    ("no edge reported\n", 15e-9, False),
+    ("first_fb_s = 1.5X-08\n", 15e-9, False),
+    ("first_fb_s = 5.5E-08\n", 15e-9, False),
+    ("first_fb_s = 6.0E-08\n", 60e-9, False),
 ])
-def test_transistor_run_needs_the_first_fb_edge_it_placed_the_reference_on(monkeypatch, log, good):
-    # fb rises first at 60 ns, inside the 67 ns search at N = 24
-    monkeypatch.setattr(pll_bench, "run_loop", fake_run(log, 60e-9))
+def test_transistor_run_needs_the_first_fb_edge_it_placed_the_reference_on(monkeypatch, log, first_edge, good):
+    # the search at N = 24 ends 20 ns in, so an edge at 15 ns is found and one at 60 ns (a counter that missed its
+    # preset) is refused
+    monkeypatch.setattr(pll_bench, "run_loop", fake_run(log, first_edge))
     ring = {node: 0.6 for node in pll_bench.RING_NODES}
     arguments = (Deck(), 24, 3, {"vc": 0.5}, ring, 10, -0.75e-9)
     if good:

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
@@ -100,3 +101,30 @@ def test_a_snapshot_moves_with_its_still_point():
     # twice the current over 0.6 V of swing against 0.8 V
     assert model_bench.scaled_estimate(300e6, slower, faster, 1.2) == pytest.approx(300e6 * 2 * 0.8 / 0.6)
     assert model_bench.scaled_estimate(800e6, faster, slower, 1.2) == pytest.approx(800e6 * 0.5 * 0.6 / 0.8)
+
+
+def test_every_other_point_of_a_sweep():
+    sweep = np.round(np.arange(0.1, 1.1001, 0.05), 4)
+    kept = model_bench.every_other({"v-sweep": sweep, "i(v1)": 2 * sweep}, 0.1)
+    assert kept["v-sweep"] == pytest.approx(np.arange(0.1, 1.1001, 0.1))
+    assert kept["i(v1)"] == pytest.approx(2 * kept["v-sweep"])
+    for wrong in (np.round(np.arange(0.1, 1.1001, 0.1), 4), sweep[:1]):
+        with pytest.raises(model_bench.CharacterisationError):
+            model_bench.every_other({"v-sweep": wrong, "i(v1)": wrong}, 0.1)
+
+
+def test_decks_run_on_one_thread():
+    assert model_bench.control(["run"])[:2] == [".control", "set num_threads=1"]
+
+
+def test_a_ring_settles_on_the_mean_of_two_periods():
+    period = 2e-9
+    alternating = period * (1 + 1e-3 * np.array([1, -1, 1, -1, 1]))
+    assert model_bench.settled(alternating)
+    for trend in (1, -1):
+        drifting = period * (1 + trend * 1.2e-3 * np.arange(5))
+        assert not model_bench.settled(drifting)
+        assert not model_bench.settled(drifting[::-1])
+    assert model_bench.settled(period * (1 + 0.4e-3 * np.arange(5)))
+    assert not model_bench.settled(np.array([period, period]))
+    assert not model_bench.settled(np.array([]))

@@ -253,3 +253,43 @@ def test_unequal_reset_delays_release_each_flop_at_its_own_time():
     assert model.up and not model.dn
     model.run_until(40e-9)
     assert not model.up and not model.dn and model.up_off is None
+
+
+def test_width_checks_that_cannot_clear_near_end_no_step(ideal):
+    model = loop.Loop(ideal, loop.Controls(ratio=24, band=1, cp_en=0), vc=0.55)
+    model.target = None
+    model._set_flop("up", 0.0)
+    assert 1e-9 in model._events()
+    model._set_flop("dn", 0.2e-9)
+    # both set, so UP drops at reset_up and DN at 0.2 ns + reset_dn, both before their 1 ns checks
+    assert not [time for time in model._events() if time >= 1e-9]
+    model.run_until(40e-9)
+    assert model.near == 1 and not model.wide_checks
+
+
+def test_pruned_events_and_carried_steps_track_the_full_stepping(ideal, monkeypatch):
+    """A step response with every width check as an event and a fresh linearisation after every crossing
+    against the model as it runs: the same fb edges within 0.1 ps of a 2 ns step (70 fs when written)."""
+    point = linear.operating_point(ideal, 24)
+    _, lean = loop.step_response(ideal, 24, point.band, point.vc, 2e-9, 40)
+    full_advance = loop.Loop._advance
+
+    def fresh(self, stop):
+        self._carried = None
+        return full_advance(self, stop)
+
+    monkeypatch.setattr(loop.Loop, "_may_stay_on", lambda self, flop, since, check: True)
+    monkeypatch.setattr(loop.Loop, "_advance", fresh)
+    _, full = loop.step_response(ideal, 24, point.band, point.vc, 2e-9, 40)
+    assert np.max(np.abs(lean - full)) < 1e-13
+    assert np.max(np.abs(full)) > 0.1e-9
+
+
+def test_reused_block_terms_move_a_step_response_by_under_a_picosecond(ideal, monkeypatch):
+    point = linear.operating_point(ideal, 24)
+    _, reused = loop.step_response(ideal, 24, point.band, point.vc, 2e-9, 40)
+    monkeypatch.setattr(loop, "REUSE_V", 0.0)
+    monkeypatch.setattr(loop, "REUSE_C", 0.0)
+    _, fresh = loop.step_response(ideal, 24, point.band, point.vc, 2e-9, 40)
+    assert np.max(np.abs(reused - fresh)) < 1e-12
+    assert np.max(np.abs(fresh)) > 0.1e-9

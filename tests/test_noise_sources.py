@@ -237,3 +237,13 @@ def test_the_frozen_ring_gets_its_free_nodes_as_a_nodeset():
     nodeset = [line for line in deck.splitlines() if line.startswith(".nodeset")]
     assert nodeset == [".nodeset v(xvco.tail1)=0.21000 v(xvco.vbn_amp)=0.55000"]
     assert deck.count("noise v(sp) vctl") == 2
+
+
+def test_every_deck_runs_on_one_thread():
+    snapshot = {node: 0.6 for node in ns.RING_NODES}
+    decks = [ns.converter_deck(Held(), 2, 0.6), ns.kick_deck(Held(), 2, 0.6, 0.5, 0.45, 1.6e-9)[0],
+             ns.frozen_deck(Held(), 2, 0.55, 0.45, [snapshot], {}), ns.pump_deck(Held(), 24, 2, 0.6, 0.45),
+             ns.edge_deck(Held()), ns.gate_deck(Held())]
+    for deck in decks:
+        lines = deck.splitlines()
+        assert lines[lines.index(".control") + 1] == "set num_threads=1"

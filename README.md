@@ -144,7 +144,7 @@ rise back to vc, a positive feedback path with a gain of about 0.5 at N = 12. Th
 
 | Cell | Function | Testbench (bench name) | Figures at tt |
 |---|---|---|---|
-| `pll_pfd` | NAND-reset PFD, 310 ps reset pulse (bench `model` at tt), `near` flag, reset input | `bench/pll_pfd.sp` (`pfd`) | gain 1.08 at ±200 ps, +6 ps at zero offset |
+| `pll_pfd` | reset PFD with two set/clear stages (69 MOS), 308 ps reset pulse, `near` flag, reset input | `bench/pll_pfd.sp` (`pfd`) | gain 1.06 at ±200 ps, −0.8 ps at zero offset |
 | `pll_cp` | CP1 and CP2 (4:1), current steering, folded-cascode dump amplifiers | `bench/pll_cp.sp` (`cp`) | 1.2 % UP/DN mismatch over the window, 0.08 fC an update, 0.42 mW |
 | `pll_bias` | copies I_T from vbn through band-switched legs, ÷N mirrors, low-passed I_R | `bench/pll_bias.sp` (`bias`) | Icp 13.9 µA, I_R 46.6 µA at N = 24 (band 3), I_R pole 39 kHz |
 | `pll_lf` | C1 50 pF, C2 3 pF, MR, preset ladder | `bench/pll_lf.sp` (`lf`) | R = 2.68 kΩ, preset settles in 240 ns (370 ns at ss) |
@@ -152,7 +152,7 @@ rise back to vc, a positive feedback path with a gain of about 0.5 at N = 12. Th
 | `pll_vco` | four symmetric-load stages, replica bias, two band bits | `bench/pll_vco.sp` (`ring`) | 4.8 mW at 534 MHz (band 2) |
 | `pll_obuf` | differential-to-CMOS, retimed fabric gate into 1 pF | `bench/pll_obuf.sp` (`obuf`) | duty 49.9 %, 1.9 mW, no pulse under 0.83 ns on disable |
 | `pll_prescaler` | TSPC ÷2/3 | `bench/pll_prescaler.sp` (`prescaler`) | ÷2 and ÷3 at 1.15 GHz, 114 ps hold margin at 300 MHz |
-| `pll_counter` | 4-bit down counter, one ÷3 cycle for odd N | `bench/pll_counter.sp` (`counter`) | N = 12 and 13 |
+| `pll_counter` | 4-bit TSPC down counter (108 MOS), one ÷3 cycle for odd N | `bench/pll_counter.sp` (`counter`) | N = 12 and 13, and N = 13 on a 6.7 ns clock phase |
 | `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles | `bench/pll_fmon.sp` (`fmon`) | 384 counts at 600 MHz |
 
 `spice/pll_div.spice` (prescaler and counter) and `spice/pll_core.spice` (everything) are the levels above. Each
@@ -247,7 +247,8 @@ integrated from the tuning table f(vc, band, T). The events are the reference ed
 within the step by its phase), the end of each detector pulse and its reset pulse. Each pump delivers its own
 measured I(v) for UP and DN, MR follows its measured I-V (it cuts off on long DN pulses at ss, which a fixed R
 would miss), I_R reaches MR through the mirror's low-pass, and the preset drives vc through its source resistance.
-The tables, the pump currents and MR's conductance are linearised again after every 5 mV of vc or vx.
+The tables, the pump currents and MR's conductance are linearised again at every detector event and after every
+5 mV of vc or vx. A point within 0.5 mV and 1 mK of the last one reuses its table lookups.
 
 | File | Contents |
 |---|---|
@@ -324,7 +325,7 @@ run and the monitor left out of the ten-cycle run, as described below.
 ## Run cost
 
 The first loop measured what a loop run costs, at tt on this machine (8 cores, with up to eight ngspice runs at
-once, one thread each). The whole transistor deck holds 1665 transistors and took about 52 ms of CPU a time point.
+once). The whole transistor deck then held 1665 transistors and took about 52 ms of CPU a time point.
 A 60 ns piece of it took 213 CPU seconds, so 120 reference cycles at N = 24 (about 150,000 time points at 50 steps
 a VCO cycle) would take about two CPU hours. Both loop benches therefore use the two-run form, the N = 12 run first
 and then the N = 24 run:
@@ -334,11 +335,19 @@ and then the N = 24 run:
    PFD, pumps, bias and filter on transistors. `locked_cycles`, the offsets, `settled_pp_ps` and the step
    comparison come from this run.
 2. Ten reference cycles with every loop block on transistors, started at the settled vc, vx and I_R gate with the
-   ring running from a snapshot and fb 0.75 ns late. The pumps are on from the start, and `pfd_rst` is released
+   ring running from a snapshot, the divider preset at a count of 2 so that fb first rises two or three clock
+   cycles in, and fb 0.75 ns late. The pumps are on from the start, and `pfd_rst` is released
    through a kit inverter 0.3 ns after a falling reference edge, as the controller does. The run must show N clock
    cycles in every fb period (`count_errors = 0`) and a correction of the right sign: vc must rise while fb is late
    (`correction_sign_errors = 0`). `power_mw` and `fit_error_pct` (the transistor ring's mean frequency against the
    fitted table at the same vc) come from this run. The monitor, held in reset and outside the loop, is left out.
+
+Nearly all of a loop run's CPU (85 to 90 %) goes into evaluating the transistors at each Newton iteration, so the
+loop's cost follows the transistor count. The detector (69 transistors, set/clear stages in place of four
+master-slave flops) and the counter (108, TSPC flops) were redrawn for it, which took the transistor run from about
+920 transistors to about 720 and the settling run from about 360 to about 280. ngspice 45 also evaluates devices
+on two threads unless told otherwise, and the spinning second thread cost 12 to 40 % more CPU for the same output,
+so every deck sets `num_threads=1`.
 
 Each bench prints its own CPU time, the CPU of the ngspice runs it starts. The table below is from the CI run
 named under Results, with up to eight benches at once on eight cores, which lengthens each run's CPU time.

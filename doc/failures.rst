@@ -127,7 +127,7 @@ a millionth of the pump current), and the operating point converges at every cor
 Whole transistor loop too slow for CI
 -------------------------------------
 
-The whole transistor deck holds 1665 transistors (788 of them in the monitor) and took 52 ms a time point on this
+The whole transistor deck held 1665 transistors (788 of them in the monitor) and took 52 ms a time point on this
 machine under load, so 120 reference cycles at N = 24 (about 150,000 time points) would take about two hours of
 CPU. Both loop benches therefore use the two-run form: a settling run with the oscillator and dividers fitted in
 the phase domain, and ten transistor cycles started in lock.

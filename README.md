@@ -42,47 +42,47 @@ wire loads (`cparasitic`), or from the loop model with its parameters measured o
 extracted layout, because nothing is drawn yet.
 
 The rows below are from one `signoff run signoff/pll.toml`, through `.ci/run` on a clean clone at commit
-c894c21, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
+42bd7c6, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
 with its blocks measured at that corner), the lock rows from the loop benches' settling runs, the in-lock rows,
 fit error and power from their transistor runs, and the model agreement from the model run against the settling
 run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 300 MHz | 180.9 | 140.2 | 236.5 | `vco` |
-| range_high | ≥ 600 MHz | 1014 | 698.2 | 1518 | `vco` |
-| band_overlap | ≥ 5 % | 56.14 | 44.31 | 79.66 | `vco` |
-| band_margin | ≥ 10 % | 23.6 | 16.36 | 21.18 | `vco` |
-| peaking_300 | ≤ 2 dB | 1.333 | 1.08 | 1.711 | `model` |
-| peaking_600 | ≤ 2 dB | 1.298 | 1.031 | 1.479 | `model` |
-| bandwidth | ≤ 2.5 MHz | 1.737 | 1.839 | 2.063 | `model` |
-| bandwidth_tracking | ≤ 20 % | 13.21 | 12.62 | 15.87 | `model` |
-| damping_constant | ≤ 20 % | 8.283 | 5.139 | 14.96 | `model` |
-| jitter | ≤ 15 ps | 8.166 | 9.832 | 7.634 | `model` |
-| jitter_stretch | ≤ 12 ps | 8.166 | 9.832 | 7.634 | `model` |
+| range_low | ≤ 300 MHz | 180.8 | 140.2 | 236.4 | `vco` |
+| range_high | ≥ 600 MHz | 1014 | 698.1 | 1518 | `vco` |
+| band_overlap | ≥ 5 % | 56.19 | 44.37 | 79.76 | `vco` |
+| band_margin | ≥ 10 % | 23.59 | 16.35 | 21.2 | `vco` |
+| peaking_300 | ≤ 2 dB | 1.33 | 1.078 | 1.707 | `model` |
+| peaking_600 | ≤ 2 dB | 1.3 | 1.029 | 1.478 | `model` |
+| bandwidth | ≤ 2.5 MHz | 1.736 | 1.837 | 2.057 | `model` |
+| bandwidth_tracking | ≤ 20 % | 13.29 | 12.78 | 15.88 | `model` |
+| damping_constant | ≤ 20 % | 7.994 | 5.076 | 14.7 | `model` |
+| jitter | ≤ 15 ps | 8.155 | 9.821 | 7.631 | `model` |
+| jitter_stretch | ≤ 12 ps | 8.155 | 9.821 | 7.631 | `model` |
 | ramp_lock_300 | ≤ 0 cycles | 0 | 0 | 0 | `model` |
 | ramp_band_300 | ≤ 0 changes | 0 | 0 | 0 | `model` |
 | ramp_lock_600 | ≤ 0 cycles | 0 | 0 | 0 | `model` |
 | ramp_band_600 | ≤ 0 changes | 0 | 0 | 0 | `model` |
-| lock_tt | ≥ 10 cycles | 44 | – | – | `loop_n24` |
-| lock_600 | ≥ 10 cycles | 44 | 37 | 55 | `loop_n24` |
-| lock_300 | ≥ 10 cycles | 46 | 35 | 61 | `loop_n12` |
+| lock_tt | ≥ 10 cycles | 45 | – | – | `loop_n24` |
+| lock_600 | ≥ 10 cycles | 45 | 31 | 56 | `loop_n24` |
+| lock_300 | ≥ 10 cycles | 48 | 36 | 61 | `loop_n12` |
 | in_lock_count_300 | ≤ 0 cycles | 0 | 0 | 0 | `loop_n12` |
 | in_lock_count_600 | ≤ 0 cycles | 0 | 0 | 0 | `loop_n24` |
 | in_lock_sign_300 | ≤ 0 runs | 0 | 0 | 0 | `loop_n12` |
 | in_lock_sign_600 | ≤ 0 runs | 0 | 0 | 0 | `loop_n24` |
 | divider_count | ≤ 0 periods | 0 | 0 | 0 | `div` |
-| power | ≤ 30 mW | 9.56 | – | – | `loop_n24` |
-| model_agreement_300 | ≤ 20 % | 4.326 | 4.155 | 4.15 | `loop_n12` |
-| model_agreement_600 | ≤ 20 % | 5.033 | 4.159 | 5.881 | `loop_n24` |
+| power | ≤ 30 mW | 9.542 | – | – | `loop_n24` |
+| model_agreement_300 | ≤ 20 % | 9.631 | 9.23 | 11.72 | `loop_n12` |
+| model_agreement_600 | ≤ 20 % | 10.03 | 8.212 | 15.11 | `loop_n24` |
 | logic_reset | ≤ 0 outputs | 0 (no corner) | – | – | `logic` |
-| fit_error_300 | ≤ 0.2 % | 0.0269 | 0.02135 | 0.01045 | `loop_n12` |
-| fit_error_600 | ≤ 0.2 % | 0.02031 | 0.03031 | 0.0255 | `loop_n24` |
+| fit_error_300 | ≤ 0.2 % | 0.02712 | 0.0278 | 0.01587 | `loop_n12` |
+| fit_error_600 | ≤ 0.2 % | 0.01909 | 0.03285 | 0.02645 | `loop_n24` |
 | logic_lint | ≤ 0 warnings | 0 (no corner) | – | – | `logic` |
 | logic_latches | ≤ 0 latches | 0 (no corner) | – | – | `logic` |
 
 The model-row fault (`tests/faults/icp_band_leg.patch`, a band leg of the pump current switched by the wrong band
-decode) is caught by bandwidth_tracking, which reads 23.6, 22.6 and 23.6 % at tt, ss and ff with it in the same
+decode) is caught by bandwidth_tracking, which reads 23.7, 22.8 and 23.5 % at tt, ss and ff with it in the same
 run. Every other row of the specification is open and listed in `signoff/pending`: static phase error, reference
 spur, self-test, the logic bench and the flow.
 
@@ -92,17 +92,20 @@ The loop benches print more than their rows. These figures are from the same run
 |---|---|---|---|---|---|---|---|
 | band | 2 | 3 | 1 | 0 | 1 | 0 | tuning |
 | vc at lock (V) | 0.664 | 0.648 | 0.620 | 0.586 | 0.563 | 0.419 | tuning |
-| mean fb − ref, last 10 cycles (ps) | −22.7 | −7.9 | −24.0 | −17.2 | −8.8 | −19.2 | settling |
-| peak-to-peak, last 16 cycles (ps) | 3.0 | 3.6 | 0.7 | 1.0 | 4.4 | 0.3 | settling |
-| model against settling run, first 60 cycles (%) | 5.0 | 4.2 | 5.9 | 4.3 | 4.2 | 4.2 | settling and model |
-| fit error (%) | 0.020 | 0.030 | 0.026 | 0.027 | 0.021 | 0.010 | transistor |
-| vc drift over ten cycles (mV) | 0.57 | 0.49 | 0.59 | 0.55 | 0.38 | 0.44 | transistor |
+| mean fb − ref, last 10 cycles (ps) | −37.2 | −21.8 | −53.1 | −33.6 | −20.0 | −48.6 | settling |
+| peak-to-peak, last 16 cycles (ps) | 0.9 | 5.0 | 0.9 | 1.6 | 2.7 | 0.6 | settling |
+| model against settling run, first 60 cycles (%) | 10.0 | 8.2 | 15.1 | 9.6 | 9.2 | 11.7 | settling and model |
+| fit error (%) | 0.019 | 0.033 | 0.026 | 0.027 | 0.028 | 0.016 | transistor |
+| vc drift over ten cycles (mV) | 0.63 | 0.56 | 0.61 | 0.52 | 0.44 | 0.47 | transistor |
 | fb periods with other than N clocks | 0 | 0 | 0 | 0 | 0 | 0 | transistor |
 | correction of the wrong sign | 0 | 0 | 0 | 0 | 0 | 0 | transistor |
-| power (mW) | 9.56 | 9.56 | 9.59 | 4.90 | 4.49 | 5.31 | transistor |
+| power (mW) | 9.54 | 9.54 | 9.57 | 4.89 | 4.48 | 5.31 | transistor |
 
 The mean offset is the loop's own static offset in the settling run, without the pump mismatch term, so it is not
-the static phase error row. The lock transient below is the N = 24 settling run at tt, from a 2 ns phase step,
+the static phase error row. It grew with the set/clear detector (from −22.7 to −37.2 ps at N = 24 and tt, and
+from −24.0 to −53.1 ps at ff), because its edges on the vc-side switch gates put about 0.2 fC more into vc an
+update. The model holds the pumps' currents but not that charge, so its step error against the settling run rose
+from 4 to 6 % to 8 to 15 %. Both are listed (`pfd_offset`). The lock transient below is the N = 24 settling run at tt, from a 2 ns phase step,
 plotted by `bench/plot_lock.py` from the CI run above. `make lock` replaces it with the plot of the one-run deck.
 
 ![Lock transient](doc/lock_transient.png)
@@ -354,20 +357,21 @@ named under Results, with up to eight benches at once on eight cores, which leng
 
 | Bench | tt | ss | ff | Cap a run |
 |---|---|---|---|---|
-| `loop_n12` (tuning, settling, step comparison, transistor) | 1264 s (70, 480, 12, 702) | 1184 s (57, 480, 11, 637) | 1412 s (80, 534, 18, 780) | 14 min |
-| `loop_n24` (tuning, settling, step comparison, transistor) | 1651 s (74, 474, 17, 1087) | 1512 s (65, 494, 17, 936) | 1794 s (102, 469, 20, 1204) | 18 min |
-| `model` (blocks and noise, ramp) | 487 s (409, 78) | 493 s (410, 82) | 529 s (444, 85) | 5 min |
-| `div` | 442 s | 412 s | 517 s | 1.5 min |
-| `vco` | 123 s | 115 s | 145 s | 2 min |
+| `loop_n12` (tuning, settling, step comparison, transistor) | 962 s (52, 383, 13, 514) | 916 s (39, 386, 11, 479) | 998 s (69, 438, 16, 476) | 14 min |
+| `loop_n24` (tuning, settling, step comparison, transistor) | 1262 s (48, 360, 14, 840) | 1176 s (43, 371, 14, 748) | 1339 s (67, 366, 14, 891) | 18 min |
+| `model` (blocks and noise, ramp) | 417 s (354, 63) | 406 s (342, 65) | 425 s (358, 67) | 5 min |
+| `div` | 102 s | 91 s | 93 s | 1.5 min |
+| `vco` | 91 s | 85 s | 116 s | 2 min |
 | `logic` (no corner) | 2 s | | | |
-| fault `icp_band_leg` (bench `model` at each corner) | 351 s | 345 s | 369 s | |
+| fault `icp_band_leg` (bench `model` at each corner) | 368 s | 366 s | 379 s | |
 
-The whole run took about 219 CPU minutes (38 minutes of wall time on eight cores), over the 180 minutes that CI
-on two cores allows (`review_dr11`), and the loop, model and divider benches are over their own caps (`loop_cpu_budget`,
-`model_cpu_budget`, `div_cpu_budget`). The one-run deck is kept for `make lock`. It was run once at tt (N = 24,
-120 reference cycles, an earlier set of cells) and was stopped by the bench's time limit of 120 minutes, after
-about two CPU hours, before it finished. Its limit is now 360 minutes, and a finished run is an open item
-(`lock_one_run`).
+The whole run took about 160 CPU minutes (31 minutes of wall time on eight cores), under the 180 minutes that CI
+on two cores allows, against 219 before the detector, the counter and the benches were made cheaper. The loop
+benches are still 9 to 24 % over their own caps, the model bench about 40 % over its cap and the divider bench
+just over (`loop_cpu_budget`, `model_cpu_budget`, `div_cpu_budget`). The one-run deck is kept for `make lock`. It
+was run once at tt (N = 24, 120 reference cycles, an earlier set of cells) and was stopped by the bench's time
+limit of 120 minutes, after about two CPU hours, before it finished. Its limit is now 360 minutes, and a finished
+run is an open item (`lock_one_run`).
 
 ## Files
 

@@ -4,7 +4,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pllmeas  # noqa: E402
-from pll_bench import RING_NODES, divider_preset, ring_snapshot  # noqa: E402
+from pll_bench import ONE_THREAD, RING_NODES, BenchError, divider_preset, ngspice, ring_snapshot  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 25e6
@@ -36,12 +35,6 @@ LEAD_CLOCKS = 3.5
 SOURCE_POINTS = 32
 HARMONICS = 5
 RPPD_OHM_PER_SQUARE = 260.0
-NGSPICE_ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
-                            r"Too (few|many) parameters|could not find a valid modelname|no such vector|unknown subckt", re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 class Setting:
@@ -77,20 +70,11 @@ class Setting:
 
     def run(self, name, deck):
         """Run one deck in the bench's folder and add its CPU time."""
-        path, log = self.folder / f"{name}.sp", self.folder / f"{name}.log"
-        path.write_text(deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         try:
-            done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=self.folder,
-                                  stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        except OSError as error:
-            raise BenchError(f"ngspice did not start: {error}") from None
-        self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        text = log.read_text(errors="replace") if log.exists() else ""
-        found = NGSPICE_ERRORS.search(text + done.stdout)
-        if done.returncode != 0 or found:
-            reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-            raise BenchError(f"ngspice failed on {name}.sp ({reason}); see {log}")
+            ngspice(self, name, deck)
+        finally:
+            self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
 
 def figure(name, value, digits=5):
@@ -301,7 +285,7 @@ def converter_deck(setting, levels, name):
     """The V-V converter swept over the vc levels, for the rings' starting snapshots."""
     lines = [f"* converter levels at {setting.corner}", setting.includes(), ".option itl1=400",
              f"vdd vdd 0 {setting.vdd}", "vc vc 0 0.5", "xvv vc vctrl vdd vdd 0 pll_vv",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames",
              f"dc vc {min(levels) - 0.01:.4f} {max(levels) + 0.01:.4f} 0.005",
              f"wrdata {name}.dat v(vctrl)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -346,7 +330,7 @@ def ring_deck(setting, band, vc, vctrl, frequency_guess, cycles, name):
              "xw_outp outp 0 cparasitic c=3f", "xw_outn outn 0 cparasitic c=3f",
              ".ic " + " ".join(start),
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) i(vring)", "run",
+             ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn) i(vring)", "run",
              f"wrdata {name}.dat v(outp) v(outn) i(vring)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -406,10 +390,10 @@ def case_deck(setting, cases, drive, fb_load, name):
         "xdiv clk_loc ratio4 ratio3 ratio2 ratio1 ratio0 div_rst fb vdd 0 pll_div",
         "xw_fb fb 0 cparasitic c=23f",
         "* fb's load in pll_pfd, copied from the netlist. In pll_core fb reaches only these gates, and the whole",
-        "* detector, with ref held low, took 45 % of a case's CPU (N = 12 at 300 MHz and tt).",
+        "* flop detector used before (148 transistors), with ref held low, took 45 % of a case's CPU (N = 12, tt).",
         *fb_load,
         ".ic " + " ".join(f"v({node})={volts}" for node, volts in start.items()),
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(clk_loc) v(fb)",
+        ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames", "save v(clk_loc) v(fb)",
     ]
     for case, ratio, clock_hz in cases:
         period = 1 / clock_hz

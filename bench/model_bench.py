@@ -101,7 +101,7 @@ def run_deck(setting, name, body, outputs, levels=()):
 
 
 def control(lines):
-    return [".control", noise_sources.ONE_THREAD, "set wr_singlescale", "set wr_vecnames", *lines, ".endc"]
+    return [".control", pll_bench.ONE_THREAD, "set wr_singlescale", "set wr_vecnames", *lines, ".endc"]
 
 
 # Converter and rings

@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pll_bench  # noqa: E402
 import pllmeas  # noqa: E402
-from pll_bench import REFERENCE_HZ, RING_NODES, BenchError, ngspice  # noqa: E402
+from pll_bench import ONE_THREAD, REFERENCE_HZ, RING_NODES, BenchError, ngspice  # noqa: E402
 
 GRID = np.logspace(3, 8, 201)
 KINDS = ("vco_phase", "vc_voltage", "vc_current", "vx_current", "input_phase")
@@ -38,9 +38,6 @@ OUTLIERS = 2
 # Gate transitions between the last edge retimed on the ring and the pump switches, both inputs together:
 # buffer 3, prescaler 4, counter flop and fb buffer 5, detector flop and output inverters 6 on each side.
 EDGE_TRANSITIONS = 24
-# ngspice evaluates devices on two OpenMP threads unless told otherwise. The second thread spins while it waits,
-# which costs 12 to 15 % more CPU in a ring transient for the same result, and more on a busy machine.
-ONE_THREAD = "set num_threads=1"
 # Bias-cell legs on vbn in each band, the load the ring's replica sees besides its own tails
 BIAS_UNITS = {0: 9, 1: 14, 2: 21, 3: 34}
 

@@ -31,8 +31,14 @@ LOOP_CYCLES = 100
 SETTLED_CYCLES = 16
 REFERENCE_LATE = 2e-9
 LEAF_CELLS = ("pll_pfd", "pll_cp", "pll_bias", "pll_lf", "pll_vv", "pll_vco", "pll_obuf", "pll_prescaler", "pll_counter", "pll_fmon")
+# ngspice only warns about an initial condition on a node that the deck lacks, such as a preset flop node of a
+# counter whose nets changed, so that warning fails a run too
 NGSPICE_ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
-                            r"Too (few|many) parameters|could not find a valid modelname|no such vector|unknown subckt", re.M)
+                            r"Too (few|many) parameters|could not find a valid modelname|no such vector|unknown subckt|"
+                            r"IC on non-existent node", re.M)
+# ngspice 45 evaluates devices on two threads unless told otherwise, and the second one spins, so every deck's
+# control section starts with this
+ONE_THREAD = "set num_threads=1"
 
 
 class BenchError(Exception):
@@ -156,7 +162,7 @@ CONVERTER_LEVELS = {}
 def converter_sweep(setting, levels):
     vdd = setting.vdd
     lines = [f"* converter levels at {setting.corner}", setting.includes(), ".option itl1=400", f"vdd vdd 0 {vdd}",
-             f"ven en 0 {vdd}", "vc vc 0 0.5", "xvv vc vctrl en vdd 0 pll_vv", ".control", "set num_threads=1", "set wr_singlescale",
+             f"ven en 0 {vdd}", "vc vc 0 0.5", "xvv vc vctrl en vdd 0 pll_vv", ".control", ONE_THREAD, "set wr_singlescale",
              "set wr_vecnames", f"dc vc {min(levels) - 0.01:.4f} {max(levels) + 0.01:.4f} 0.005",
              "wrdata converter_levels.dat v(vctrl)", ".endc", ".end"]
     ngspice(setting, "converter_levels", "\n".join(lines) + "\n")
@@ -208,7 +214,7 @@ def tuning_deck(setting, band, levels, name, snapshot=False, vctrls=None, estima
             start += [f"v({node}{index})={volts:.4f}" for node, volts in nodes.items() if node in RING_NODES[6:]]
     if start:
         lines.append(".ic " + " ".join(start))
-    lines += [f".tran {step:.3g} {stop:.3g} 0 {step:.3g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {step:.3g} {stop:.3g} 0 {step:.3g}", ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(saves)}", "run", f"wrdata {name}.dat {' '.join(saves)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -385,7 +391,7 @@ def loop_deck(setting, title, ratio, band, start, stop, step, release, fall, loc
         "xload clk_out 0 cap_cmim w=25.8u l=25.8u",
         ".ic " + " ".join(f"v(xcore.{node})={volts:.4f}" for node, volts in start.items()),
         f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames",
         f"save {' '.join(LOOP_VECTORS)}",
         *control,
         "rusage everything",
@@ -415,7 +421,7 @@ def settled_point(setting, band, vc, ring, expected):
              "xinp 0 outp 0 0 sg13_lv_nmos w=1u l=0.13u", "xinn 0 outn 0 0 sg13_lv_nmos w=1u l=0.13u",
              "xwp outp 0 cparasitic c=3f", "xwn outn 0 cparasitic c=3f", "xwv vctrl 0 cparasitic c=9f",
              "xwb vbn 0 cparasitic c=12f",
-             ".ic " + " ".join(start), f".tran {step:.3g} {FIT_RUN:.3g} 0 {step:.3g}", ".control", "set num_threads=1", "set wr_singlescale",
+             ".ic " + " ".join(start), f".tran {step:.3g} {FIT_RUN:.3g} 0 {step:.3g}", ".control", ONE_THREAD, "set wr_singlescale",
              "set wr_vecnames", f"save {' '.join(saves)}", "run", f"wrdata settled_point.dat {' '.join(saves)}",
              ".endc", ".end"]
     ngspice(setting, "settled_point", "\n".join(lines) + "\n")
@@ -604,9 +610,6 @@ def transistor_run(setting, ratio, band, start, ring, cycles, late, monitor=True
     deck = loop_deck(setting, "transistor run", ratio, band, preset, search + finish, step, None, 1.0, 1.0, extra,
                      control)
     wave, times, offsets, counts, cpu, log = run_loop(setting, "transistor", deck, ratio)
-    # ngspice only warns about a preset node that the deck lacks, such as a flop of a counter whose nets changed
-    if "IC on non-existent node" in log:
-        raise BenchError(f"the transistor run presets a node that pll_core does not have; see {setting.folder / 'transistor.log'}")
 
     # the first fb edge that placed the reference must be the run's first rising fb edge, within the search
     found = re.search(r"^first_fb_s = (\S+)", log, re.M)

@@ -6,6 +6,7 @@ import numpy as np
 
 import pllmeas
 from model_bench import cpu_children, logic_nets
+from pll_bench import ONE_THREAD
 from model import params as model_params
 
 TUNING_GRID = 1e-3
@@ -35,7 +36,7 @@ def state_lines(vdd, state, alter=False):
 
 
 def control(runs):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end"]
+    return [".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames", *runs, ".endc", ".end"]
 
 
 def cpu_marks(log):

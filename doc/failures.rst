@@ -399,8 +399,8 @@ ngspice ran two threads a run
 -----------------------------
 
 The benches were meant to run ngspice on one thread, but ngspice 45 evaluates devices on two OpenMP threads unless
-``num_threads`` is set, and it ignores ``OMP_NUM_THREADS``. The second thread spins, so a ring tuning deck took
-7.3 CPU s against 5.9 with one thread, for byte-identical output. Every deck that the command benches write now
+``num_threads`` is set, and it ignores ``OMP_NUM_THREADS``. The second thread spins, so the loop bench's tuning deck of
+band 2 at tt, run by hand both ways, took 7.3 CPU s against 5.9 with one thread, for byte-identical output. Every deck that the command benches write now
 sets ``num_threads=1`` in its control section.
 
 Tuning at -40 and 125 C read up to 1 % off

@@ -72,8 +72,25 @@ def test_first_fb_search_spans_twelve_clock_cycles(monkeypatch, ratio, search):
     assert stop == pytest.approx(search + finish, rel=1e-5)
 
 
-def test_a_preset_node_that_the_deck_lacks_fails(monkeypatch):
-    log = ("Warning : IC on non-existent node - xcore.xdiv.xcnt.d0, ignored\n"
-           "first_fb_s = 1.0E-08\n")
-    with pytest.raises(pll_bench.BenchError, match="presets a node"):
-        captured_deck(monkeypatch, log=log)
+def run_with_log(monkeypatch, folder, text):
+    """pll_bench.ngspice on a deck whose run writes the given log."""
+    class Done:
+        returncode, stdout = 0, ""
+
+    def fake_ngspice(command, cwd, **options):
+        (cwd / command[-1]).write_text(text)
+        return Done()
+
+    monkeypatch.setattr(pll_bench.subprocess, "run", fake_ngspice)
+    setting = Deck()
+    setting.folder = folder
+    return pll_bench.ngspice(setting, "transistor", "* deck\n.end\n")
+
+
+def test_a_preset_node_that_the_deck_lacks_fails_the_run(monkeypatch, tmp_path):
+    with pytest.raises(pll_bench.BenchError, match="IC on non-existent node"):
+        run_with_log(monkeypatch, tmp_path, "Warning : IC on non-existent node - xcore.xdiv.xcnt.d0, ignored\n")
+
+
+def test_a_clean_log_passes(monkeypatch, tmp_path):
+    assert "first_fb_s" in run_with_log(monkeypatch, tmp_path, "first_fb_s = 1.0E-08\n")

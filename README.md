@@ -345,12 +345,14 @@ and then the N = 24 run:
    (`correction_sign_errors = 0`). `power_mw` and `fit_error_pct` (the transistor ring's mean frequency against the
    fitted table at the same vc) come from this run. The monitor, held in reset and outside the loop, is left out.
 
-Nearly all of a loop run's CPU (85 to 90 %) goes into evaluating the transistors at each Newton iteration, so the
-loop's cost follows the transistor count. The detector (69 transistors, set/clear stages in place of four
-master-slave flops) and the counter (108, TSPC flops) were redrawn for it, which took the transistor run from about
-920 transistors to about 720 and the settling run from about 360 to about 280. ngspice 45 also evaluates devices
-on two threads unless told otherwise, and the spinning second thread cost 12 to 40 % more CPU for the same output,
-so every deck sets `num_threads=1`.
+Nearly all of a loop run's CPU (85 to 90 %, from ngspice's statistics in the loop benches' logs of the CI run of
+c894c21) goes into evaluating the transistors at each Newton iteration, so the loop's cost follows the transistor
+count. The detector (69 transistors, set/clear stages in place of four master-slave flops) and the counter (108,
+TSPC flops) were redrawn for it, which took the transistor run from about 920 transistors to about 720 and the
+settling run from about 360 to about 280 (counted in the netlists). ngspice 45 also evaluates devices on two
+threads unless told otherwise, and the spinning second thread cost 12 to 40 % more CPU for byte-identical output
+(the model bench's divider, ring and kick decks at tt, and the loop bench's tuning deck of band 2 at tt, each run by
+hand both ways), so every deck sets `num_threads=1`.
 
 Each bench prints its own CPU time, the CPU of the ngspice runs it starts. The table below is from the CI run
 named under Results, with up to eight benches at once on eight cores, which lengthens each run's CPU time.

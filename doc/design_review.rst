@@ -90,7 +90,7 @@ First review
      - moderate
      - The CPU table left out the faults, the pump layout's configuration and the loop bench's own block runs.
      - The table counts them, and the loop bench measures only what its run needs.
-     - the run-cost table in the README: about 160 CPU minutes for the whole run in the CI run of 42bd7c6, faults
+     - the run-cost table in the README: about 135 CPU minutes for the whole run in the CI run of 615457e, faults
        included.
 
 Found while building
@@ -257,10 +257,10 @@ quoted are in the README's results, each with its run.
        cores can give in 120 minutes.
      - Each bench records its CPU time, and the whole run stays under about 180 CPU minutes: no separate first-fb
        search, fewer tuning runs, faults aimed at the short benches.
-     - the run-cost table in the README, from the CI run of 42bd7c6: about 160 CPU minutes with the detector and
+     - the run-cost table in the README, from the CI run of 615457e: about 135 CPU minutes with the detector and
        counter redrawn with fewer transistors, the divider preset and one ngspice thread a run. The loop and model
-       benches are still over their own caps (``loop_cpu_budget``, ``model_cpu_budget``), and the parts not built
-       yet have about 38 minutes of caps, so the whole run holds the budget only once those benches meet theirs.
+       benches are still over their own caps at ff and at every corner (``loop_cpu_budget``, ``model_cpu_budget``).
+       The parts not built yet have about 38 minutes of caps, which the whole run can hold at today's cost.
 
 Review of the plan for the model, the layout and the flow
 ---------------------------------------------------------

@@ -42,7 +42,7 @@ wire loads (`cparasitic`), or from the loop model with its parameters measured o
 extracted layout, because nothing is drawn yet.
 
 The rows below are from one `signoff run signoff/pll.toml`, through `.ci/run` on a clean clone at commit
-42bd7c6, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
+615457e, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
 with its blocks measured at that corner), the lock rows from the loop benches' settling runs, the in-lock rows,
 fit error and power from their transistor runs, and the model agreement from the model run against the settling
 run.
@@ -359,18 +359,18 @@ named under Results, with up to eight benches at once on eight cores, which leng
 
 | Bench | tt | ss | ff | Cap a run |
 |---|---|---|---|---|
-| `loop_n12` (tuning, settling, step comparison, transistor) | 962 s (52, 383, 13, 514) | 916 s (39, 386, 11, 479) | 998 s (69, 438, 16, 476) | 14 min |
-| `loop_n24` (tuning, settling, step comparison, transistor) | 1262 s (48, 360, 14, 840) | 1176 s (43, 371, 14, 748) | 1339 s (67, 366, 14, 891) | 18 min |
-| `model` (blocks and noise, ramp) | 417 s (354, 63) | 406 s (342, 65) | 425 s (358, 67) | 5 min |
-| `div` | 102 s | 91 s | 93 s | 1.5 min |
-| `vco` | 91 s | 85 s | 116 s | 2 min |
+| `loop_n12` (tuning, settling, step comparison, transistor) | 790 s (37, 335, 13, 405) | 781 s (30, 356, 10, 384) | 802 s (56, 352, 15, 379) | 14 min |
+| `loop_n24` (tuning, settling, step comparison, transistor) | 1060 s (50, 320, 13, 678) | 995 s (45, 329, 9, 611) | 1089 s (58, 328, 13, 691) | 18 min |
+| `model` (blocks and noise, ramp) | 370 s (309, 62) | 359 s (299, 60) | 380 s (314, 66) | 5 min |
+| `div` | 89 s | 77 s | 85 s | 1.5 min |
+| `vco` | 93 s | 84 s | 111 s | 2 min |
 | `logic` (no corner) | 2 s | | | |
-| fault `icp_band_leg` (bench `model` at each corner) | 368 s | 366 s | 379 s | |
+| fault `icp_band_leg` (bench `model` at each corner) | 307 s | 292 s | 317 s | |
 
-The whole run took about 160 CPU minutes (31 minutes of wall time on eight cores), under the 180 minutes that CI
+The whole run took about 135 CPU minutes (25 minutes of wall time on eight cores), under the 180 minutes that CI
 on two cores allows, against 219 before the detector, the counter and the benches were made cheaper. The loop
-benches are still 9 to 24 % over their own caps, the model bench about 40 % over its cap and the divider bench
-just over (`loop_cpu_budget`, `model_cpu_budget`, `div_cpu_budget`). The one-run deck is kept for `make lock`. It
+bench at N = 24 and ff is 9 s over its cap and the model bench 20 to 27 % over its own (`loop_cpu_budget`,
+`model_cpu_budget`); every other bench meets its cap. The one-run deck is kept for `make lock`. It
 was run once at tt (N = 24, 120 reference cycles, an earlier set of cells) and was stopped by the bench's time
 limit of 120 minutes, after about two CPU hours, before it finished. Its limit is now 360 minutes, and a finished
 run is an open item (`lock_one_run`).

@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 BLOCKS := pfd cp bias lf vv ring obuf prescaler counter div fmon
 
-.PHONY: deps test pytest signoff lock vco model phase-noise logic blocks tables clean
+.PHONY: deps test pytest layout layout-plot signoff lock vco model phase-noise logic blocks crossings selftest tables clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -13,12 +13,22 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+# The drawn pumps and their extraction with parallel fingers merged; none of it is committed
+layout: deps
+	$(PYTHON) layout/pll_cp.py build/gds/pll_cp.gds
+	$(SIGNOFF) extract -D merged= --to build/magic --out build/signoff/pll_cp.magic signoff/pll_cp.toml pll_cp
+	$(PYTHON) layout/merge_fingers.py build/magic/pll_cp.spice build/extracted/pll_cp_merged.spice
+
+layout-plot: deps
+	$(PYTHON) layout/pll_cp.py build/gds/pll_cp.gds doc/pll_cp_layout.png
+
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
-# CI's check: the unit tests, then the whole sign-off, then what is still open
-test: pytest
+# CI's check: the unit tests, the layout, both sign-off configurations, then what is still open
+test: pytest layout
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(SIGNOFF) run signoff/pll_cp.toml || status=1; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 
@@ -26,6 +36,10 @@ test: pytest
 lock: deps
 	$(SIGNOFF) sim $(CONFIG) lock_n24 --corner tt
 	$(PYTHON) bench/plot_lock.py build/signoff/pll.sim.lock_n24/spec/lock_n24/tt transistor doc/lock_transient.png
+
+# The self-test run at both ratios and every corner (about 40 CPU minutes a run); not run by CI
+selftest:
+	$(SIGNOFF) sim $(CONFIG) selftest_n12 selftest_n24 --corner tt,ss,ff
 
 vco:
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
@@ -43,6 +57,11 @@ logic: deps
 # Every block deck once at the typical corner
 blocks:
 	for bench in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# Every block bench, div and vco at the four crossings, two runs at a time (about four CPU hours, half of it
+# the monitor deck); not run by CI. The figures land in build/crossings/table.md.
+crossings:
+	$(PYTHON) bench/crossings/run_crossings.py --out build/crossings --parallel 2
 
 tables:
 	$(PYTHON) tools/gmid/gmid_tables.py

@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pllmeas  # noqa: E402
+import selftest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 25e6
@@ -623,6 +624,100 @@ def transistor_run(setting, ratio, band, start, ring, cycles, late, monitor=True
     return wave, times, offsets, counts, cpu
 
 
+# Self-test run
+# The monitor's start is sampled on the falling reference edge at SELFTEST_FALL, so its gate opens two rising
+# edges later, 80 ns in, once the ring has left its balanced state.
+# At 25 steps a cycle the ring ran 0.36 % slower over the gate than at 50 (N = 12, tt, vc within 0.1 mV), and the
+# run took 1609 CPU s against about 1770 at 50 over the same length, because the step control rejects more points.
+# The run keeps 50.
+SELFTEST_STEPS = 50
+SELFTEST_FALL = 20e-9
+SELFTEST_RELEASE = 1e-9
+SELFTEST_START = 5e-9
+SELFTEST_VECTORS = ("v(ref)", "v(clk_loc)", "v(xmon.gate)", "v(done)", *(f"v(c{bit})" for bit in reversed(range(10))))
+
+
+def selftest_deck(setting, ratio, band, vc, steps):
+    """Converter, ring, buffer and monitor, with vc held through the filter's output resistance. The ring is enabled
+    and starts from its operating point at rest, and the monitor is started as the controller starts it."""
+    vdd, period = setting.vdd, 1 / REFERENCE_HZ
+    step = 1 / (steps * ratio * REFERENCE_HZ)
+    stop = SELFTEST_FALL + (selftest.GATE_CYCLES + 6.5) * period
+    b1, b0 = ("high" if bit else "low" for bit in bits(band, 2))
+    half = vdd / 2
+    lines = [
+        f"* self-test run, N = {ratio}, {setting.corner}", setting.includes(),
+        ".option method=trap rshunt=1e12", f"vdd vdd 0 {vdd}", f"vdrive drive 0 {vdd}", f"vhigh high 0 {vdd}",
+        "vlow low 0 0", f"ven en 0 {vdd}", f"vout_en out_en 0 {vdd}",
+        "* vc held through the filter's output resistance",
+        f"vc vcs 0 {vc:.4f}", "xr vcs vc 0 rppd w=1u l=2u",
+        "* reference through kit inverters",
+        f"vrefsrc refsrc 0 pulse({reference_pulse(vdd, SELFTEST_FALL)})",
+        "xref1 refb refsrc drive 0 sg13g2_inv_1",
+        "xref2 ref refb drive 0 sg13g2_inv_4",
+        "* monitor reset released, then started, through kit inverters as the controller's flops drive them",
+        f"vrstsrc rstsrc 0 pwl(0 0 {SELFTEST_RELEASE:.4g} 0 {SELFTEST_RELEASE + 50e-12:.4g} {vdd})",
+        "xrst mon_rst rstsrc drive 0 sg13g2_inv_1",
+        f"vstartsrc startsrc 0 pwl(0 {vdd} {SELFTEST_START:.4g} {vdd} {SELFTEST_START + 50e-12:.4g} 0)",
+        "xstart mon_start startsrc drive 0 sg13g2_inv_1",
+        "xvv vc vctrl en vdd 0 pll_vv",
+        f"xvco vctrl {b1} {b0} en outp outn vbn vdd 0 pll_vco",
+        "xobuf outp outn out_en clk_out clk_loc vdd 0 pll_obuf",
+        "xmon clk_loc ref mon_start mon_rst c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done vdd 0 pll_fmon",
+        "* loads: the fabric, the prescaler (divide-by-2, its output on the counter's wire) and the controller",
+        "xload clk_out 0 cap_cmim w=25.8u l=25.8u",
+        "xpre clk_loc mc pre_out vdd 0 pll_prescaler",
+        "xmc mc high drive 0 sg13g2_inv_1",
+        "xpre_w pre_out 0 cparasitic c=8f",
+        "xpre_l pre_load pre_out drive 0 sg13g2_inv_1",
+        *(f"xl{bit} n{bit} c{bit} drive 0 sg13g2_inv_1" for bit in range(10)),
+        "xld nd done drive 0 sg13g2_inv_1",
+        "* wire loads as in pll_core",
+        "xw_vc vc 0 cparasitic c=15f", "xw_vbn vbn 0 cparasitic c=12f", "xw_vctrl vctrl 0 cparasitic c=9f",
+        "xw_outp outp 0 cparasitic c=3f", "xw_outn outn 0 cparasitic c=3f", "xw_loc clk_loc 0 cparasitic c=15f",
+        "xw_ref ref 0 cparasitic c=23f",
+        f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+        ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames",
+        f"save {' '.join(SELFTEST_VECTORS)}",
+        f"stop when v(done) > {half:.4g}",
+        "run",
+        "rusage everything",
+        f"wrdata selftest.dat {' '.join(SELFTEST_VECTORS)}",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def selftest_run(setting, ratio, band, vc, steps=SELFTEST_STEPS):
+    """The monitor's whole window on transistors at vc, its reading against the ring's frequency over the same
+    gate. Returns the CPU seconds it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ngspice(setting, "selftest", selftest_deck(setting, ratio, band, vc, steps))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    wave = pllmeas.read_table(setting.folder / "selftest.dat", ["time", *SELFTEST_VECTORS])
+    level = setting.vdd / 2
+    if pllmeas.crossings(wave["time"], wave["v(done)"], level).size == 0:
+        raise BenchError(f"the monitor's done never rose in the self-test run; see {setting.folder / 'selftest.log'}")
+    opened, closed = selftest.gate_window(wave["time"], wave["v(xmon.gate)"], level)
+    clock = pllmeas.crossings(wave["time"], wave["v(clk_loc)"], level)
+    frequency = selftest.window_frequency(clock, opened, closed)
+    count = selftest.count_from_levels([wave[f"v(c{bit})"][-1] for bit in reversed(range(10))], setting.vdd)
+    reading = selftest.reading_hz(count)
+    print("note: the selftest figures come from the self-test run: converter, ring, buffer and monitor on "
+          "transistors, vc held at the tuning runs' vc for the ratio in the band they chose, the ring started from "
+          "rest. selftest_frequency_mhz "
+          "is clk_loc's mean frequency between the monitor's gate edges, selftest_expected_count the clk/2 cycles it "
+          "gives over that gate, and selftest_reading_mhz the count x 2 x 25 MHz / 32")
+    setting.figure("selftest_count", count)
+    setting.figure("selftest_expected_count", selftest.expected_count(frequency, opened, closed))
+    setting.figure("selftest_frequency_mhz", frequency / 1e6, 6)
+    setting.figure("selftest_reading_mhz", reading / 1e6, 6)
+    setting.figure("selftest_error_pct", selftest.error_pct(reading, frequency))
+    setting.figure("selftest_gate_ns", (closed - opened) * 1e9, 6)
+    setting.figure("selftest_cpu_s", cpu)
+    return cpu
+
+
 STEP_CYCLES = 60
 
 
@@ -696,6 +791,163 @@ def step_comparison(setting, ratio, band, points, vc_start, times, offsets):
     return used
 
 
+# Pump mismatch and reference spur
+
+# Fixed seeds of the pump mismatch draws. The largest magnitude of ten draws has its median at 1.83 sigma
+# (the half-normal's 0.5^(1/10) quantile).
+MISMATCH_SEEDS = (101, 102, 103, 104, 105, 106, 107, 108, 109, 110)
+MISMATCH_SIGMA = 1.83
+# 50 ps steps moved no term by more than 0.4 ps against 20 ps (ff, N = 24, seeds 104 and 105) at half the CPU
+MISMATCH_STEP = 50e-12
+# The first update settles the dump nodes, so the second, at 42 ns, is the one integrated
+MISMATCH_UPDATES = (2e-9, 42e-9)
+MISMATCH_WINDOW = (41e-9, 50e-9)
+# the pump's input diode sits near this voltage, which sizes the kit resistor that feeds it Icp
+PUMP_INPUT_V = 0.32
+RHIGH_SHEET = 1360.0
+# the transistor run's first cycles still carry most of its 0.75 ns start, so the spur is read over the last ones
+SPUR_CYCLES = 5
+
+
+def mismatch_header(setting, seed):
+    """The corner's header with the kit's MOS mismatch section in place of its own, and the seed."""
+    text = setting.header.read_text()
+    section = re.compile(rf"^(\.lib\s+\S*cornerMOSlv\.lib\s+)mos_{setting.process}\s*$", re.M | re.I)
+    if len(section.findall(text)) != 1:
+        raise BenchError(f"{setting.header} has no single line for the kit's mos_{setting.process} section")
+    text = section.sub(lambda found: f"{found.group(1)}mos_{setting.process}_mismatch", text)
+    text = re.sub(r"^\.option\s+seed\s*=.*$", "", text, flags=re.M | re.I)
+    path = setting.folder / f"mismatch_header_{seed}.spice"
+    path.write_text(text.rstrip("\n") + f"\n.option seed={seed}\n")
+    return path
+
+
+def pump_charge_deck(setting, header, title, vc, vx, icp, width):
+    """One pll_cp fed Icp through a kit resistor, with vc and vx held through kit resistors at the settled point
+    and equal UP and DN pulses of the detector's reset width through kit inverters every 40 ns."""
+    vdd = setting.vdd
+    squares = (vdd - PUMP_INPUT_V) / icp / RHIGH_SHEET
+    stand_ins = [f".include {ROOT / 'bench/behavioural' / cell}.spice" for cell in setting.stand_ins]
+    period = 1 / REFERENCE_HZ
+    first, second = MISMATCH_UPDATES
+    start, stop = MISMATCH_WINDOW
+    lines = [f"* {title}", *stand_ins, f".include {header}", f".include {setting.netlist}", f".include {setting.cells}",
+             ".option method=trap gminsteps=0", f"vdd vdd 0 {vdd}", "xhi hi 0 vdd 0 sg13g2_inv_1",
+             f"xri vdd icpr 0 rhigh w=1u l={squares:.3f}u", "vmi icpr icp 0", "xwi icp 0 cparasitic c=9f",
+             f"vqc qcs 0 {vc:.4f}", "xrqc qcs qcr 0 rppd w=2u l=1.4u", "vmq1 qcr qc 0",
+             f"vqx qxs 0 {vx:.4f}", "xrqx qxs qxr 0 rppd w=2u l=1.4u", "vmq2 qxr qx 0",
+             f"vpa pa 0 pulse(0 {vdd} {first:.4g} 50p 50p {width:.4g} {period:.4g})",
+             f"vpb pb 0 pulse({vdd} 0 {first:.4g} 50p 50p {width:.4g} {period:.4g})",
+             "xiu1 upa pa vdd 0 sg13g2_inv_1", "xiu up upa vdd 0 sg13g2_inv_1",
+             "xiub1 upba pb vdd 0 sg13g2_inv_1", "xiub upb upba vdd 0 sg13g2_inv_1",
+             "xid1 dna pa vdd 0 sg13g2_inv_1", "xid dn dna vdd 0 sg13g2_inv_1",
+             "xidb1 dnba pb vdd 0 sg13g2_inv_1", "xidb dnb dnba vdd 0 sg13g2_inv_1",
+             "xq up upb dn dnb qc qx icp hi vdd 0 pll_cp",
+             f".tran {MISMATCH_STEP:.3g} {second + 10e-9:.4g}",
+             ".control", ONE_THREAD, "run",
+             "let qvc = -i(vmq1) * 1e15", f"meas tran charge integ qvc from={start:.4g} to={stop:.4g}",
+             "let input = i(vmi) * 1e6", f"meas tran current avg input from={second - 20e-9:.4g} to={start:.4g}",
+             'echo "pump_charge_fc = $&charge"', 'echo "pump_icp_ua = $&current"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def echoed_figure(log, name, where):
+    found = re.findall(rf"^{name} = (\S+)", log, re.M)
+    try:
+        value = float(found[-1]) if len(found) == 1 else float("nan")
+    except ValueError:
+        value = float("nan")
+    if not np.isfinite(value):
+        raise BenchError(f"{where} gave no single finite {name}; see its log")
+    return value
+
+
+def mismatch_terms(setting, vc, vx, icp, width):
+    """The phase offset that cancels each seed's extra net charge per update of CP1 into vc, against the same
+    deck without mismatch. Returns the terms (s), the nominal charge (C), the deck's own Icp (A) and its CPU."""
+    before = cpu_used()
+    runs = {"mismatch_nominal": ("nominal", setting.header)}
+    runs |= {f"mismatch_{seed}": (f"seed {seed}", mismatch_header(setting, seed)) for seed in MISMATCH_SEEDS}
+    charges, currents = [], []
+    for name, (title, header) in runs.items():
+        deck = pump_charge_deck(setting, header, f"pump charge per update, {title}, {setting.corner}", vc, vx, icp,
+                                width)
+        log = ngspice(setting, name, deck)
+        charges.append(echoed_figure(log, "pump_charge_fc", f"{name}.sp") * 1e-15)
+        currents.append(echoed_figure(log, "pump_icp_ua", f"{name}.sp") * 1e-6)
+    nominal, deck_icp = charges[0], currents[0]
+    try:
+        terms = pllmeas.mismatch_terms(charges[1:], nominal, deck_icp)
+    except pllmeas.MeasureError as error:
+        raise BenchError(f"pump mismatch: {error}") from None
+    return terms, nominal, deck_icp, cpu_used() - before
+
+
+def mismatch_figures(setting, ratio, band, start):
+    """The pump mismatch terms at the settled point, with Icp and the reset width from this bench's step model."""
+    sys.path.insert(0, str(ROOT))
+    from model import params as model_params
+    try:
+        temperature = float(setting.need("SIGNOFF_TEMP"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
+    try:
+        parameters = model_params.load(setting.folder / "step_parameters.json")
+        icp = parameters.bias_terms(start["vc"], ratio, band, temperature)[0]
+    except model_params.ParameterError as error:
+        raise BenchError(f"step model parameters: {error}") from None
+    width = 0.5 * (parameters.reset_up + parameters.reset_dn)
+    terms, nominal, deck_icp, cpu = mismatch_terms(setting, start["vc"], start["vx"], icp, width)
+    print("note: static_phase_error_ps is |mean_offset_ps| from the settling run plus the largest magnitude of the "
+          "pump mismatch terms. Each term comes from one pll_cp at this corner with the kit's MOS mismatch section and "
+          f"a fixed seed ({', '.join(str(seed) for seed in MISMATCH_SEEDS)}), fed about Icp through a kit resistor, "
+          "vc and vx held at the settled point through kit resistors, and equal UP and DN pulses of the detector's "
+          "reset width through kit inverters (which draw mismatch too): CP1's net charge into vc over the second "
+          "update, less that of the same deck without mismatch, divided by the deck's own Icp. A term is the fb - ref "
+          "offset that cancels that charge, so a net positive charge gives a negative term (fb early). The largest of "
+          f"{len(MISMATCH_SEEDS)} draws stands for about {MISMATCH_SIGMA:g} sigma")
+    for seed, term in zip(MISMATCH_SEEDS, terms):
+        setting.figure(f"mismatch_seed{seed}_ps", term * 1e12)
+    setting.figure("mismatch_sigma_ps", float(np.std(terms, ddof=1)) * 1e12)
+    setting.figure("mismatch_worst_ps", max(abs(term) for term in terms) * 1e12)
+    setting.figure("mismatch_nominal_charge_fc", nominal * 1e15)
+    setting.figure("mismatch_icp_ua", deck_icp * 1e6)
+    setting.figure("mismatch_pulse_ps", width * 1e12)
+    setting.figure("mismatch_cpu_s", cpu)
+    return terms, cpu
+
+
+def spur_figures(setting, points, vc, settling, settled_times, transistor, transistor_times, clock):
+    """Reference sidebands of the output: from the transistor run's clock edges and its vc ripple over its last
+    cycles, and from the settling run's vc ripple once settled, each through Kvco at the settled vc."""
+    before = cpu_used()
+    if transistor_times.size <= SPUR_CYCLES or settled_times.size <= SETTLED_CYCLES:
+        raise BenchError("too few reference cycles to read the spur over")
+    kvco = pllmeas.slope_at([(vc_point, f) for vc_point, (f, _) in points], vc)
+    start, stop = transistor_times[-SPUR_CYCLES - 1], transistor_times[-1]
+    edges = clock[(clock >= start) & (clock <= stop)]
+    spur = pllmeas.edge_spur(edges, REFERENCE_HZ)
+    ripple = pllmeas.ripple_spur(transistor["time"], transistor["v(xcore.vc)"], kvco, REFERENCE_HZ, start, stop)
+    settled = pllmeas.ripple_spur(settling["time"], settling["v(xcore.vc)"], kvco, REFERENCE_HZ,
+                                  settled_times[-SETTLED_CYCLES - 1], settled_times[-1])
+    print(f"note: spur_dbc is the 25 MHz sideband of clk_loc in the transistor run, from its rising edges over the "
+          f"last {SPUR_CYCLES} reference cycles, fitted as a quadratic (period and drift) plus sinusoids at 25, 50 "
+          "and 75 MHz, as narrowband phase modulation. The first cycles still correct the run's 0.75 ns start, with "
+          "longer UP pulses than in lock, so the figure is above the locked spur. spur_vc_dbc is the same window's "
+          "25 MHz ripple on vc through Kvco at the settled vc (from the fitted table), and spur_settled_dbc the "
+          f"settling run's over its last {SETTLED_CYCLES} cycles, which lock with the pumps, detector, bias and "
+          "filter on transistors")
+    setting.figure("spur_dbc", spur[0])
+    setting.figure("spur_h2_dbc", spur[1])
+    setting.figure("spur_h3_dbc", spur[2])
+    setting.figure("spur_vc_dbc", ripple[0])
+    setting.figure("spur_settled_dbc", settled[0])
+    setting.figure("spur_kvco_ghz_per_v", kvco / 1e9)
+    used = cpu_used() - before
+    setting.figure("spur_cpu_s", used)
+    return used
+
+
 def loop_bench(setting, ratio, cycles, whole):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     band, margin, vc_start, points, ring = start_point(setting, ratio)
@@ -747,6 +999,9 @@ def loop_bench(setting, ratio, cycles, whole):
         setting.figure("fit_error_pct", abs(100 * error))
         setting.figure("fit_error_signed_pct", 100 * error)
         cpu += t_cpu
+        terms, mismatch_cpu = mismatch_figures(setting, ratio, band, start)
+        spur_cpu = spur_figures(setting, points, start["vc"], wave, times, power_wave, power_times, clock)
+        figure_cpu = mismatch_cpu + spur_cpu
 
     times, offsets, counts = settled
     if times.size < cycles // 2:
@@ -759,15 +1014,30 @@ def loop_bench(setting, ratio, cycles, whole):
     setting.figure("power_mw", power * 1e3)
     setting.figure("initial_offset_ns", offsets[0] * 1e9)
     setting.figure("mean_offset_ps", mean * 1e12)
+    if not whole:
+        setting.figure("static_phase_error_ps", pllmeas.static_phase_error(mean, terms) * 1e12)
     setting.figure("settled_pp_ps", pllmeas.settled_span(offsets, SETTLED_CYCLES) * 1e12)
     setting.figure("reference_cycles", times.size)
     setting.figure("loop_cpu_s", cpu)
-    setting.figure("bench_cpu_s", cpu + tuning_cpu + (0 if whole else step_cpu))
+    setting.figure("bench_cpu_s", cpu + tuning_cpu + (0 if whole else step_cpu + figure_cpu))
+
+
+def selftest_bench(setting, ratio):
+    """The self-test run alone, at the vc and band that the tuning runs give for the ratio. It costs 1600 to 2200 CPU
+    seconds a corner, more than the loop benches can hold within the run budget, so make selftest runs it."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    band, margin, vc_start, _, _ = start_point(setting, ratio)
+    tuning_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    setting.figure("band", band)
+    setting.figure("vc_start_v", vc_start)
+    setting.figure("tuning_cpu_s", tuning_cpu)
+    cpu = selftest_run(setting, ratio, band, vc_start)
+    setting.figure("bench_cpu_s", cpu + tuning_cpu)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["vco", "loop", "lock", "model"])
+    parser.add_argument("mode", choices=["vco", "loop", "lock", "model", "selftest"])
     parser.add_argument("ratio", nargs="?", type=int)
     parser.add_argument("--cycles", type=int, default=LOOP_CYCLES)
     args = parser.parse_args()
@@ -778,6 +1048,10 @@ def main():
             return model_bench.run(setting)
         if args.mode == "vco":
             vco_bench(setting)
+        elif args.mode == "selftest":
+            if args.ratio not in RATIOS:
+                raise BenchError(f"selftest needs a ratio from 12 to 24, not {args.ratio}")
+            selftest_bench(setting, args.ratio)
         else:
             if args.ratio not in RATIOS:
                 raise BenchError(f"loop needs a ratio from 12 to 24, not {args.ratio}")

@@ -2,6 +2,7 @@ pll_fmon counting 600 MHz and 300 MHz against a 25 MHz reference
 
 .param fref=25e6
 .param fclk=600e6
+.csparam vdd_c={vdd}
 
 * supplies, the monitor on its own source for its power
 vdd vdd 0 {vdd}
@@ -42,11 +43,11 @@ xld nd done vdd vss sg13g2_inv_1
 
 .control
 set num_threads=1
-* 600 MHz, then 300 MHz on the same monitor
+* 600 MHz, then 300 MHz on the same monitor, the clock source altered between the runs
 foreach mhz 600 300
-  let hz = $mhz*1e6
-  alterparam fclk = $&hz
-  reset
+  let half_s = 0.5e-6/$mhz - 60e-12
+  let period_s = 1e-6/$mhz
+  alter @vclk[pulse] = [ 0 $&vdd_c 1e-9 60e-12 60e-12 $&half_s $&period_s ]
   tran 1n 1.53u
 
   meas tran vsup avg v(vdd) from=1n to=2n
@@ -57,7 +58,7 @@ foreach mhz 600 300
   let gate_ns = 1e9*(close - open)
   let done_delay_ns = 1e9*(done_t - close)
 
-  * count read 5 ns after done
+  * count read 5 ns after done, against the exact count, 16 clocks a reference cycle for every 25 MHz
   let read = done_t + 5e-9
   let count = 0
   let weight = 1
@@ -68,6 +69,7 @@ foreach mhz 600 300
     let weight = 2*weight
     let k = k + 1
   end
+  let count_error = abs(count - 16*$mhz/25)
 
   * power while counting, and after done
   let count_from = open + 20e-9
@@ -79,6 +81,7 @@ foreach mhz 600 300
 
   echo "gate_ns_$mhz = $&gate_ns"
   echo "count_$mhz = $&count"
+  echo "count_error_$mhz = $&count_error"
   echo "done_delay_ns_$mhz = $&done_delay_ns"
   echo "power_mw_$mhz = $&power_mw"
   echo "idle_uw_$mhz = $&idle_uw"

@@ -25,12 +25,16 @@ Xrir vdd ir vss rppd w=1u l=61u
 vmlf vdd vddlf 0
 Xlf vc vx ir preset1 preset0 vddlf vss pll_lf
 
-* second filter for MR, I_R swept through a kit resistor
+* second filter for MR, the leakage and the preset's source resistance, I_R swept through a kit resistor
+* and vc on a source
 vsw sws 0 0.93
 Xrsw sws ir2 vss rppd w=1u l=38u
-Xlf2 vc2 vx2 ir2 lo lo vdd vss pll_lf
+vr1 r1n 0 {vdd}
+vr0 r0n 0 {vdd}
+Xir1 rp1 r1n vdd vss sg13g2_inv_1
+Xir0 rp0 r0n vdd vss sg13g2_inv_1
+Xlf2 vc2 vx2 ir2 rp1 rp0 vdd vss pll_lf
 vc2 vc2 0 0.6
-Xll lo vdd vdd vss sg13g2_inv_1
 
 .option method=trap
 
@@ -49,6 +53,47 @@ let supply = v(vdd)
 set supply = "$&supply"
 let idle = i(vmlf) * 1e6
 echo "lf_supply_ua_preset_off = $&idle"
+
+* leakage into vc with preset 00, over the window, I_R about 45 uA
+let vtop = $supply - 0.35
+set vtop = "$&vtop"
+dc vc2 0.30 $vtop 0.01
+let leak = vecmax(abs(i(vc2))) * 1e9
+echo "vc_leak_na = $&leak"
+
+* preset source resistance, vc 20 mV either side of each tap
+set rworst = 0
+foreach tap 1 2 3
+  if $tap = 1
+    let share = 0.27
+    alter vr1 dc=$supply
+    alter vr0 dc=0
+  end
+  if $tap = 2
+    let share = 0.5
+    alter vr1 dc=0
+    alter vr0 dc=$supply
+  end
+  if $tap = 3
+    let share = 0.69
+    alter vr1 dc=0
+    alter vr0 dc=0
+  end
+  let below = share * $supply - 0.02
+  let above = share * $supply + 0.02
+  set below = "$&below"
+  set above = "$&above"
+  dc vc2 $below $above 0.04
+  let rtap = 0.04 / (i(vc2)[0] - i(vc2)[1])
+  echo "preset_ohm_tap$tap = $&rtap"
+  if rtap > $rworst
+    set rworst = "$&rtap"
+  end
+end
+echo "preset_source_ohm = $rworst"
+alter vr1 dc=$supply
+alter vr0 dc=$supply
+
 set worst = 0
 
 * every start against every tap

@@ -28,7 +28,9 @@ xl2 out2 vdd vdd vss vss vss vss mc2 fb2 vdd vss pll_counter
 xl3 out3 vdd vdd vss vss vss vss mc3 fb3 vdd vss pll_counter
 xl3s out3s vdd vdd vss vss vss vss mc3s fb3s vdd vss pll_counter
 
-.option method=trap
+* The operating point failed at ss and -40 C on the loads' floating TSPC nodes, so rshunt adds 1 TOhm on
+* each, as in the counter deck.
+.option method=trap rshunt=1e12
 .tran {tclk/50} {12n+10*tslow}
 
 .meas tran t2a when v(out2)='vdd/2' rise=5

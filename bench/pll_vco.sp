@@ -36,7 +36,8 @@ vcopy copy 0 0.45
 * Each run starts from a running ring (rising output crossing, vctrl near 0.55 V) rather than from its balanced
 * state, which it leaves only slowly, so 18 ns of start-up covers every band and level.
 .ic v(xdut.p1)=1.11 v(xdut.n1)=0.63 v(xdut.p2)=1.13 v(xdut.n2)=0.59 v(xdut.p3)=1.06 v(xdut.n3)=0.66 v(outp)=0.86 v(outn)=0.86
-.option method=trap gminsteps=0
+* Without rshunt (1 TOhm a node) the operating point failed at ss and -40 C, on node vc in band 0.
+.option method=trap gminsteps=0 rshunt=1e12
 
 .control
 set num_threads=1

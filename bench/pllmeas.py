@@ -283,3 +283,104 @@ def corner_frequency(frequency, gain):
     k = below[0]
     share = (gain[k - 1] - corner) / (gain[k - 1] - gain[k])
     return float(math.exp(math.log(frequency[k - 1]) + share * math.log(frequency[k] / frequency[k - 1])))
+
+
+def mismatch_terms(charges, nominal, icp):
+    """Phase offset (fb - ref, s) that cancels each draw's extra net charge per update into vc against the nominal.
+
+    A net positive charge raises the frequency, so the loop settles with fb early, where the pumps' phase charge
+    icp x offset takes it back: icp x term + (charge - nominal) = 0.
+    """
+    values = [float(charge) for charge in charges]
+    if not values:
+        raise MeasureError("no mismatch draw given")
+    if not all(math.isfinite(value) for value in [*values, nominal, icp]):
+        raise MeasureError("a pump charge or the pump current is not finite")
+    if icp <= 0:
+        raise MeasureError(f"the pump current must be positive, not {icp!r}")
+    return [-(value - nominal) / icp for value in values]
+
+
+def tone_amplitudes(time, values, frequency, harmonics, trend=None):
+    """Amplitude of each harmonic of frequency in values(time), fitted by least squares together with a quadratic in
+    trend (time unless given), which takes out an offset, a frequency error and a slow drift."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    trend = time if trend is None else np.asarray(trend, float)
+    x = 2 * (trend - trend[0]) / (trend[-1] - trend[0]) - 1
+    columns = [np.ones_like(x), x, x ** 2]
+    for harmonic in range(1, harmonics + 1):
+        angle = 2 * math.pi * harmonic * frequency * time
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+    sines = coefficients[3:].reshape(harmonics, 2)
+    return np.hypot(sines[:, 0], sines[:, 1])
+
+
+def _sideband_dbc(beta):
+    """Each sideband of narrowband phase modulation of peak beta (rad) against the carrier, in dB."""
+    beta = np.asarray(beta, float)
+    if not np.all(np.isfinite(beta)) or np.any(beta <= 0):
+        raise MeasureError("a sideband's phase amplitude is zero or not finite")
+    return [float(value) for value in 20 * np.log10(beta / 2)]
+
+
+def edge_spur(edges, reference_hz, harmonics=3):
+    """Sidebands at each harmonic of the reference (dBc) of a clock, from its rising edges.
+
+    The edge times are fitted as a quadratic in the edge count (the mean period and a slow drift) plus sinusoids of
+    time at the reference's harmonics. A sinusoid of amplitude A seconds is a phase modulation of 2 pi A / period.
+    """
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise MeasureError("the clock edges must be two or more finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("the clock edges do not rise in time")
+    periods = (edges[-1] - edges[0]) * reference_hz
+    if periods < 2:
+        raise MeasureError(f"the edges span {periods:.2f} reference periods, fewer than the 2 a sideband needs")
+    if edges.size < (2 * harmonics + 2) * periods:
+        raise MeasureError(f"{edges.size} edges over {periods:.1f} reference periods are too few for {harmonics} harmonics")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    amplitudes = tone_amplitudes(edges, edges - edges[0], reference_hz, harmonics, trend=np.arange(edges.size))
+    return _sideband_dbc(2 * math.pi * amplitudes / period)
+
+
+def ripple_spur(time, control, kvco, reference_hz, start, stop, harmonics=3):
+    """Sidebands at each harmonic of the reference (dBc) that the ripple on a control voltage gives through Kvco (Hz/V).
+
+    The waveform is resampled evenly over [start, stop], and a ripple of amplitude A at h x fref modulates the
+    phase by kvco x A / (h x fref) peak.
+    """
+    time, control = np.asarray(time, float), np.asarray(control, float)
+    if time.shape != control.shape or time.size < 2:
+        raise MeasureError("the control voltage needs one value for each time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(control))):
+        raise MeasureError("the control voltage holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not math.isfinite(kvco) or kvco <= 0:
+        raise MeasureError(f"Kvco must be positive, not {kvco!r}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.3g} to {stop:.3g} s lies outside the run")
+    periods = (stop - start) * reference_hz
+    if periods < 2:
+        raise MeasureError(f"the window spans {periods:.2f} reference periods, fewer than the 2 a sideband needs")
+    grid = np.linspace(start, stop, int(math.ceil(periods * 200)) + 1)
+    even = np.interp(grid, time, control)
+    if np.ptp(even) == 0:
+        raise MeasureError("the control voltage does not move in the window, so it was not simulated there")
+    amplitudes = tone_amplitudes(grid, even, reference_hz, harmonics)
+    beta = kvco * amplitudes / (reference_hz * np.arange(1, harmonics + 1))
+    return _sideband_dbc(beta)
+
+
+def slope_at(table, point):
+    """Slope of a rising table [(x, y), ...] on the segment that holds point."""
+    rows = sorted((float(x), float(y)) for x, y in table)
+    xs, ys = np.array([x for x, _ in rows]), np.array([y for _, y in rows])
+    if xs.size < 2 or np.any(np.diff(xs) <= 0) or not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
+        raise MeasureError("a slope needs two or more finite points with distinct x")
+    if not xs[0] <= point <= xs[-1]:
+        raise MeasureError(f"{point:.4g} lies outside the table, {xs[0]:.4g} to {xs[-1]:.4g}")
+    index = min(int(np.searchsorted(xs, point, "right")) - 1, xs.size - 2)
+    return float((ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index]))

@@ -34,14 +34,14 @@ Xncd ncas ncas vss vss sg13_lv_nmos w=4u l=2u                $ gm/ID = 9 at L = 
 * CP1 down
 Xd1s d1s nbias vss vss sg13_lv_nmos w=16u l=2u ng=4          $ same as Xn0
 Xd1c d1c ncas d1s vss sg13_lv_nmos w=32u l=1u ng=8           $ same as Xn0c
-Xd1on vc dn d1c vss sg13_lv_nmos w=0.8u l=0.13u              $ 30 mV at vc = 0.30 V and 15 uA; wider switches would raise the charge per update
-Xd1off dump1 dnb d1c vss sg13_lv_nmos w=0.8u l=0.13u         $ matches Xd1on
+Xd1on vc dn d1c vss sg13_lv_nmos w=1.2u l=0.13u              $ down within 3 % of up at vc = 0.30 V and 25 uA (ff, 1.14 V, 125 C); 1.6 um gave 0.46 fC at ss
+Xd1off dump1 dnb d1c vss sg13_lv_nmos w=1.2u l=0.13u         $ matches Xd1on
 
 * CP1 up
 Xu1s u1s pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8          $ same as Xp0
 Xu1c u1c pcas u1s vdd sg13_lv_pmos w=32u l=0.5u ng=8         $ same as Xp0c
-Xu1on vc upb u1c vdd sg13_lv_pmos w=1.6u l=0.13u             $ twice Xd1on, which halves the charge per update at vc = 0.30 V and ss
-Xu1off dump1 up u1c vdd sg13_lv_pmos w=1.6u l=0.13u          $ matches Xu1on
+Xu1on vc upb u1c vdd sg13_lv_pmos w=2.4u l=0.13u             $ twice Xd1on; 1.6 um left 0.42 fC per update at vc = 0.30 V with ss devices and bcs passives
+Xu1off dump1 up u1c vdd sg13_lv_pmos w=2.4u l=0.13u          $ matches Xu1on
 
 * CP1 dump amplifier, input pairs
 * A folded cascode on the pump's own cascode gates. A five-transistor follower has a gain near 20 here,
@@ -66,14 +66,14 @@ Xf1mr f1nr f1o vss vss sg13_lv_nmos w=8u l=1u m=2            $ matches Xf1ml
 * CP2 down
 Xd2s d2s nbias vss vss sg13_lv_nmos w=16u l=2u ng=4 m=4      $ G = 4 units of Xn0
 Xd2c d2c ncas d2s vss sg13_lv_nmos w=32u l=1u ng=8 m=4       $ four units of Xn0c
-Xd2on vx dn d2c vss sg13_lv_nmos w=0.8u l=0.13u m=4          $ four units of Xd1on, same drop
-Xd2off dump2 dnb d2c vss sg13_lv_nmos w=0.8u l=0.13u m=4     $ matches Xd2on
+Xd2on vx dn d2c vss sg13_lv_nmos w=1.2u l=0.13u m=4          $ four units of Xd1on, same drop
+Xd2off dump2 dnb d2c vss sg13_lv_nmos w=1.2u l=0.13u m=4     $ matches Xd2on
 
 * CP2 up
 Xu2s u2s pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8 m=4      $ G = 4 units of Xp0
 Xu2c u2c pcas u2s vdd sg13_lv_pmos w=32u l=0.5u ng=8 m=4     $ four units of Xp0c
-Xu2on vx upb u2c vdd sg13_lv_pmos w=1.6u l=0.13u m=4         $ four units of Xu1on
-Xu2off dump2 up u2c vdd sg13_lv_pmos w=1.6u l=0.13u m=4      $ matches Xu2on
+Xu2on vx upb u2c vdd sg13_lv_pmos w=2.4u l=0.13u m=4         $ four units of Xu1on
+Xu2off dump2 up u2c vdd sg13_lv_pmos w=2.4u l=0.13u m=4      $ matches Xu2on
 
 * CP2 dump amplifier
 Xf2nt f2nt nbias vss vss sg13_lv_nmos w=16u l=2u ng=4 m=4    $ four units of Xf1nt
@@ -96,11 +96,5 @@ Xf2mr f2nr f2o vss vss sg13_lv_nmos w=8u l=1u m=8            $ four units of Xf1
 * wire load. These capacitors damp that, and they add nothing to the charge on vc.
 Xcd1 dump1 vss cap_cmim w=14u l=14u                          $ 0.3 pF
 Xcd2 dump2 vss cap_cmim w=14u l=14u m=4                      $ four units of Xcd1
-
-* wire load, estimated 30 um of Metal2 on each dump node and 40 um on each output
-Xcw1 dump1 vss cparasitic c=4f
-Xcw2 dump2 vss cparasitic c=4f
-Xcw3 vc vss cparasitic c=6f
-Xcw4 vx vss cparasitic c=6f
 
 .ends pll_cp

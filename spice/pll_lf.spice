@@ -30,7 +30,7 @@ Xs1pa s1b p1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u       $ minimum logic, static
 Xs1pb s1b preset0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ minimum logic, static
 Xs1na s1b p1b s1m vss sg13_lv_nmos w=0.6u l=0.13u       $ minimum logic, static
 Xs1nb s1m preset0 vss vss sg13_lv_nmos w=0.6u l=0.13u   $ minimum logic, static
-Xs1ip s1 s1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ drives a 16 um gate pair, edge about 1 ns
+Xs1ip s1 s1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ drives an 8 um gate, edge under 1 ns
 Xs1in s1 s1b vss vss sg13_lv_nmos w=0.6u l=0.13u        $ half of Xs1ip
 
 * tap 2 select (10)
@@ -38,24 +38,22 @@ Xs2pa s2b preset1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ minimum logic, static
 Xs2pb s2b p0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u       $ minimum logic, static
 Xs2na s2b preset1 s2m vss sg13_lv_nmos w=0.6u l=0.13u   $ minimum logic, static
 Xs2nb s2m p0b vss vss sg13_lv_nmos w=0.6u l=0.13u       $ minimum logic, static
-Xs2ip s2 s2b vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ as Xs1ip
-Xs2in s2 s2b vss vss sg13_lv_nmos w=0.6u l=0.13u        $ half of Xs1ip
+Xs2ip s2 s2b vdd vdd sg13_lv_pmos w=2.4u l=0.13u        $ Xt2n has five times Xt1n's gate area
+Xs2in s2 s2b vss vss sg13_lv_nmos w=1.2u l=0.13u        $ half of Xs2ip
 
-* tap 3 select (11)
+* tap 3 select (11), low-active for Xt3p
 Xs3pa s3b preset1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ minimum logic, static
 Xs3pb s3b preset0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ minimum logic, static
 Xs3na s3b preset1 s3m vss sg13_lv_nmos w=0.6u l=0.13u   $ minimum logic, static
 Xs3nb s3m preset0 vss vss sg13_lv_nmos w=0.6u l=0.13u   $ minimum logic, static
-Xs3ip s3 s3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u        $ as Xs1ip
-Xs3in s3 s3b vss vss sg13_lv_nmos w=0.6u l=0.13u        $ half of Xs1ip
 
 * ladder power (any code but 00)
 Xoffpa offm preset1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ two in series, twice the width
 Xoffpb off preset0 offm vdd sg13_lv_pmos w=1.2u l=0.13u $ two in series, twice the width
 Xoffna off preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic, static
 Xoffnb off preset0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic, static
-Xonp on off vdd vdd sg13_lv_pmos w=1.2u l=0.13u         $ also drives the vx clamp
-Xonn on off vss vss sg13_lv_nmos w=0.6u l=0.13u         $ half of Xonp
+Xonp on off vdd vdd sg13_lv_pmos w=2.4u l=0.13u         $ also drives the vx clamp, the foot and Xun
+Xonn on off vss vss sg13_lv_nmos w=1.2u l=0.13u         $ half of Xonp
 
 * ladder, 1.2 kOhm with its switches
 * It draws about 1 mA while a preset is on, so the taps stay near 300 ohm and vc settles in a few hundred ns.
@@ -68,22 +66,36 @@ Xr1 tap1 lbot vss rppd w=4u l=4.26u                     $ 294 ohm, with Xfoot 0.
 Xfoot lbot on vss vss sg13_lv_nmos w=20u l=0.13u ng=4   $ about 30 ohm on, taken into the bottom segment
 
 * tap switches
-Xt1n tap1 s1 vc vss sg13_lv_nmos w=8u l=0.13u           $ about 150 ohm at the low tap, small beside the ladder
-Xt1p tap1 s1b vc vdd sg13_lv_pmos w=16u l=0.13u         $ twice Xt1n for the PMOS mobility
-Xt2n tap2 s2 vc vss sg13_lv_nmos w=8u l=0.13u           $ as Xt1n
-Xt2p tap2 s2b vc vdd sg13_lv_pmos w=16u l=0.13u         $ as Xt1p
-Xt3n tap3 s3 vc vss sg13_lv_nmos w=8u l=0.13u           $ as Xt1n
-Xt3p tap3 s3b vc vdd sg13_lv_pmos w=16u l=0.13u         $ as Xt1p
+* A T-switch: each tap has its own outer switch to the common node m, and one inner switch joins m to vc.
+* With preset 00, m is held at vx, so both inner devices sit at a negative gate drive whatever the ladder
+* floats to. The PMOS junction on vc then dominates (about 0.09 nA/um at ff and 125 C), which sets Xup's width.
+* A plain switch from the floating ladder to vc leaks 16 nA at ff and 125 C.
+Xt1n tap1 s1 m vss sg13_lv_nmos w=8u l=0.13u             $ the low tap needs no PMOS, about 110 ohm
+Xt2n tap2 s2 m vss sg13_lv_nmos w=16u l=0.3u             $ mid-rail at ss and -40 C; L = 0.3 um has the lower Vt here (reverse short-channel effect)
+Xt2p tap2 s2b m vdd sg13_lv_pmos w=16u l=0.13u ng=2      $ helps Xt2n at ff; 8 um fingers, because a wider finger conducts less in the model
+Xt3p tap3 s3b m vdd sg13_lv_pmos w=32u l=0.13u ng=4      $ the high tap needs no NMOS, about 230 ohm at ss and -40 C
+Xun m on vc vss sg13_lv_nmos w=10u l=0.3u                $ about 700 ohm at the middle tap at ss and -40 C, 0.09 nA off at ff and 125 C
+Xup m off vc w sg13_lv_pmos w=5u l=0.13u                 $ about 0.45 nA of junction leakage at ff and 125 C, 1 kOhm at the high tap
+Xkn m off vx vss sg13_lv_nmos w=0.3u l=0.13u             $ holds m at vx against the outer switches' leakage, tens of nA at most
+Xkp m on vx vdd sg13_lv_pmos w=0.6u l=0.13u              $ minimum logic, static
+
+* Xup's own n-well
+* The well follows m while a preset is on, so Xup has no body effect, which takes the high tap's source
+* resistance from 1.9 to 1.6 kOhm at ss and -40 C. It goes to VDD when idle, because a well at m would be
+* forward biased whenever vc is above vx.
+Xwa w on vdd vdd sg13_lv_pmos w=0.6u l=0.13u             $ minimum logic, static
+Xwb w off m vdd sg13_lv_pmos w=0.6u l=0.13u              $ minimum logic, static
 
 * vx clamp while presetting
 * C1 settles through MR alone otherwise, and MR cuts off on a down step, so vx is tied to a tap
 * near its own bias (0.40 VDD) while any preset is on. The tap misses the bias by up to 60 mV at ss
 * and ff, and vx moves by that much when the preset is released.
-Xtxn tapx on vx vss sg13_lv_nmos w=8u l=0.13u           $ as Xt1n
-Xtxp tapx off vx vdd sg13_lv_pmos w=16u l=0.13u         $ as Xt1p
+Xtxn tapx on vx vss sg13_lv_nmos w=8u l=0.13u           $ about 150 ohm at 0.4 VDD
+Xtxp tapx off vx vdd sg13_lv_pmos w=16u l=0.13u         $ twice Xtxn for the PMOS mobility
 
-* wire load, estimated 100 um of Metal2 from the taps to vc and 60 um to vx
+* wire load, estimated 80 um of Metal2 from the taps to m, 20 um from m to vc and 60 um to vx
 Xcw1 vc vss cparasitic c=15f
 Xcw2 vx vss cparasitic c=9f
+Xcw3 m vss cparasitic c=12f
 
 .ends pll_lf

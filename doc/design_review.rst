@@ -250,17 +250,19 @@ quoted are in the README's results, each with its run.
      - moderate
      - With preset 00 the ladder's tap switches leak up to 16 nA into vc at ff and 125 C.
      - T-switched taps or smaller switches within the 2 kOhm preset budget; leakage into vc at most 1 nA.
-     - pending (``review_dr17``): the filter's repair comes with the drawn pumps and the static phase rows.
+     - bench ``lf`` prints ``vc_leak_na`` and ``preset_source_ohm``: with the taps T-switched onto one inner switch
+       held at vx, the leakage is 0.64 nA at worst (ff, 1.26 V, 125 C) and the source resistance 1.58 kOhm at worst
+       (ss, 1.14 V, -40 C), from runs at tt, ss, ff and the crossings (schematic).
    * - DR-18
      - serious
      - The whole run would cost about 250 CPU minutes with the rest of the specification, over what CI on two
        cores can give in 120 minutes.
      - Each bench records its CPU time, and the whole run stays under about 180 CPU minutes: no separate first-fb
        search, fewer tuning runs, faults aimed at the short benches.
-     - the run-cost table in the README, from the CI run of 615457e: about 135 CPU minutes with the detector and
-       counter redrawn with fewer transistors, the divider preset and one ngspice thread a run. The loop and model
-       benches are still over their own caps at ff and at every corner (``loop_cpu_budget``, ``model_cpu_budget``).
-       The parts not built yet have about 38 minutes of caps, which the whole run can hold at today's cost.
+     - the run-cost table in the README, from the CI run of 70adc59: about 135 CPU minutes with the drawn pumps'
+       configuration, the pump mismatch decks and the spur, every loop bench within its cap and the model bench
+       16 to 23 % over its own (``model_cpu_budget``). The self-test run costs 1600 to 2200 CPU seconds a corner,
+       about ten times its share, so it runs as a bench of its own and the self-test rows stay open.
 
 Review of the plan for the model, the layout and the flow
 ---------------------------------------------------------

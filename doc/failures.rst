@@ -24,7 +24,8 @@ Pump stack out of headroom at 15 uA
 
 Moving Icp from 2.5 to 15 uA with the first-pass devices left the DN stack with no headroom at vc = 0.30 V. The
 unit devices were resized to about 1 uA/um or less, with 0.8 um NMOS and 1.6 um PMOS switches. Wider switches
-(2.4 to 4.8 um), tried first, raised the charge per update to 0.5 to 2.5 fC and were dropped.
+(2.4 to 4.8 um), tried first, raised the charge per update to 0.5 to 2.5 fC and were dropped. The drawn pumps later
+took 1.2 and 2.4 um switches for the hot crossings (see below).
 
 Dump amplifiers too weak
 ------------------------
@@ -476,3 +477,80 @@ edge is an algebraic source with no charge of its own, so the step control barel
 loop held but settled_pp_ps moved by 1.8 and 1.3 ps, and at 600 ps the first offset at ff moved by 2.9 ps. At
 500 ps every figure held with the old detector, but with the set/clear detector the run at N = 12 and tt stopped
 at 129 ns with "Timestep too small" as an fb edge began, so the step stays at 400 ps.
+
+Preset ladder leaking into vc
+-----------------------------
+
+With preset 00 the filter bench at ff, 1.26 V and 125 C read 16 nA into vc against 1 nA (19.7 nA at 1.14 V). The
+idle ladder floats near 1.12 V and each 16 um PMOS tap switch sees no gate drive towards vc. T-switches with each
+tap's middle node held at vx removed the channel leakage but still read 5.4 nA, because the vc-side PMOS junction
+leaks about 0.09 nA/um at 125 C. The taps now share one inner switch with a 5 um PMOS whose well follows its
+source while presetting, and the leakage is 0.64 nA.
+
+Middle preset tap too resistive when slow and cold
+--------------------------------------------------
+
+Once the bench printed the preset's source resistance, the old middle tap read 3.36 kOhm at ss, 1.14 V and -40 C
+against 2 kOhm, because at mid-rail both switch devices sit near threshold with body effect. The NMOS switches now
+use L = 0.3 um, which has the lower threshold in this model, and a 32 um PMOS switch is split into 8 um fingers,
+which the model's width scaling favours by about 2.7 times. The worst tap now reads 1.58 kOhm.
+
+Extracted pump too slow to simulate
+-----------------------------------
+
+The first pump bench on Magic's netlist had used over 11 CPU minutes before its first transient finished, because
+Magic writes each of the 718 fingers as its own transistor. ``layout/merge_fingers.py`` merges parallel fingers
+into one device each (67 devices) and keeps every extracted capacitor, and signoff simulates that netlist. A corner
+now takes about 60 CPU seconds.
+
+Extracted pump's charge five times the schematic's
+--------------------------------------------------
+
+The first extraction left 0.40 fC an update at tt and 0.51 fC at ss, against 0.08 fC on the schematic. Runs with
+groups of extracted capacitors removed traced it to the switch gate lines (about 9 fF on up and upb, 2.6 fF between
+them) and to long tracks on the cascode-to-switch nodes, which slow the switch that has little overdrive at each end
+of the window. The switch rows were centred under the CP1 stacks, the gate lines kept on Metal2 two tracks apart
+and away from the outputs, and the charge fell to 0.27, 0.22 and 0.21 fC.
+
+Pump charge at the hot low-supply crossings
+-------------------------------------------
+
+Extracted, CP1 left 0.45 fC an update at vc = 0.30 V with ff devices at 1.14 V and 125 C, and 0.52 fC with ss
+devices and bcs passives there. The pump current is 22 to 25 uA in that bench and the 0.8 um NMOS switch's drop
+starved the DN cascode at the bottom of the window. NMOS switches of 1.6 um mended the bottom but raised the charge
+at the top of the window to 0.46 fC at ss, so the switches are now 1.2 um NMOS and 2.4 um PMOS, and the worst point
+is 0.37 fC. The ff hot low-supply case is kept as the row cp_charge_hot_low.
+
+Metal3 lanes under minimum area
+-------------------------------
+
+The first DRC run of the pumps failed M3.d on five lanes of nets that join one row each, holding a single via. The
+lanes are now at least 0.6 um long, and the switch-gate labels sit on their Metal2 tracks.
+
+Monitor's reference bit toggled back half-way
+---------------------------------------------
+
+In the first self-test run with the lean monitor the gate never closed: the count ran on to 220 and done never
+rose. Bit 0 of the reference counter is a TSPC flop fed by an XOR of its output and the gate, and with that output
+next to the floating node in the pull-down stacks, charge sharing lifted the node to 0.37 V and the next stage
+half-clocked bit 1. The gate's devices now sit next to the floating node with the output at the feet of the stacks.
+
+Ring and prescaler decks with no operating point when slow and cold
+-------------------------------------------------------------------
+
+At ss, 1.14 V and -40 C the ring deck's first point and the prescaler deck stopped in their operating points
+("timestep too small" on vc, and on clk1 after gmin and source stepping), because high-impedance nodes had no DC
+path there. Both decks now shunt every node with 1 TOhm (``rshunt``) like the other decks, and their figures at
+tt, ss, ff and the other crossings agree with the runs before to five digits.
+
+Self-test run too costly for the loop benches
+---------------------------------------------
+
+The monitor's whole window on transistors (converter, ring, buffer, prescaler load and monitor, 1.45 us) took 1609
+CPU seconds at N = 12 and tt and 2198 at N = 24 and ss, against the 100 to 150 that the loop benches' budget leaves
+it. The monitor was redrawn from 788 to 563 transistors, and 25 steps a VCO cycle in place of 50 saved about 10 %.
+On the first 300 ns of the run at 25 steps (N = 12, tt, run by hand), ``reltol=3e-3`` saved 27 %, ``trtol=20``
+28 % and 12 steps a cycle 36 %, far from the factor of ten needed, because the run takes 5 to 7 Newton iterations a
+point while the ring starts and the counter toggles. The run is now a bench of its own (``make selftest``) and the self-test rows stay
+open.
+

@@ -9,12 +9,15 @@ the damping stays put over N. A frequency monitor lets the controller pick the b
 
 ## Status
 
-Every analog block, the divider and the monitor are transistor-level schematics in `spice/`, and the controller is
-synthesisable SystemVerilog in `rtl/`. The loop locks at tt, ss and ff at N = 12 and N = 24 in the two-run form
-described under Run cost, and the loop model (`model/`) gives the loop's dynamics, jitter and temperature ramp at
-every corner from block runs at that corner. The loop benches compare the model with the transistor run on the same
-phase step. Nothing is drawn yet, so static phase error and spur are not measured, and the self-test run, the
-controller's self-checking bench and its OpenROAD flow are not built.
+Every analog block, the divider and the monitor are transistor-level schematics in `spice/`, the two charge pumps
+are drawn (`layout/pll_cp.py`) and signed off as a block, and the controller is synthesisable SystemVerilog in
+`rtl/`. Every loop bench simulates the pumps' extracted layout. The loop locks at tt, ss and ff at N = 12 and
+N = 24 in the two-run form described under Run cost, and the loop model (`model/`) gives the loop's dynamics,
+jitter and temperature ramp at every corner from block runs at that corner. The loop benches compare the model with
+the transistor run on the same phase step, and print the static phase error with the pumps' fixed-seed mismatch and
+the reference spur. The self-test run is built but costs more than the loop benches' share of the run budget, so it
+is a bench of its own (`make selftest`) and its rows are open. The controller's self-checking bench and its
+OpenROAD flow are not built.
 
 The one-run loop with every block on transistors is too slow for CI (about two CPU hours for 120 reference cycles
 at N = 24), so CI uses the two-run form. `make lock` runs the one-run deck by hand.
@@ -37,15 +40,16 @@ reason in `signoff/pending`, which CI prints.
 
 ## Results
 
-All figures are from schematics with the PDK's models, junction areas from the model's own defaults, and estimated
-wire loads (`cparasitic`), or from the loop model with its parameters measured on those schematics. None is from an
-extracted layout, because nothing is drawn yet.
+The pumps' figures are from their extracted layout (Magic's capacitance, parallel fingers merged), in every loop
+bench and in the pumps' own configuration. All other figures are from schematics with the PDK's models, junction
+areas from the model's own defaults and estimated wire loads (`cparasitic`), or from the loop model with its
+parameters measured on them.
 
 The rows below are from one `signoff run signoff/pll.toml`, through `.ci/run` on a clean clone at commit
-615457e, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
+70adc59, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
 with its blocks measured at that corner), the lock rows from the loop benches' settling runs, the in-lock rows,
-fit error and power from their transistor runs, and the model agreement from the model run against the settling
-run.
+fit error, power and spur from their transistor runs, the static phase error from the settling run's mean offset
+and the pump mismatch runs, and the model agreement from the model run against the settling run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -53,38 +57,45 @@ run.
 | range_high | ≥ 600 MHz | 1014 | 698.1 | 1518 | `vco` |
 | band_overlap | ≥ 5 % | 56.19 | 44.37 | 79.76 | `vco` |
 | band_margin | ≥ 10 % | 23.59 | 16.35 | 21.2 | `vco` |
-| peaking_300 | ≤ 2 dB | 1.33 | 1.078 | 1.707 | `model` |
-| peaking_600 | ≤ 2 dB | 1.3 | 1.029 | 1.478 | `model` |
-| bandwidth | ≤ 2.5 MHz | 1.736 | 1.837 | 2.057 | `model` |
-| bandwidth_tracking | ≤ 20 % | 13.29 | 12.78 | 15.88 | `model` |
-| damping_constant | ≤ 20 % | 7.994 | 5.076 | 14.7 | `model` |
-| jitter | ≤ 15 ps | 8.155 | 9.821 | 7.631 | `model` |
-| jitter_stretch | ≤ 12 ps | 8.155 | 9.821 | 7.631 | `model` |
+| peaking_300 | ≤ 2 dB | 1.329 | 1.077 | 1.706 | `model` |
+| peaking_600 | ≤ 2 dB | 1.299 | 1.029 | 1.478 | `model` |
+| bandwidth | ≤ 2.5 MHz | 1.74 | 1.843 | 2.062 | `model` |
+| bandwidth_tracking | ≤ 20 % | 13.31 | 12.78 | 15.89 | `model` |
+| damping_constant | ≤ 20 % | 8.003 | 5.089 | 14.72 | `model` |
+| jitter | ≤ 15 ps | 8.152 | 9.818 | 7.629 | `model` |
+| jitter_stretch | ≤ 12 ps | 8.152 | 9.818 | 7.629 | `model` |
 | ramp_lock_300 | ≤ 0 cycles | 0 | 0 | 0 | `model` |
 | ramp_band_300 | ≤ 0 changes | 0 | 0 | 0 | `model` |
 | ramp_lock_600 | ≤ 0 cycles | 0 | 0 | 0 | `model` |
 | ramp_band_600 | ≤ 0 changes | 0 | 0 | 0 | `model` |
-| lock_tt | ≥ 10 cycles | 45 | – | – | `loop_n24` |
-| lock_600 | ≥ 10 cycles | 45 | 31 | 56 | `loop_n24` |
-| lock_300 | ≥ 10 cycles | 48 | 36 | 61 | `loop_n12` |
+| lock_tt | ≥ 10 cycles | 44 | – | – | `loop_n24` |
+| lock_600 | ≥ 10 cycles | 44 | 31 | 56 | `loop_n24` |
+| lock_300 | ≥ 10 cycles | 49 | 35 | 61 | `loop_n12` |
 | in_lock_count_300 | ≤ 0 cycles | 0 | 0 | 0 | `loop_n12` |
 | in_lock_count_600 | ≤ 0 cycles | 0 | 0 | 0 | `loop_n24` |
 | in_lock_sign_300 | ≤ 0 runs | 0 | 0 | 0 | `loop_n12` |
 | in_lock_sign_600 | ≤ 0 runs | 0 | 0 | 0 | `loop_n24` |
 | divider_count | ≤ 0 periods | 0 | 0 | 0 | `div` |
-| power | ≤ 30 mW | 9.542 | – | – | `loop_n24` |
-| model_agreement_300 | ≤ 20 % | 9.631 | 9.23 | 11.72 | `loop_n12` |
-| model_agreement_600 | ≤ 20 % | 10.03 | 8.212 | 15.11 | `loop_n24` |
+| static_phase_300 | ≤ 150 ps | 74.78 | 70.85 | 60.65 | `loop_n12` |
+| static_phase_600 | ≤ 150 ps | 92.34 | 86.31 | 74.64 | `loop_n24` |
+| power | ≤ 30 mW | 9.554 | – | – | `loop_n24` |
+| reference_spur | ≤ -35 dBc | – | -54.02 | – | `loop_n24` |
+| model_agreement_300 | ≤ 20 % | 10.86 | 8.046 | 12.02 | `loop_n12` |
+| model_agreement_600 | ≤ 20 % | 11.82 | 8.025 | 16.03 | `loop_n24` |
 | logic_reset | ≤ 0 outputs | 0 (no corner) | – | – | `logic` |
-| fit_error_300 | ≤ 0.2 % | 0.02712 | 0.0278 | 0.01587 | `loop_n12` |
-| fit_error_600 | ≤ 0.2 % | 0.01909 | 0.03285 | 0.02645 | `loop_n24` |
+| fit_error_300 | ≤ 0.2 % | 0.0263 | 0.02643 | 0.01481 | `loop_n12` |
+| fit_error_600 | ≤ 0.2 % | 0.01872 | 0.03266 | 0.02639 | `loop_n24` |
 | logic_lint | ≤ 0 warnings | 0 (no corner) | – | – | `logic` |
 | logic_latches | ≤ 0 latches | 0 (no corner) | – | – | `logic` |
 
-The model-row fault (`tests/faults/icp_band_leg.patch`, a band leg of the pump current switched by the wrong band
-decode) is caught by bandwidth_tracking, which reads 23.7, 22.8 and 23.5 % at tt, ss and ff with it in the same
-run. Every other row of the specification is open and listed in `signoff/pending`: static phase error, reference
-spur, self-test, the logic bench and the flow.
+The same run signed off the drawn pumps (`signoff run signoff/pll_cp.toml`, `SIGNOFF PASS`): cp_charge read 0.332,
+0.370 and 0.230 fC at tt, ss and ff, and cp_charge_hot_low 0.287 fC at ff, 1.14 V and 125 °C, against 0.4 fC, on
+the extracted netlist. The model-row fault (`tests/faults/icp_band_leg.patch`, a band leg of the pump current
+switched by the wrong band decode) is caught by bandwidth_tracking (22.9 to 23.7 % over the three corners), and the
+layout fault
+(`tests/faults/dump_plate_short.patch`, the CP1 dump capacitor's top plate joined to a CP2 capacitor) by LVS.
+The rows still open are listed in `signoff/pending`: the self-test rows, whose run the loop benches can't hold
+yet (see Run cost), the logic bench and the flow.
 
 The loop benches print more than their rows. These figures are from the same run.
 
@@ -92,21 +103,39 @@ The loop benches print more than their rows. These figures are from the same run
 |---|---|---|---|---|---|---|---|
 | band | 2 | 3 | 1 | 0 | 1 | 0 | tuning |
 | vc at lock (V) | 0.664 | 0.648 | 0.620 | 0.586 | 0.563 | 0.419 | tuning |
-| mean fb − ref, last 10 cycles (ps) | −37.2 | −21.8 | −53.1 | −33.6 | −20.0 | −48.6 | settling |
-| peak-to-peak, last 16 cycles (ps) | 0.9 | 5.0 | 0.9 | 1.6 | 2.7 | 0.6 | settling |
-| model against settling run, first 60 cycles (%) | 10.0 | 8.2 | 15.1 | 9.6 | 9.2 | 11.7 | settling and model |
-| fit error (%) | 0.019 | 0.033 | 0.026 | 0.027 | 0.028 | 0.016 | transistor |
-| vc drift over ten cycles (mV) | 0.63 | 0.56 | 0.61 | 0.52 | 0.44 | 0.47 | transistor |
+| mean fb − ref, last 10 cycles (ps) | −43.0 | −23.5 | −54.7 | −35.6 | −17.8 | −47.1 | settling |
+| peak-to-peak, last 16 cycles (ps) | 2.2 | 3.1 | 0.6 | 1.0 | 2.3 | 0.9 | settling |
+| largest pump mismatch term (ps) | 49.4 | 62.8 | 19.9 | 39.2 | 53.0 | 13.5 | pump mismatch |
+| spread of the mismatch terms, 1 σ (ps) | 22.5 | 28.3 | 10.5 | 17.4 | 24.9 | 5.7 | pump mismatch |
+| model against settling run, first 60 cycles (%) | 11.8 | 8.0 | 16.0 | 10.9 | 8.0 | 12.0 | settling and model |
+| fit error (%) | 0.019 | 0.033 | 0.026 | 0.026 | 0.026 | 0.015 | transistor |
+| vc drift over ten cycles (mV) | 0.65 | 0.50 | 0.57 | 0.56 | 0.45 | 0.45 | transistor |
 | fb periods with other than N clocks | 0 | 0 | 0 | 0 | 0 | 0 | transistor |
 | correction of the wrong sign | 0 | 0 | 0 | 0 | 0 | 0 | transistor |
-| power (mW) | 9.54 | 9.54 | 9.57 | 4.89 | 4.48 | 5.31 | transistor |
+| 25 MHz sideband of clk_loc, last 5 cycles (dBc) | −49.6 | −54.0 | −51.6 | −48.0 | −56.6 | −54.7 | transistor |
+| the same from vc's ripple through Kvco (dBc) | −49.6 | −52.3 | −64.6 | −51.4 | −57.7 | −58.6 | transistor |
+| the same from the settled vc ripple (dBc) | −57.8 | −64.6 | −59.2 | −68.4 | −76.6 | −71.4 | settling |
+| power (mW) | 9.55 | 9.56 | 9.57 | 4.89 | 4.50 | 5.31 | transistor |
 
-The mean offset is the loop's own static offset in the settling run, without the pump mismatch term, so it is not
-the static phase error row. It grew with the set/clear detector (from −22.7 to −37.2 ps at N = 24 and tt, and
-from −24.0 to −53.1 ps at ff), because its edges on the vc-side switch gates put about 0.2 fC more into vc an
-update. The model holds the pumps' currents but not that charge, so its step error against the settling run rose
-from 4 to 6 % to 8 to 15 %. Both are listed (`pfd_offset`). The lock transient below is the N = 24 settling run at tt, from a 2 ns phase step,
-plotted by `bench/plot_lock.py` from the CI run above. `make lock` replaces it with the plot of the one-run deck.
+The mean offset is the loop's own static offset in the settling run. The static phase error adds to its magnitude
+the largest magnitude of ten pump mismatch terms. Each term comes from one extracted `pll_cp` at the bench's corner
+with the kit's MOS mismatch section and a fixed seed (101 to 110), fed Icp through a kit resistor, vc and vx held at
+the settled point through kit resistors and driven by equal UP and DN pulses of the detector's reset width through
+kit inverters. The term is CP1's net charge into vc over one update, less that of the same deck without mismatch,
+divided by Icp and taken with the sign that cancels it (a net charge into vc gives fb early). The largest of ten
+draws has its median at 1.83 σ.
+
+The spur row is the 25 MHz sideband of clk_loc in the transistor run, from its rising edges over the run's last five
+reference cycles, fitted as a line plus a slow drift and sinusoids at 25, 50 and 75 MHz, read as narrowband phase
+modulation. The first five cycles still correct the run's 0.75 ns start with longer UP pulses than in lock, so
+the figure lies above the locked spur, which the settling run's ripple puts 8 to 20 dB lower.
+
+The offset grew with the set/clear detector (from −22.7 to −37.2 ps at N = 24 and tt before the pumps were drawn),
+because its edges on the vc-side switch gates put about 0.2 fC more into vc an update, and the extracted pumps add
+a little more. The model holds the pumps' currents but not that charge, so its step error against the settling
+run is 8 to 16 %, against 4 to 6 % with the first detector. Both are listed (`pfd_offset`). The lock transient
+below is the N = 24 settling run at tt, from a 2 ns phase step, plotted by `bench/plot_lock.py` from the CI run
+above. `make lock` replaces it with the plot of the one-run deck.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -148,21 +177,61 @@ rise back to vc, a positive feedback path with a gain of about 0.5 at N = 12. Th
 | Cell | Function | Testbench (bench name) | Figures at tt |
 |---|---|---|---|
 | `pll_pfd` | reset PFD with two set/clear stages (69 MOS), 308 ps reset pulse, `near` flag, reset input | `bench/pll_pfd.sp` (`pfd`) | gain 1.06 at ±200 ps, −0.8 ps at zero offset |
-| `pll_cp` | CP1 and CP2 (4:1), current steering, folded-cascode dump amplifiers | `bench/pll_cp.sp` (`cp`) | 1.2 % UP/DN mismatch over the window, 0.08 fC an update, 0.42 mW |
+| `pll_cp` | CP1 and CP2 (4:1), current steering, folded-cascode dump amplifiers; drawn (`layout/pll_cp.py`) | `bench/pll_cp.sp` (`cp`) | extracted: 0.33 fC an update at worst over the window, 0.42 mW |
 | `pll_bias` | copies I_T from vbn through band-switched legs, ÷N mirrors, low-passed I_R | `bench/pll_bias.sp` (`bias`) | Icp 13.9 µA, I_R 46.6 µA at N = 24 (band 3), I_R pole 39 kHz |
-| `pll_lf` | C1 50 pF, C2 3 pF, MR, preset ladder | `bench/pll_lf.sp` (`lf`) | R = 2.68 kΩ, preset settles in 240 ns (370 ns at ss) |
+| `pll_lf` | C1 50 pF, C2 3 pF, MR, preset ladder with T-switched taps | `bench/pll_lf.sp` (`lf`) | R = 2.68 kΩ, 0.002 nA into vc with preset 00 (0.64 nA at ff and 125 °C), preset source 1.04 kΩ |
 | `pll_vv` | inverting V-V converter, clamp on vctrl | `bench/pll_vv.sp` (`vv`) | active over the whole window, gain ratio 1.085, 39.5 nV/√Hz at 100 kHz referred to vc |
 | `pll_vco` | four symmetric-load stages, replica bias, two band bits | `bench/pll_vco.sp` (`ring`) | 4.8 mW at 534 MHz (band 2) |
 | `pll_obuf` | differential-to-CMOS, retimed fabric gate into 1 pF | `bench/pll_obuf.sp` (`obuf`) | duty 49.9 %, 1.9 mW, no pulse under 0.83 ns on disable |
 | `pll_prescaler` | TSPC ÷2/3 | `bench/pll_prescaler.sp` (`prescaler`) | ÷2 and ÷3 at 1.15 GHz, 114 ps hold margin at 300 MHz |
 | `pll_counter` | 4-bit TSPC down counter (108 MOS), one ÷3 cycle for odd N | `bench/pll_counter.sp` (`counter`) | N = 12 and 13, and N = 13 on a 6.7 ns clock phase |
-| `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles | `bench/pll_fmon.sp` (`fmon`) | 384 counts at 600 MHz |
+| `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles (563 MOS), reads 1023 above 1023 | `bench/pll_fmon.sp` (`fmon`), `bench/pll_fmon_top.sp` (`fmon_top`) | 384 and 192 counts at 600 and 300 MHz; 1068 inner counts at 1.67 GHz (ff) |
 
 `spice/pll_div.spice` (prescaler and counter) and `spice/pll_core.spice` (everything) are the levels above. Each
 testbench runs by `signoff sim signoff/pll.toml BENCH --corner tt` (or `ss`, `ff`). The block figures above are from
 those runs at tt, each from the testbench's last run after its cell's latest change, outside CI, which runs
 none of them. The sizes in the cells are taken from the gm/ID and delay tables in `tools/gmid/`, which
 `tools/gmid/gmid_tables.py` generates from the PDK.
+
+## Layout of the pumps
+
+`pll_cp` is the one drawn block, because its dump and output nodes set the loop's offset and spur. `layout/pll_cp.py`
+draws it with gdstk in about 480 lines: a function for a multi-finger MOS strip, one for a tap stripe, one for a
+cap_cmim, a table of rows, and the wires by coordinates. There are no PCells, so no finger width can fall off the
+kit's grid.
+
+![pll_cp layout](doc/pll_cp_layout.png)
+
+The PMOS half sits above the NMOS half, each row a strip of fingers with a dummy at either end. Every pump row runs
+two CP2 units, then CP1, then two CP2 units, so the 1:4 ratio is common-centroid along the row, and each pump's ON
+and OFF switches are interdigitated. The amplifiers' input pairs and mirrors are ABBA, and their tails follow the
+pumps' pattern. The switch gate lines (up, upb, dn, dnb) run on Metal2 in their own tracks two pitches
+apart and away from the outputs. The nets that leave a row run on Metal3 lanes over the CP1 stacks, with a vss lane
+between the CP2 outputs (vx, dump2) and the CP1 outputs (vc, dump1). The five dump capacitors stand in a column on
+the right. Every port is labelled on Metal2 or Metal3 in the top cell.
+
+`make layout` writes `build/gds/pll_cp.gds`, extracts it with Magic through `signoff extract` and merges parallel
+fingers with `layout/merge_fingers.py`, which keeps every extracted capacitor. Magic's netlist writes each of the
+718 fingers as its own device, and the pump testbench on it had not finished its first transient after 11 CPU
+minutes; the merged one (67 devices) takes about a minute a corner. `signoff/pll_cp.toml` names the merged netlist
+as the extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. `pll.toml` gives
+`pll_cp` the same layout and netlist, so every loop bench simulates the extracted pumps. Neither the GDS nor any
+extraction is committed.
+
+| Figure (CI run of 70adc59, extracted) | tt | ss | ff | ff, 1.14 V, 125 °C |
+|---|---|---|---|---|
+| cp_charge, worst charge an update over vc = 0.30 V to VDD − 0.35 V (fC, ≤ 0.4) | 0.332 | 0.370 | 0.230 | 0.287 |
+| Icp in the testbench (µA) | 15.0 | 14.1 | 18.9 | 25.6 |
+| CP1 UP/DN mismatch over the window (%) | 1.17 | 1.67 | 1.15 | 2.79 |
+| CP1 DN span over the window (%) | 0.73 | 1.14 | 0.71 | 2.30 |
+| power of one pump cell (µW) | 424 | 374 | 568 | 677 |
+
+DRC (the kit's KLayout deck) reports no error, and LVS matches 63 devices and the 10 ports. The cell is 104 by
+217 µm (22,553 µm²) with 1.80 pF of extracted wiring capacitance. The extracted charge an update is larger than
+the schematic's (0.16, 0.31 and 0.10 fC at tt, ss and ff, run by hand). Runs with groups of extracted capacitors
+left out traced the difference to the switch gate lines and the cascode-to-switch tracks, which slow the switch
+with least overdrive at each end of the window, and the rows judge the extracted figure. With the pump powered down its testbench leaks 3.3 nA into vc at tt
+and 29 nA at ss (125 °C) through its switches, which matters only while the reference is lost.
 
 ## Pins of pll_core
 
@@ -298,6 +367,52 @@ over the first 60 reference cycles, where "transistor" is the settling run (PFD,
 transistors, oscillator and divider fitted). Identical responses give 0, and a natural frequency 20 % higher at
 ζ = 0.8 gives the closed-form value in `tests/test_step_error.py`.
 
+## Crossings
+
+Beyond the three sign-off corners, each block's shortest testbench was run once at four crossings of the
+specification's ranges: slow and cold (ss, 1.14 V, −40 °C, wcs passives), fast and hot at low supply (ff, 1.14 V,
+125 °C, bcs passives), and passives against transistors (ss MOS with bcs passives at 1.14 V and 125 °C, ff MOS with
+wcs passives at 1.26 V and −40 °C). `make crossings` runs every block testbench, `div` and `vco` at all four through
+`bench/crossings/crossings.toml`, which CI does not run, and writes `build/crossings/table.md`. The figures are
+from the schematics, except the pump's, which are from its extracted layout. The pump and filter rows are from
+`make crossings` runs of the committed cells, and the others from the same script on the cells as they were
+before this change (the ring, prescaler and counter are unchanged since). The ring and prescaler testbenches first
+failed their operating point when slow and cold and now shunt every node with 1 TΩ, like the other testbenches.
+Misses are in bold and listed in `signoff/pending` (`crossing_vv_gain`, `crossing_cp_hot`, `crossing_fmon`).
+
+| Bench | Figure | Budget | ss, 1.14 V, −40 °C | ff, 1.14 V, 125 °C | ss MOS, bcs | ff MOS, wcs |
+|---|---|---|---|---|---|---|
+| `vco` | range_low (MHz) | ≤ 300 | 152.1 | 243.8 | 162.0 | 205.7 |
+| `vco` | range_high (MHz) | ≥ 600 | 711.1 | 1111 | 759.2 | 1443 |
+| `vco` | band_overlap (%) | ≥ 5 | 18.18 | 50.73 | 37.58 | 93.68 |
+| `vco` | band_margin (%) | ≥ 10 | 10.27 | 18.75 | 17.90 | 31.45 |
+| `div` | fb periods with other than N clocks (N = 12, 13, 23, 24, and at the ring's top + 10 %) | 0 | 0 | 0 | 0 | 0 |
+| `pfd` | gain at ±200 ps | near 1 | 1.14 | 1.06 | 1.12 | 1.03 |
+| `pfd` | reset pulse (ps) | 150 to 1000 | 404 | 290 | 435 | 220 |
+| `cp` | charge an update, worst over the window (fC) | ≤ 0.4 | 0.32 | 0.26 | 0.30 | 0.19 |
+| `cp` | CP1 UP/DN mismatch (%) | ≤ 2 | 1.12 | **2.79** | **2.41** | 1.28 |
+| `cp` | CP1 DN span over the window (%) | ≤ 2 | 0.63 | **2.30** | 1.96 | 0.83 |
+| `cp` | leakage into vc, powered down (nA) | ≤ 1 | 0.02 | **215** | **29** | 0.67 |
+| `bias` | Icp at N = 12 / 24 (µA) | 8 to 25 | 16.1 / 16.4 | 9.3 / 11.0 | 12.1 / 13.6 | 13.3 / 13.6 |
+| `bias` | vx at N = 12 (V) | ≤ 0.70 | 0.558 | 0.420 | 0.539 | 0.463 |
+| `lf` | leakage into vc, preset 00 (nA) | ≤ 1 | 0.0003 | 0.58 | 0.41 | 0.006 |
+| `lf` | preset source resistance (kΩ) | ≤ 2 | 1.58 | 0.79 | 1.33 | 0.77 |
+| `lf` | preset settling (ns) | ≤ 1280 | 746 | 252 | 452 | 290 |
+| `vv` | gain ratio over the window | ≤ 1.3 | **2.47** | **1.40** | 1.16 | **1.37** |
+| `vv` | noise referred to vc, 100 kHz (nV/√Hz) | ≤ 50 | **65.8** | 40.7 | 47.6 | 32.4 |
+| `ring` | band 0 bottom / band 3 top (MHz) | ≤ 300 / ≥ 600 | 152.8 / 714.5 | 244.5 / 1114 | 162.7 / 762.0 | 206.8 / 1444 |
+| `obuf` | duty (%) | 50 ± 3 | 50.7 | 49.1 | 50.0 | 49.3 |
+| `prescaler` | hold margin (ps) | > 0 | 162 | 98 | 159 | 82 |
+| `counter` | count at N = 12 / 13 and on a slow phase | 6 | 6 | 6 | 6 | 6 |
+| `fmon` | count at 600 / 300 MHz (old monitor) | 384 / 192 | 384 / **time-out** | 384 / **time-out** | 384 / **time-out** | **not run** |
+
+The pump's mismatch and powered-down leakage miss only in its own testbench, whose kit resistor gives 22 to 25 µA
+there, while the bias cell gives 9 to 14 µA at those crossings. The pump's charge an update is also a row of its
+own configuration at the fast hot low-supply crossing (cp_charge_hot_low). The converter's gain ratio misses
+where the hand-over between its two paths, set by two stacked thresholds, leaves a gap (slow and cold) or an
+overlap (fast); three resizings were tried and each was worse at the sign-off corners. The monitor was redrawn
+after these runs, and its crossings are still to be run.
+
 ## Running
 
 Two commands do all the set-up on a fresh machine with ngspice 45, Icarus Verilog, Verilator, Yosys, the IHP
@@ -305,15 +420,18 @@ SG13G2 PDK under `PDK_ROOT` and `signoff`:
 
 | Command | What it does |
 |---|---|
-| `make test` | CI's check: the Python tests, then `signoff run signoff/pll.toml` whole, then the open items |
+| `make test` | CI's check: the Python tests, the layout, `signoff run` on `signoff/pll.toml` and `signoff/pll_cp.toml`, then the open items |
 | `make model`, `make phase-noise` | the model bench at tt, and `doc/phase_noise.png` from its run |
 | `make logic` | the controller's reset test, lint and synthesis |
 | `make lock` | the one-run transistor loop at tt, N = 24, with its figures and `doc/lock_transient.png` |
 | `make vco`, `make blocks` | the tuning bench, and every block testbench once at tt |
 | `make tables` | regenerates the gm/ID and delay tables |
+| `make layout`, `make layout-plot` | draws the pumps into `build/gds/pll_cp.gds` and extracts them, and `doc/pll_cp_layout.png` |
+| `make crossings` | every block testbench, `div` and `vco` at the four crossings, into `build/crossings/table.md` |
+| `make selftest` | the self-test run at N = 12 and 24 at tt, ss and ff |
 
 `.ci/run` installs what is missing (apt and pip packages) and calls `make test`. The Python packages are numpy,
-pytest, matplotlib and cocotb (`requirements.txt`).
+pytest, matplotlib, cocotb and gdstk (`requirements.txt`).
 
 ## How the loop was closed
 
@@ -354,26 +472,36 @@ threads unless told otherwise, and the spinning second thread cost 12 to 40 % mo
 (the model bench's divider, ring and kick decks at tt, and the loop bench's tuning deck of band 2 at tt, each run by
 hand both ways), so every deck sets `num_threads=1`.
 
+The loop benches also run the pump mismatch decks (eleven short runs of one extracted `pll_cp`, about 25 CPU
+seconds) and read the spur from the transistor run's waveforms. The monitor's whole window on transistors
+(converter, ring, buffer, prescaler load and monitor, about 1.45 µs) took 1609 CPU seconds at N = 12 and tt and
+2198 at N = 24 and ss, with the monitor redrawn from 788 to 563 transistors, so the six runs alone would cost
+about three CPU hours. It is therefore a bench of its own (`selftest_n12`, `selftest_n24`, `make selftest`), the
+self-test rows stay open, and the attempts to cut its cost are recorded in `signoff/pending` and
+`doc/failures.rst`.
+
 Each bench prints its own CPU time, the CPU of the ngspice runs it starts. The table below is from the CI run
 named under Results, with up to eight benches at once on eight cores, which lengthens each run's CPU time.
 
 | Bench | tt | ss | ff | Cap a run |
 |---|---|---|---|---|
-| `loop_n12` (tuning, settling, step comparison, transistor) | 790 s (37, 335, 13, 405) | 781 s (30, 356, 10, 384) | 802 s (56, 352, 15, 379) | 14 min |
-| `loop_n24` (tuning, settling, step comparison, transistor) | 1060 s (50, 320, 13, 678) | 995 s (45, 329, 9, 611) | 1089 s (58, 328, 13, 691) | 18 min |
-| `model` (blocks and noise, ramp) | 370 s (309, 62) | 359 s (299, 60) | 380 s (314, 66) | 5 min |
-| `div` | 89 s | 77 s | 85 s | 1.5 min |
-| `vco` | 93 s | 84 s | 111 s | 2 min |
+| `loop_n12` (tuning, settling, step comparison, transistor, pump mismatch) | 738 s (49, 300, 13, 351, 25) | 714 s (37, 316, 12, 325, 24) | 703 s (54, 269, 10, 345, 25) | 14 min |
+| `loop_n24` (the same) | 1008 s (47, 315, 12, 606, 28) | 939 s (46, 312, 11, 543, 26) | 1021 s (62, 318, 12, 603, 27) | 18 min |
+| `model` (blocks and noise, ramp) | 359 s (308, 51) | 347 s (297, 50) | 370 s (317, 54) | 5 min |
+| `div` | 77 s | 72 s | 82 s | 1.5 min |
+| `vco` | 91 s | 88 s | 108 s | 2 min |
 | `logic` (no corner) | 2 s | | | |
-| fault `icp_band_leg` (bench `model` at each corner) | 307 s | 292 s | 317 s | |
+| fault `icp_band_leg` (bench `model` at each corner) | 386 s | 382 s | 394 s | |
+| `signoff/pll_cp.toml` whole (layout checks, `cp` at four points, fault `dump_plate_short`) | 190 s | | | 6 min |
 
-The whole run took about 135 CPU minutes (25 minutes of wall time on eight cores), under the 180 minutes that CI
-on two cores allows, against 219 before the detector, the counter and the benches were made cheaper. The loop
-bench at N = 24 and ff is 9 s over its cap and the model bench 20 to 27 % over its own (`loop_cpu_budget`,
-`model_cpu_budget`); every other bench meets its cap. The one-run deck is kept for `make lock`. It
-was run once at tt (N = 24, 120 reference cycles, an earlier set of cells) and was stopped by the bench's time
-limit of 120 minutes, after about two CPU hours, before it finished. Its limit is now 360 minutes, and a finished
-run is an open item (`lock_one_run`).
+The whole run took about 135 CPU minutes (33 minutes of wall time on eight cores, with two self-test runs by hand
+beside it), under the 180 minutes that CI on two cores allows. The pumps' configuration was timed by hand on the
+same commit. Every loop bench met its cap in this run (the transistor and settling runs took 5 to 15 % less CPU
+than in the run before, for reasons not traced), and the model bench is still 16 to 23 % over its own
+(`model_cpu_budget`). The
+one-run deck is kept for `make lock`. It was run once at tt (N = 24, 120 reference cycles, an earlier set of
+cells) and was stopped by the bench's time limit of 120 minutes, after about two CPU hours, before it finished. Its
+limit is now 360 minutes, and a finished run is an open item (`lock_one_run`).
 
 ## Files
 
@@ -388,7 +516,10 @@ run is an open item (`lock_one_run`).
 | `bench/behavioural/` | stand-ins for every cell, used only to close the first loop and to swap blocks one at a time |
 | `rtl/` | the controller, one module a file, and its Verilator waivers (`pll_ctrl.vlt`) |
 | `model/` | the edge-by-edge loop model, its linear form, the parameter file and the jitter estimate |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `layout/` | the pumps' drawing script `pll_cp.py` (gdstk) and `merge_fingers.py`, which merges the extracted fingers |
+| `bench/crossings/` | the crossings' configuration and the script that runs every testbench there |
+| `bench/selftest.py` | the monitor's reading against the ring's frequency in the self-test run |
+| `signoff/` | the sign-off configurations (`pll.toml`, the drawn pumps' `pll_cp.toml`), the locked limits and the open items |
 | `tools/gmid/` | the gm/ID and delay tables and their generator |
-| `tests/` | tests of the measurements, the bench scripts and the model; `tests/cases/` holds their inputs, `tests/logic/` the reset testbench, `tests/faults/` the planted fault |
+| `tests/` | tests of the measurements, the bench scripts and the model; `tests/cases/` holds their inputs, `tests/logic/` the reset testbench, `tests/faults/` the planted faults |
 | `doc/` | the design review (`design_review.rst`), the design failures met so far (`failures.rst`), the plots |

@@ -185,7 +185,7 @@ rise back to vc, a positive feedback path with a gain of about 0.5 at N = 12. Th
 | `pll_obuf` | differential-to-CMOS, retimed fabric gate into 1 pF | `bench/pll_obuf.sp` (`obuf`) | duty 49.9 %, 1.9 mW, no pulse under 0.83 ns on disable |
 | `pll_prescaler` | TSPC ÷2/3 | `bench/pll_prescaler.sp` (`prescaler`) | ÷2 and ÷3 at 1.15 GHz, 114 ps hold margin at 300 MHz |
 | `pll_counter` | 4-bit TSPC down counter (108 MOS), one ÷3 cycle for odd N | `bench/pll_counter.sp` (`counter`) | N = 12 and 13, and N = 13 on a 6.7 ns clock phase |
-| `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles (563 MOS), reads 1023 above 1023 | `bench/pll_fmon.sp` (`fmon`), `bench/pll_fmon_top.sp` (`fmon_top`) | 384 and 192 counts at 600 and 300 MHz; 1068 inner counts at 1.67 GHz (ff) |
+| `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles (563 MOS), reads 1023 above 1023 | `bench/pll_fmon.sp` (`fmon`), `bench/pll_fmon_top.sp` (`fmon_top`) | 384 and 192 counts at 600 and 300 MHz (also at ss and ff); 1068 inner counts at 1.67 GHz (also at ff) |
 
 `spice/pll_div.spice` (prescaler and counter) and `spice/pll_core.spice` (everything) are the levels above. Each
 testbench runs by `signoff sim signoff/pll.toml BENCH --corner tt` (or `ss`, `ff`). The block figures above are from
@@ -478,7 +478,16 @@ seconds) and read the spur from the transistor run's waveforms. The monitor's wh
 2198 at N = 24 and ss, with the monitor redrawn from 788 to 563 transistors, so the six runs alone would cost
 about three CPU hours. It is therefore a bench of its own (`selftest_n12`, `selftest_n24`, `make selftest`), the
 self-test rows stay open, and the attempts to cut its cost are recorded in `signoff/pending` and
-`doc/failures.rst`.
+`doc/failures.rst`. `make selftest` runs it at the vc and band that the tuning runs give for the ratio. Its runs on
+commit 70adc59 (schematics, by hand, up to eight runs at once on eight cores) are below. The reading is the count
+× 2 × 25 MHz / 32, and the error compares it with clk_loc's frequency between the monitor's own gate edges in the
+same run.
+
+| Self-test run | tt | ss | ff |
+|---|---|---|---|
+| N = 12: count, clk_loc (MHz), error (%) | 192, 299.926, 0.025 | 192, 299.941, 0.020 | 192, 299.948, 0.017 |
+| N = 24: count, clk_loc (MHz), error (%) | 384, 599.924, 0.013 | 384, 599.803, 0.033 | 384, 599.883, 0.020 |
+| CPU at N = 12 / 24 (s) | 1516 / 2524 | 1412 / 2273 | 1672 / 2718 |
 
 Each bench prints its own CPU time, the CPU of the ngspice runs it starts. The table below is from the CI run
 named under Results, with up to eight benches at once on eight cores, which lengthens each run's CPU time.

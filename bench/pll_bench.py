@@ -851,20 +851,10 @@ def pump_charge_deck(setting, header, title, vc, vx, icp, width):
     return "\n".join(lines) + "\n"
 
 
-def echoed_figure(log, name, where):
-    found = re.findall(rf"^{name} = (\S+)", log, re.M)
-    try:
-        value = float(found[-1]) if len(found) == 1 else float("nan")
-    except ValueError:
-        value = float("nan")
-    if not np.isfinite(value):
-        raise BenchError(f"{where} gave no single finite {name}; see its log")
-    return value
-
-
 def mismatch_terms(setting, vc, vx, icp, width):
     """The phase offset that cancels each seed's extra net charge per update of CP1 into vc, against the same
     deck without mismatch. Returns the terms (s), the nominal charge (C), the deck's own Icp (A) and its CPU."""
+    import model_bench
     before = cpu_used()
     runs = {"mismatch_nominal": ("nominal", setting.header)}
     runs |= {f"mismatch_{seed}": (f"seed {seed}", mismatch_header(setting, seed)) for seed in MISMATCH_SEEDS}
@@ -873,8 +863,12 @@ def mismatch_terms(setting, vc, vx, icp, width):
         deck = pump_charge_deck(setting, header, f"pump charge per update, {title}, {setting.corner}", vc, vx, icp,
                                 width)
         log = ngspice(setting, name, deck)
-        charges.append(echoed_figure(log, "pump_charge_fc", f"{name}.sp") * 1e-15)
-        currents.append(echoed_figure(log, "pump_icp_ua", f"{name}.sp") * 1e-6)
+        try:
+            values = model_bench.echoed_values(log, ("pump_charge_fc", "pump_icp_ua"))
+        except model_bench.CharacterisationError as error:
+            raise BenchError(f"{name}.sp: {error}") from None
+        charges.append(values["pump_charge_fc"] * 1e-15)
+        currents.append(values["pump_icp_ua"] * 1e-6)
     nominal, deck_icp = charges[0], currents[0]
     try:
         terms = pllmeas.mismatch_terms(charges[1:], nominal, deck_icp)

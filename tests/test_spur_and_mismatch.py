@@ -195,10 +195,3 @@ def test_mismatch_header_swaps_only_the_low_voltage_section_and_the_seed(tmp_pat
 def test_mismatch_header_without_the_corner_section_fails(tmp_path):
     with pytest.raises(pll_bench.BenchError):
         pll_bench.mismatch_header(Corner(CASES / "header_ss.spice", tmp_path, "ff"), 104)
-
-
-def test_echoed_figure_needs_one_finite_value():
-    assert pll_bench.echoed_figure("x\npump_charge_fc = -0.25\n", "pump_charge_fc", "deck") == -0.25
-    for log in ["", "pump_charge_fc = nan\n", "pump_charge_fc = 1\npump_charge_fc = 2\n", "pump_charge_fc = 1fC\n"]:
-        with pytest.raises(pll_bench.BenchError):
-            pll_bench.echoed_figure(log, "pump_charge_fc", "deck")

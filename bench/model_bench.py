@@ -542,7 +542,7 @@ def bias_tables(setting, combinations, vbn_range, icp_hold, ir_hold):
             "xrv vbns vbn 0 rppd w=1u l=2u", f"vi icp 0 {icp_hold:.4f}", f"vr ir 0 {ir_hold:.4f}"]
     for pin in pins:
         body += [f"v{pin} {pin}_in 0 0", f"x{pin} {pin} {pin}_in vdd 0 sg13g2_inv_1"]
-    body.append(f"xb vbn {' '.join(pins)} icp ir hi vdd 0 pll_bias")
+    body.append(f"xb vbn {' '.join(pins)} lo icp ir hi vdd 0 pll_bias")
     runs, outputs = [], {}
     order = sorted(combinations)
     for index, temp in enumerate(TEMPERATURES):
@@ -571,7 +571,7 @@ def ir_poles(setting, points, icp_hold, ir_hold):
         bits = [level(ratio & (1 << k)) for k in (4, 3, 2, 1, 0)]
         body += [f"vbns{index} vbns{index} 0 dc {vbn:.4f} ac 1", f"xrv{index} vbns{index} vbn{index} 0 rppd w=1u l=2u",
                  f"vi{index} icp{index} 0 {icp_hold:.4f}", f"vr{index} ir{index} 0 {ir_hold:.4f}",
-                 f"xb{index} vbn{index} {' '.join(bits)} {level(band & 2)} {level(band & 1)} icp{index} ir{index} hi vdd 0 pll_bias"]
+                 f"xb{index} vbn{index} {' '.join(bits)} {level(band & 2)} {level(band & 1)} lo icp{index} ir{index} hi vdd 0 pll_bias"]
         runs += [f"let gain{index} = abs(i(vr{index}))"]
     runs += [f"wrdata irpole.dat {' '.join(f'gain{index}' for index in range(len(points)))}"]
     table = run_deck(setting, "model_irpole", body + control(runs),

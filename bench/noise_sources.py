@@ -356,7 +356,7 @@ def pump_deck(setting, ratio, band, vc, vbn):
     on (both, as during the detector's reset pulse) and then off."""
     vdd = setting.vdd
     levels = {f"ratio{4 - index}": bit for index, bit in enumerate(pll_bench.bits(ratio, 5))}
-    levels |= {"band1": band >> 1, "band0": band & 1, "en": 1, "preset1": 0, "preset0": 0}
+    levels |= {"band1": band >> 1, "band0": band & 1, "en": 1, "preset1": 0, "preset0": 0, "ir_fast": 0}
     lines = [f"* bias, pumps and filter at vc = {vc:.4f} V", setting.includes(), ".option gminsteps=0", f"vdd vdd 0 {vdd}",
              *[f"v{name} {name} 0 {pll_bench.logic(level, vdd)}" for name, level in levels.items()],
              f"vbnh vbn 0 {vbn:.5f}", f"vch vc 0 {vc:.5f} ac 1",
@@ -365,7 +365,7 @@ def pump_deck(setting, ratio, band, vc, vbn):
              "vupsrc upsrc 0 0", "vdnsrc dnsrc 0 0",
              "xiup up upsrc vdd 0 sg13g2_inv_1", "xiupb upb up vdd 0 sg13g2_inv_1",
              "xidn dn dnsrc vdd 0 sg13g2_inv_1", "xidnb dnb dn vdd 0 sg13g2_inv_1",
-             "xbias vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 icp ir en vdd 0 pll_bias",
+             "xbias vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 ir_fast icp ir en vdd 0 pll_bias",
              "xcp up upb dn dnb vc vx icp en vdd 0 pll_cp",
              "xlf vc vx ir preset1 preset0 vdd 0 pll_lf",
              "xwvc vc 0 cparasitic c=15f", "xwvx vx 0 cparasitic c=12f",

@@ -351,7 +351,7 @@ LOOP_VECTORS = ("v(ref)", "v(fb)", "v(xcore.clk_loc)", "v(xcore.vc)", "v(xcore.v
 
 def controls(setting, ratio, band):
     levels = {f"ratio{4 - index}": bit for index, bit in enumerate(bits(ratio, 5))}
-    levels |= {"band1": band >> 1, "band0": band & 1, "preset1": 0, "preset0": 0, "en": 1, "out_en": 1,
+    levels |= {"band1": band >> 1, "band0": band & 1, "preset1": 0, "preset0": 0, "ir_fast": 0, "en": 1, "out_en": 1,
                "mon_start": 0, "mon_rst": 1}
     return [f"v{name} {name} 0 {logic(level, setting.vdd)}" for name, level in levels.items()]
 
@@ -387,7 +387,8 @@ def loop_deck(setting, title, ratio, band, start, stop, step, release, fall, loc
         "* reference cycles, so they are enabled that long ahead of the release. The operating point stands for it.",
         "vensrc ensrc 0 0",
         "xenable cp_en ensrc drive 0 sg13g2_inv_1",
-        "xcore ref ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 preset1 preset0 en cp_en out_en div_rst pfd_rst mon_start mon_rst",
+        "xcore ref ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 preset1 preset0 en cp_en out_en div_rst pfd_rst ir_fast",
+        "+ mon_start mon_rst",
         "+ clk_out fb near c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done vdd 0 pll_core",
         "xload clk_out 0 cap_cmim w=25.8u l=25.8u",
         ".ic " + " ".join(f"v(xcore.{node})={volts:.4f}" for node, volts in start.items()),

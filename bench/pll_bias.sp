@@ -22,6 +22,7 @@ vr3 ratio3_n 0 {ratio3_n}
 vr2 ratio2_n 0 {ratio2_n}
 vr1 ratio1_n 0 {ratio1_n}
 vr0 ratio0_n 0 {ratio0_n}
+vfast ir_fast_n 0 {vdd}
 Xiv vco_en vco_en_n vdd vss sg13g2_inv_1
 Xie en ben_n vdd vss sg13g2_inv_1
 Xib1 band1 band1_n vdd vss sg13g2_inv_1
@@ -31,9 +32,10 @@ Xir3 ratio3 ratio3_n vdd vss sg13g2_inv_1
 Xir2 ratio2 ratio2_n vdd vss sg13g2_inv_1
 Xir1 ratio1 ratio1_n vdd vss sg13g2_inv_1
 Xir0 ratio0 ratio0_n vdd vss sg13g2_inv_1
+Xifast ir_fast ir_fast_n vdd vss sg13g2_inv_1
 
 * bias cell on its own supply
-Xdut vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 icp ir en vddb vss pll_bias
+Xdut vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 ir_fast icp ir en vddb vss pll_bias
 
 * icp into the pump itself, idle with up and dn low, and vc held at the middle of the control window
 vmicp icp icp_load 0

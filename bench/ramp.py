@@ -85,16 +85,16 @@ module ramp_top (
   input  logic        near,
   input  logic [9:0]  count,
   input  logic        done,
-  output logic [17:0] pins
+  output logic [18:0] pins
 );
 
   logic [4:0] ratio;
   logic [1:0] band, preset;
-  logic       en, cp_en, out_en, div_rst, pfd_rst, mon_start, mon_rst, locked;
+  logic       en, cp_en, out_en, div_rst, pfd_rst, ir_fast, mon_start, mon_rst, locked;
 
   pll_ctrl ctrl (.*);
 
-  assign pins = {ctrl.regs.cal_fail, locked, mon_rst, mon_start, ctrl.seq.pfd_rst_request, div_rst, out_en, cp_en, en,
+  assign pins = {ir_fast, ctrl.regs.cal_fail, locked, mon_rst, mon_start, ctrl.seq.pfd_rst_request, div_rst, out_en, cp_en, en,
                  preset, band, ratio};
 
 endmodule

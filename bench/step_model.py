@@ -53,7 +53,7 @@ def bias_deck(setting, ratio, band, vc, vbn_range):
     lines = [f"* step model bias, N = {ratio}, band {band}, {setting.corner}", setting.includes(),
              ".option gminsteps=0 rshunt=1e12", f"vdd vdd 0 {vdd}", *logic_nets(), *state_lines(vdd, "idle"),
              f"vvbn vbns 0 dc {middle:.4f} ac 1", "xrv vbns vbn 0 rppd w=1u l=2u",
-             f"xb vbn {' '.join(pins(ratio, 5))} {' '.join(pins(band, 2))} icpb irb hi vdd 0 pll_bias",
+             f"xb vbn {' '.join(pins(ratio, 5))} {' '.join(pins(band, 2))} lo icpb irb hi vdd 0 pll_bias",
              "vmi icpb icp 0", "vmr irb irf 0", "xwi icp 0 cparasitic c=9f", "xwr irf 0 cparasitic c=9f",
              "xcp up upb dn dnb vc vx icp hi vdd 0 pll_cp", f"vvc vc 0 {vc:.4f}", "xlf vc vx irf lo lo vdd 0 pll_lf"]
     runs = [f"dc vvbn {low:.4f} {high + 1e-4:.4f} {(high - low) / (BIAS_POINTS - 1):.5f}",

@@ -22,6 +22,7 @@ module pll_ctrl (
   output logic       out_en,
   output logic       div_rst,
   output logic       pfd_rst,
+  output logic       ir_fast,
   output logic       mon_start,
   output logic       mon_rst,
   output logic       locked
@@ -77,7 +78,7 @@ module pll_ctrl (
   );
 
   // sequencer
-  logic       lock, lockdet_run, refmon_run;
+  logic       lock, settled, lockdet_run, refmon_run;
   logic       cal_search_start, cal_search_stop, cal_finished, cal_failed;
   logic [1:0] cal_best_band, cal_band, cal_preset;
   logic       cal_measure_request, bist_measure_request;
@@ -98,6 +99,7 @@ module pll_ctrl (
     .cal_fail_set     (cal_fail_set),
     .last_count       (last_count),
     .lock             (lock),
+    .settled          (settled),
     .ref_lost         (ref_lost),
     .lockdet_run      (lockdet_run),
     .refmon_run       (refmon_run),
@@ -121,6 +123,7 @@ module pll_ctrl (
     .out_en           (out_en),
     .div_rst          (div_rst),
     .pfd_rst          (pfd_rst),
+    .ir_fast          (ir_fast),
     .mon_start        (mon_start),
     .mon_rst          (mon_rst)
   );
@@ -145,11 +148,12 @@ module pll_ctrl (
 
   // lock detector
   pll_lockdet lockdet (
-    .clk   (ref_clk),
-    .rst_n (ref_rst_n),
-    .run   (lockdet_run),
-    .near  (near),
-    .lock  (lock)
+    .clk     (ref_clk),
+    .rst_n   (ref_rst_n),
+    .run     (lockdet_run),
+    .near    (near),
+    .lock    (lock),
+    .settled (settled)
   );
 
   // reference monitor

@@ -2,17 +2,20 @@
 
 // Lock detector on the reference clock. near comes from the detector's own flop and is treated as asynchronous,
 // so it passes two flops before it is counted. Lock is asserted after 64 consecutive cycles with near high and
-// dropped after 4 consecutive cycles without it, and everything clears while run is low.
+// dropped after 4 consecutive cycles without it, and everything clears while run is low. settled marks the loop
+// near lock, from 16 consecutive cycles with near high, for the sequencer's I_R filter bypass.
 module pll_lockdet (
   input  logic clk,
   input  logic rst_n,
   input  logic run,
   input  logic near,
-  output logic lock
+  output logic lock,
+  output logic settled
 );
 
   localparam int LOCK_CYCLES = 64;
   localparam int MISS_CYCLES = 4;
+  localparam int SETTLED_CYCLES = 16;
 
   logic       near_meta, near_seen;
   logic [5:0] hits;
@@ -57,5 +60,7 @@ module pll_lockdet (
         misses <= misses + 2'd1;
     end
   end
+
+  assign settled = lock || hits >= 6'(SETTLED_CYCLES);
 
 endmodule

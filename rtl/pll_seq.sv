@@ -22,6 +22,7 @@ module pll_seq (
 
   // lock detector and reference monitor
   input  logic       lock,
+  input  logic       settled,
   input  logic       ref_lost,
   output logic       lockdet_run,
   output logic       refmon_run,
@@ -51,6 +52,7 @@ module pll_seq (
   output logic       out_en,
   output logic       div_rst,
   output logic       pfd_rst,
+  output logic       ir_fast,
   output logic       mon_start,
   output logic       mon_rst
 );
@@ -82,6 +84,7 @@ module pll_seq (
   logic       pumps_on_next;
   logic       long_settle, long_settle_next;
   logic [3:0] pump_warmup;
+  logic       acquired;
 
   assign restart_request = cal_start || ratio_changed;
 
@@ -197,6 +200,8 @@ module pll_seq (
       div_rst          <= 1'b1;
       pfd_rst_request  <= 1'b1;
       pump_warmup      <= '0;
+      acquired         <= 1'b0;
+      ir_fast          <= 1'b0;
     end else begin
       state       <= state_next;
       relock      <= relock_next;
@@ -240,6 +245,14 @@ module pll_seq (
         pump_warmup <= pump_warmup + 4'd1;
       pfd_rst_request <= !(loop_closed_next && pump_warmup == 4'(PUMP_WARMUP_CYCLES));
       div_rst         <= state_next == OFF || state_next == BIAS;
+
+      // I_R's filter is bypassed while a preset is on and after it until the loop is near lock, so that I_R
+      // follows the band and vc in use and not the last tap of the search. A relock keeps the filter.
+      if (state_next != LOCKING && state_next != LOCKED)
+        acquired <= 1'b0;
+      else if (settled)
+        acquired <= 1'b1;
+      ir_fast <= state_next != OFF && state_next != LOCKED && !(state_next == LOCKING && (acquired || settled));
       out_en          <= state_next == LOCKED && out_en_request;
     end
   end

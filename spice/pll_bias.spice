@@ -1,5 +1,5 @@
 * Loop bias: pump and filter-resistor currents copied from the ring tail
-.subckt pll_bias vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 icp ir en vdd vss
+.subckt pll_bias vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 ir_fast icp ir en vdd vss
 
 * enable and band decode
 Xen_n disable en vss vss sg13_lv_nmos w=0.5u l=0.13u                $ minimum logic, static
@@ -158,6 +158,14 @@ Xrf resistor_gate filtered_gate vss rhigh w=0.5u l=180u             $ about 530 
 Xcf vdd filtered_gate vdd vdd sg13_lv_pmos w=10u l=10u m=6          $ gate cap, about 7.5 pF with the channel inverted
 Xfoff filtered_gate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u          $ holds the line at vdd when off
 Xir ir filtered_gate vdd vdd sg13_lv_pmos w=2u l=1u m=10            $ 10/6 of Xrd gives 45 uA, saturated with vx up to 0.7 V
+
+* I_R filter bypass
+* While a preset is on and through acquisition the controller holds ir_fast high, so that I_R follows the band and
+* vc in use within a few hundred ns instead of the filter's 4 us.
+Xfi_n fast_n ir_fast vss vss sg13_lv_nmos w=0.5u l=0.13u            $ minimum logic, static
+Xfi_p fast_n ir_fast vdd vdd sg13_lv_pmos w=1u l=0.13u              $ minimum logic, static
+Xfb_n resistor_gate ir_fast filtered_gate vss sg13_lv_nmos w=1u l=0.13u   $ transmission gate across Xrf
+Xfb_p resistor_gate fast_n filtered_gate vdd sg13_lv_pmos w=2u l=0.13u    $ carries it near VDD - 0.6 V, where the NMOS is weak
 
 * wire loads
 Xw1 pump_gate vdd cparasitic c=20f                                  $ wire load, estimated 120 um of Metal2 across the pump legs

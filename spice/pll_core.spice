@@ -1,6 +1,6 @@
 * PLL core: every analog block, the divider and the monitor
 .subckt pll_core ref ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 preset1 preset0 en cp_en out_en
-+ div_rst pfd_rst mon_start mon_rst clk_out fb near count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done
++ div_rst pfd_rst ir_fast mon_start mon_rst clk_out fb near count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done
 + vdd vss
 
 * detector and pumps
@@ -8,7 +8,7 @@ xpfd ref fb pfd_rst up upb dn dnb near vdd vss pll_pfd
 xcp up upb dn dnb vc vx icp cp_en vdd vss pll_cp
 
 * bias and filter
-xbias vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 icp ir en vdd vss pll_bias
+xbias vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 ir_fast icp ir en vdd vss pll_bias
 xlf vc vx ir preset1 preset0 vdd vss pll_lf
 
 * oscillator

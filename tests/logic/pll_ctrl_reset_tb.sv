@@ -16,7 +16,7 @@ module pll_ctrl_reset_tb;
   logic [7:0] rdata;
   logic [4:0] ratio;
   logic [1:0] band, preset;
-  logic       en, cp_en, out_en, div_rst, pfd_rst, mon_start, mon_rst, locked;
+  logic       en, cp_en, out_en, div_rst, pfd_rst, ir_fast, mon_start, mon_rst, locked;
 
   pll_ctrl dut (.*);
 
@@ -24,13 +24,13 @@ module pll_ctrl_reset_tb;
   always #20 ref_clk = ~ref_clk;
   always #6.85 fb = ~fb;
 
-  localparam int OUTPUT_BITS = 25;
+  localparam int OUTPUT_BITS = 26;
 
   logic [OUTPUT_BITS-1:0] outputs, unknown;
   int off_state_errors = 0;
   bit watching = 1'b0;
 
-  assign outputs = {rdata, ratio, band, preset, en, cp_en, out_en, div_rst, pfd_rst, mon_start, mon_rst, locked};
+  assign outputs = {rdata, ratio, band, preset, en, cp_en, out_en, div_rst, pfd_rst, ir_fast, mon_start, mon_rst, locked};
 
   // every change of an output after the release, and every half cycle
   task automatic sample();
@@ -44,11 +44,11 @@ module pll_ctrl_reset_tb;
 
   task automatic expect_off(input string when);
     if (en !== 1'b0 || cp_en !== 1'b0 || out_en !== 1'b0 || locked !== 1'b0 || preset !== 2'b00 ||
-        div_rst !== 1'b1 || pfd_rst !== 1'b1 || mon_rst !== 1'b1 || mon_start !== 1'b0) begin
+        div_rst !== 1'b1 || pfd_rst !== 1'b1 || ir_fast !== 1'b0 || mon_rst !== 1'b1 || mon_start !== 1'b0) begin
       off_state_errors++;
       $display("reset test: PLL not off %s at %0t ps: en %b cp_en %b out_en %b locked %b preset %b div_rst %b",
                when, $time, en, cp_en, out_en, locked, preset, div_rst,
-               " pfd_rst %b mon_rst %b mon_start %b", pfd_rst, mon_rst, mon_start);
+               " pfd_rst %b ir_fast %b mon_rst %b mon_start %b", pfd_rst, ir_fast, mon_rst, mon_start);
     end
   endtask
 

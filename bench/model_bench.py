@@ -46,6 +46,9 @@ PUMP_LENGTHS = ("70u", "36u", "20u")
 PUMP_STEP = 0.1
 TAP_SHARES = (0.27, 0.5, 0.69)     # pll_lf's preset taps and its vx clamp, as shares of VDD
 CLAMP_SHARE = 0.40  # rhigh setting Icp near 8, 15 and 25 uA, the range over ratio and corner
+CONVERTER_LEVELS = 8          # vc points of the converter's input capacitance, over the tuning tables' span
+CONVERTER_BAND = 3            # the ring's band on vctrl; another band moves the capacitance by under 0.01 %
+CAPACITANCE_HZ = 1e6
 
 
 class CharacterisationError(Exception):
@@ -116,6 +119,41 @@ def converter(setting):
     tables = run_deck(setting, "model_vv", body + control(runs), {f"vv{i}.dat": ["v-sweep", "v(vctrl)"] for i in range(3)})
     vc = tables["vv0.dat"]["v-sweep"]
     return vc, [tables[f"vv{i}.dat"]["v(vctrl)"] for i in range(3)]
+
+
+def converter_capacitance_lines(vdd, levels, band):
+    """pll_vv's input capacitance at each vc level, from an AC run at one frequency with vctrl loaded by the ring, as
+    in pll_core; the deck's body and control section, which echoes model_c_converter_K for level K."""
+    body = [*logic_nets(), f"vdd vdd 0 {vdd}", f"vvc vc 0 dc {levels[0]:.4f} ac 1", "xvv vc vctrl hi vdd 0 pll_vv",
+            f"x0 vctrl {level(band & 2)} {level(band & 1)} hi outp0 outn0 vbn0 vdd 0 pll_vco", *ring_load(0)]
+    # With rshunt's 1 TOhm on every node, source stepping finds the still ring's balanced point in half the time
+    body.append(".option gminsteps=0 rshunt=1e12")
+    runs = []
+    for index, vc in enumerate(levels):
+        runs += [f"alter vvc dc = {vc:.4f}", f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+                 f"let c{index} = -imag(i(vvc)) / (2 * pi * {CAPACITANCE_HZ:g})",
+                 f"echo \"model_c_converter_{index} = $&c{index}\""]
+    return body, control(runs)
+
+
+def converter_capacitances(log, levels):
+    """The converter's table from the deck's log: {"vc_v": levels, "c_f": capacitances}."""
+    names = [f"model_c_converter_{index}" for index in range(len(levels))]
+    values = echoed_values(log, names)
+    capacitances = [values[name] for name in names]
+    for vc, capacitance in zip(levels, capacitances):
+        if not 0 < capacitance < 10e-12:
+            raise CharacterisationError(f"the converter's input capacitance at vc = {vc:.3f} V came out "
+                                        f"{capacitance * 1e15:.4g} fF")
+    return {"vc_v": [float(vc) for vc in levels], "c_f": capacitances}
+
+
+def converter_table(setting):
+    """The converter's input capacitance over the tuning tables' span of vc, at the corner's temperature."""
+    levels = np.round(np.linspace(VC_EDGE, setting.vdd - VC_EDGE, CONVERTER_LEVELS), 4)
+    body, runs = converter_capacitance_lines(setting.vdd, levels, CONVERTER_BAND)
+    deck = "\n".join([f"* model_converter at {setting.corner}", setting.includes(), *body, *runs, ".end"]) + "\n"
+    return converter_capacitances(pll_bench.ngspice(setting, "model_converter", deck), levels)
 
 
 def ring_load(index):
@@ -564,25 +602,31 @@ def bias_tables(setting, combinations, vbn_range, icp_hold, ir_hold):
 
 
 def ir_poles(setting, points, icp_hold, ir_hold):
-    """Low-pass of the I_R mirror from vbn, at each (ratio, band, vbn)."""
+    """Low-pass of the I_R mirror from vbn at each (ratio, band, vbn), through its filter and with the filter
+    bypassed (ir_fast high), each in a bias cell of its own: ({ratio: Hz}, {ratio: Hz})."""
     body = [*logic_nets(), f"vdd vdd 0 {setting.vdd}"]
     runs = ["ac dec 20 100 100meg"]
+    gains = []
     for index, (ratio, band, vbn) in enumerate(points):
         bits = [level(ratio & (1 << k)) for k in (4, 3, 2, 1, 0)]
-        body += [f"vbns{index} vbns{index} 0 dc {vbn:.4f} ac 1", f"xrv{index} vbns{index} vbn{index} 0 rppd w=1u l=2u",
-                 f"vi{index} icp{index} 0 {icp_hold:.4f}", f"vr{index} ir{index} 0 {ir_hold:.4f}",
-                 f"xb{index} vbn{index} {' '.join(bits)} {level(band & 2)} {level(band & 1)} lo icp{index} ir{index} hi vdd 0 pll_bias"]
-        runs += [f"let gain{index} = abs(i(vr{index}))"]
-    runs += [f"wrdata irpole.dat {' '.join(f'gain{index}' for index in range(len(points)))}"]
-    table = run_deck(setting, "model_irpole", body + control(runs),
-                     {"irpole.dat": ["frequency", *[f"gain{index}" for index in range(len(points))]]})["irpole.dat"]
-    poles = {}
+        for tag, fast in (("", "lo"), ("f", "hi")):
+            name = f"{tag}{index}"
+            body += [f"vbns{name} vbns{name} 0 dc {vbn:.4f} ac 1", f"xrv{name} vbns{name} vbn{name} 0 rppd w=1u l=2u",
+                     f"vi{name} icp{name} 0 {icp_hold:.4f}", f"vr{name} ir{name} 0 {ir_hold:.4f}",
+                     f"xb{name} vbn{name} {' '.join(bits)} {level(band & 2)} {level(band & 1)} {fast} "
+                     f"icp{name} ir{name} hi vdd 0 pll_bias"]
+            runs += [f"let gain{name} = abs(i(vr{name}))"]
+            gains.append(f"gain{name}")
+    runs += [f"wrdata irpole.dat {' '.join(gains)}"]
+    table = run_deck(setting, "model_irpole", body + control(runs), {"irpole.dat": ["frequency", *gains]})["irpole.dat"]
+    poles, fast_poles = {}, {}
     for index, (ratio, _, _) in enumerate(points):
-        try:
-            poles[str(ratio)] = pllmeas.corner_frequency(table["frequency"], table[f"gain{index}"])
-        except pllmeas.MeasureError as error:
-            raise CharacterisationError(f"the I_R mirror at N = {ratio}: {error}") from None
-    return poles
+        for found, tag, path in ((poles, "", "through its filter"), (fast_poles, "f", "with its filter bypassed")):
+            try:
+                found[str(ratio)] = pllmeas.corner_frequency(table["frequency"], table[f"gain{tag}{index}"])
+            except pllmeas.MeasureError as error:
+                raise CharacterisationError(f"the I_R mirror at N = {ratio} {path}: {error}") from None
+    return poles, fast_poles
 
 
 # Detector and divider
@@ -671,6 +715,7 @@ def characterise(setting, costs):
     corner_temperature = setting_temperature()
     tuning, vbn_range, summary = costs.measure("tuning", tuning_tables, setting, corner_temperature)
     lf, leak = costs.measure("filter", filter_tables, setting)
+    lf["converter"] = costs.measure("converter", converter_table, setting)
     corner_index = TEMPERATURES.index(corner_temperature)
     mr_corner = model_params.Curve(lf["mr_vx_v"], lf["mr_a"][corner_index])
     vx_hold = next(v for v in np.arange(0.2, 0.9, 0.001) if mr_corner.value(v) >= 45e-6)
@@ -687,12 +732,14 @@ def characterise(setting, costs):
         "format": model_params.FORMAT,
         "about": (f"loop model parameters from the block schematics at {setting.corner}, written by bench/model_bench.py; "
                   "tuning from rings against vctrl composed with the converter's DC curve; Icp and I_R of the ratios "
-                  "not listed under bias scale from the nearest listed ratio of the band as 1/N and 1/N^2"),
+                  "not listed under bias scale from the nearest listed ratio of the band as 1/N and 1/N^2; c2_f is the "
+                  "filter's own, and filter.converter gives what the converter's input adds to it against vc at the "
+                  "corner's temperature"),
         "corner": {"name": setting.corner, "process": setting.process, "vdd_v": setting.vdd, "temperature_c": corner_temperature},
         "reference_hz": pll_bench.REFERENCE_HZ,
         "temperatures_c": list(TEMPERATURES),
         "tuning": tuning,
-        "bias": bias | {"ir_pole_hz": {"12": 1.0, "24": 1.0}},
+        "bias": bias | {"ir_pole_hz": {"12": 1.0, "24": 1.0}, "ir_fast_pole_hz": {"12": 1.0, "24": 1.0}},
         "pumps": pumps,
         "filter": lf,
         "pfd": costs.measure("detector", detector, setting),
@@ -704,7 +751,8 @@ def characterise(setting, costs):
     for ratio in (12, 24):
         point = linear.operating_point(draft, ratio)
         points.append((ratio, point.band, draft.bias_vbn(point.vc, point.band, corner_temperature)))
-    data["bias"]["ir_pole_hz"] = costs.measure("ir_pole", ir_poles, setting, points, icp_hold, vx_hold)
+    data["bias"]["ir_pole_hz"], data["bias"]["ir_fast_pole_hz"] = costs.measure("ir_pole", ir_poles, setting, points,
+                                                                                icp_hold, vx_hold)
     return data, summary
 
 
@@ -729,7 +777,8 @@ def bench(setting):
 
     start_model = cpu_self()
     print("note: model figures from the loop model's linear form, with parameters from the block schematics at this "
-          f"corner ({PARAMETER_FILE}). Jitter is an estimate from simulated device noise and sensitivities "
+          f"corner ({PARAMETER_FILE}). C2 carries the converter's input capacitance at each lock point "
+          "(c_converter_pf at N = 24). Jitter is an estimate from simulated device noise and sensitivities "
           "(bench/noise_sources.py) through the linear form, integrated from 10 kHz to 12.5 MHz at N = 24")
     rows = linear.loop_figures(parameters)
     for ratio in (12, 24):
@@ -776,8 +825,14 @@ def bench(setting):
     model_cpu += cpu_self() - start_model
 
     setting.figure("ir_pole_khz", parameters.ir_pole(24) / 1e3)
+    setting.figure("ir_fast_pole_khz", parameters.ir_pole(24, fast=True) / 1e3)
+    setting.figure("ir_fast_pole_n12_khz", parameters.ir_pole(12, fast=True) / 1e3)
     setting.figure("c1_pf", parameters.c1 * 1e12)
     setting.figure("c2_pf", parameters.c2 * 1e12)
+    setting.figure("c_converter_pf", parameters.converter_capacitance(rows[24]["point"].vc) * 1e12)
+    setting.figure("c_converter_n12_pf", parameters.converter_capacitance(rows[12]["point"].vc) * 1e12)
+    setting.figure("c_converter_min_pf", min(data["filter"]["converter"]["c_f"]) * 1e12)
+    setting.figure("c_converter_max_pf", max(data["filter"]["converter"]["c_f"]) * 1e12)
     setting.figure("reset_up_ps", parameters.reset_up * 1e12)
     setting.figure("reset_dn_ps", parameters.reset_dn * 1e12)
     setting.figure("divider_delay_ps", parameters.divider_delay * 1e12)

@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
-"""PLL benches on transistors: the tuning range (vco) and the closed loop (loop N)."""
+"""PLL benches on transistors: the tuning range (vco), the closed loop (loop N) and its start after the band search
+(start N)."""
 
 import argparse
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -97,12 +101,33 @@ def ngspice(setting, name, deck):
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         raise BenchError(f"ngspice did not start: {error}") from None
+    return checked_log(name, log, done.stdout, done.returncode)
+
+
+def checked_log(name, log, output, returncode):
     text = log.read_text(errors="replace") if log.exists() else ""
-    found = NGSPICE_ERRORS.search(text + done.stdout)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+    found = NGSPICE_ERRORS.search(text + output)
+    if returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {returncode}"
         raise BenchError(f"ngspice failed on {name}.sp ({reason}); see {log}")
     return text
+
+
+def timed_ngspice(setting, name, deck):
+    """As ngspice, but also returns the CPU seconds of that ngspice process alone, so that a run beside other
+    children of the same bench is not charged for them."""
+    path, log, output = (setting.folder / f"{name}.{kind}" for kind in ("sp", "log", "out"))
+    path.write_text(deck)
+    with open(output, "w") as stream:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", path.name, "-o", log.name], cwd=setting.folder,
+                                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"ngspice did not start: {error}") from None
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = checked_log(name, log, output.read_text(errors="replace"), process.returncode)
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def logic(level, vdd):
@@ -259,11 +284,11 @@ def expected_frequency(setting, band, vc, measured, scale=None):
 
 
 def tuning(setting, band, levels, near=False, known=(), scale=None):
-    """Frequency at each vc level of one band, from the ring's differential output.
+    """Frequency and mean vbn at each vc level of one band, from the ring's differential output: (vc, f, vbn).
 
-    With near, each point also gives its mean vbn and the ring's node voltages at its last rising output crossing,
-    so a loop run can start the ring already oscillating. Points of the band already measured (known), or another
-    band's measured share of the plan (scale), set the first level's run as narrowly as the later ones.
+    With near, each point also gives the ring's node voltages at its last rising output crossing, so a loop run can
+    start the ring already oscillating. Points of the band already measured (known), or another band's measured
+    share of the plan (scale), set the first level's run as narrowly as the later ones.
     """
     vctrls = converter_levels(setting, levels)
     curve, measured = [], list(known)
@@ -276,14 +301,14 @@ def tuning(setting, band, levels, near=False, known=(), scale=None):
         except pllmeas.MeasureError as error:
             raise BenchError(f"band {band} at vc = {vc:.3f} V: {error}") from None
         measured.append((vc, frequency))
+        vbn = float(np.mean(table["v(vbn0)"][table["time"] >= edges[-5]]))
         if near:
-            tail = table["time"] >= edges[-5]
             at = edges[-1]
             ring = {node: float(np.interp(at, table["time"], table[f"v(xvco0.{node})"])) for node in RING_NODES[:6]}
             ring |= {node: float(np.interp(at, table["time"], table[f"v({node}0)"])) for node in RING_NODES[6:]}
-            curve.append((vc, frequency, float(np.mean(table["v(vbn0)"][tail])), ring))
+            curve.append((vc, frequency, vbn, ring))
         else:
-            curve.append((vc, frequency))
+            curve.append((vc, frequency, vbn))
     return curve
 
 
@@ -301,8 +326,9 @@ def window(vdd):
     return 0.30, vdd - 0.35
 
 
-def band_edges(setting, bands=BANDS):
-    return pllmeas.band_edges(band_curves(setting, bands, window(setting.vdd)))
+def frequencies(curves):
+    """{band: [(vc, f), ...]} from band curves whose points carry more."""
+    return {band: [point[:2] for point in curve] for band, curve in curves.items()}
 
 
 def candidates(setting, target):
@@ -317,7 +343,7 @@ def vco_bench(setting):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     bottom, top = window(setting.vdd)
     levels = [float(level) for level in np.linspace(bottom, top, TUNING_LEVELS)]
-    curves = band_curves(setting, BANDS, levels)
+    curves = frequencies(band_curves(setting, BANDS, levels))
     edges = pllmeas.band_edges(curves)
     for band, (low, high) in sorted(edges.items()):
         setting.figure(f"band{band}_low_mhz", low / 1e6)
@@ -349,11 +375,12 @@ LOOP_VECTORS = ("v(ref)", "v(fb)", "v(xcore.clk_loc)", "v(xcore.vc)", "v(xcore.v
                 "v(pfd_rst)", "i(vdd)")
 
 
-def controls(setting, ratio, band):
+def controls(setting, ratio, band, driven=()):
+    """Static control pins, less those that the deck drives itself (driven)."""
     levels = {f"ratio{4 - index}": bit for index, bit in enumerate(bits(ratio, 5))}
     levels |= {"band1": band >> 1, "band0": band & 1, "preset1": 0, "preset0": 0, "ir_fast": 0, "en": 1, "out_en": 1,
                "mon_start": 0, "mon_rst": 1}
-    return [f"v{name} {name} 0 {logic(level, setting.vdd)}" for name, level in levels.items()]
+    return [f"v{name} {name} 0 {logic(level, setting.vdd)}" for name, level in levels.items() if name not in driven]
 
 
 def reference_pulse(vdd, fall):
@@ -362,15 +389,19 @@ def reference_pulse(vdd, fall):
     return f"{vdd} 0 {fall - 25e-12:.9g} 50p 50p {0.5 * period - 50e-12:.6g} {period:.6g}"
 
 
-def loop_deck(setting, title, ratio, band, start, stop, step, release, fall, locking, extra=(), control=("run",)):
+def loop_deck(setting, title, ratio, band, start, stop, step, release, fall, locking, extra=(), control=("run",),
+              pins=None, vectors=LOOP_VECTORS):
     """pll_core with the reference through kit inverters, vc and vx preset, and pfd_rst released at locking as the
     controller releases it on entering LOCKING. The divider is released from reset at release, or with release None
-    is never reset, so that its preset state stands."""
+    is never reset, so that its preset state stands. pins maps a control pin to the deck lines that drive it in
+    place of its static level."""
     vdd = setting.vdd
+    pins = pins or {}
     # The operating point with vc held by .ic fails at ff and -40 C without a path from every node to ground, so
     # rshunt adds 1 TOhm on each node: under 1.3 pA, a millionth of the pump current.
     lines = [f"* {title}, N = {ratio}, {setting.corner}", *extra, setting.includes("pll_div", "pll_core"),
-             ".option method=trap rshunt=1e12", f"vdd vdd 0 {vdd}", f"vdrive drive 0 {vdd}", *controls(setting, ratio, band)]
+             ".option method=trap rshunt=1e12", f"vdd vdd 0 {vdd}", f"vdrive drive 0 {vdd}",
+             *controls(setting, ratio, band, pins), *(line for driven in pins.values() for line in driven)]
     lines += [
         "* reference through kit inverters",
         f"vrefsrc refsrc 0 pulse({reference_pulse(vdd, fall)})",
@@ -394,10 +425,10 @@ def loop_deck(setting, title, ratio, band, start, stop, step, release, fall, loc
         ".ic " + " ".join(f"v(xcore.{node})={volts:.4f}" for node, volts in start.items()),
         f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
         ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames",
-        f"save {' '.join(LOOP_VECTORS)}",
+        f"save {' '.join(vectors)}",
         *control,
         "rusage everything",
-        f"wrdata loop.dat {' '.join(LOOP_VECTORS)}",
+        f"wrdata loop.dat {' '.join(vectors)}",
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -448,12 +479,15 @@ def start_point(setting, ratio):
     settled ring at the final estimate, which also gives the transistor run's starting ring.
     """
     target = ratio * REFERENCE_HZ
-    edges = band_edges(setting, candidates(setting, target))
+    low, high = window(setting.vdd)
+    curves = band_curves(setting, candidates(setting, target), (low, high))
+    edges = pllmeas.band_edges(frequencies(curves))
     band, margin = pllmeas.band_margin(edges, target)
     if margin <= 0:
         raise BenchError(f"no band holds {target / 1e6:.0f} MHz")
-    low, high = window(setting.vdd)
-    ends = [(low, edges[band][0]), (high, edges[band][1])]
+    # the band's ends keep their vbn, so that the stand-in's vbn spans the whole window
+    ends = [(vc, f) for vc, f, _ in curves[band]]
+    end_bias = [(vc, vbn) for vc, _, vbn in curves[band]]
     estimate = low + (high - low) * (target - edges[band][0]) / (edges[band][1] - edges[band][0])
     known = list(ends)
     for spread in (0.06, 0.02):
@@ -474,8 +508,9 @@ def start_point(setting, ratio):
     near = [(vc, f) for vc, f, _, _ in points]
     vc_start = pllmeas.control_for(near, target)
     ring = min(points, key=lambda point: abs(point[0] - vc_start))[3]
-    fitted = sorted(dict([(vc, (f, None)) for vc, f in ends] + [(vc, (f, vbn)) for vc, f, vbn, _ in points]).items())
-    return band, margin, vc_start, fitted, ring
+    fitted = dict((vc, (f, vbn)) for (vc, f), (_, vbn) in zip(ends, end_bias))
+    fitted |= {vc: (f, vbn) for vc, f, vbn, _ in points}
+    return band, margin, vc_start, sorted(fitted.items()), ring
 
 
 def run_loop(setting, name, deck, ratio, counted=True):
@@ -498,21 +533,49 @@ def run_loop(setting, name, deck, ratio, counted=True):
     return wave, times, offsets, counts, cpu, log
 
 
+# The counter clock's 10 to 90 % rise, read on pll_div clocked through a kit inverter at 600 MHz (tt, 5 ps steps),
+# which the stand-in's y edge takes, because that rise paces lb's fall in the counter. In the same run the copy of
+# the output stage gave fb the counter's own 93 ps edge when driven from the counter's clock and y nodes, and 91 ps
+# from a 160 ps tanh edge.
+COUNTER_CLOCK_RISE = 160e-12
+# pll_vco's gates on vctrl: 408 loads of 1u x 0.26u (106 um2, about 1.9 pF at 17.5 fF/um2 whether their group is on
+# or not) and the replica amplifier's input pair (144 um2, 1.5 pF in saturation, of which its tail follows half
+# above the replica loop's bandwidth), so about 2.6 pF of cap_cmim beside Xc2's 0.3 pF. An AC run of pll_vco at tt
+# read 3.0 pF in all at 25 MHz in bands 0 and 2, and 1.0 to 1.2 pF at 1 MHz, where the replica loop bootstraps the
+# pair.
+RING_VCTRL_AREA_UM2 = 1733
+
+
+def stand_in_tables(setting, ratio, points):
+    """The fitted ring's rate (fb's frequency error) and vbn against vctrl, each in rising vctrl, from the tuning
+    points (vc, (f, vbn)) mapped through the converter's DC sweep at this corner."""
+    vctrls = converter_levels(setting, [vc for vc, _ in points])
+    rows = sorted(zip(vctrls, points))
+    if any(second[0] - first[0] <= 0 for first, second in zip(rows, rows[1:])):
+        raise BenchError("the converter gives no distinct vctrl for every tuning point")
+    rate = [(vctrl, f / ratio - REFERENCE_HZ) for vctrl, (_, (f, _)) in rows]
+    bias = [(vctrl, vbn) for vctrl, (_, (_, vbn)) in rows]
+    return rate, bias
+
+
 def fitted_stand_ins(setting, ratio, points, phase):
-    """Oscillator and dividers in the phase domain, fitted to this corner's tuning: outp carries the fb phase error."""
-    table = ", ".join(f"{vc:.4f}, {f / ratio - REFERENCE_HZ:.6g}" for vc, (f, _) in points)
-    # vbn is known only near the target; the table holds its end values beyond them
-    bias = ", ".join(f"{vc:.4f}, {vbn:.4f}" for vc, (_, vbn) in points if vbn is not None)
+    """Oscillator and dividers in the phase domain, fitted to this corner's tuning, behind the transistor converter.
+    outp carries the fb phase in cycles, and the counter's output stage is copied on transistors."""
+    rate, bias = stand_in_tables(setting, ratio, points)
+    table = ", ".join(f"{vctrl:.5f}, {hertz:.6g}" for vctrl, hertz in rate)
+    vbn = ", ".join(f"{vctrl:.5f}, {volts:.4f}" for vctrl, volts in bias)
+    side = math.sqrt(RING_VCTRL_AREA_UM2)
+    gain = 2 * math.atanh(0.8) / (2 * math.pi * REFERENCE_HZ * COUNTER_CLOCK_RISE)
     text = f"""* Oscillator and dividers fitted to the tuning at {setting.corner}, N = {ratio}: generated by bench/pll_bench.py
-.subckt pll_vv vc vctrl en vdd vss
-bpass vctrl vss v=v(vc)
-.ends pll_vv
 .subckt pll_vco vctrl band1 band0 en outp outn vbn vdd vss
 brate rate vss v=pwl(v(vctrl), {table})
 aphase rate outp fitted_integrate
 bzero outn vss v=0
-bvbn vbn vss v=pwl(v(vctrl), {bias})
+bvbn vbn vss v=pwl(v(vctrl), {vbn})
 .model fitted_integrate int(gain=1 out_ic=0 in_offset=0 out_lower_limit=-1e6 out_upper_limit=1e6 limit_range=1e-6)
+* the ring's load on vctrl, its gates estimated and its Xc2 copied
+xgates vctrl vdd cap_cmim w={side:.1f}u l={side:.1f}u
+xc2 vctrl vdd cap_cmim w=10u l=20u
 .ends pll_vco
 .subckt pll_obuf inp inn out_en clk_out clk_loc vdd vss
 bphase clk_loc vss v=v(inp)-v(inn)
@@ -522,7 +585,27 @@ bout clk_out vss v=0
 bphase out vss v=v(clk)
 .ends pll_prescaler
 .subckt pll_counter clk ratio4 ratio3 ratio2 ratio1 ratio0 rst mc fb vdd vss
-bfb fb vss v=v(vdd)*(1+tanh(60*sin(6.283185307*({REFERENCE_HZ:.6g}*time+v(clk)+{phase:.6f}))))/2
+* The load flop's y node rises where the fb phase is whole and falls half a period later, with the counter clock's
+* edge. The clock device's gate is held high, as it is when lb falls: with a clock edge of its own, lb and sq float
+* between edges and the run stopped with "Timestep too small" on them. The copy delays fb by about 150 ps, which
+* the fitted phase does not absorb: the offsets are read on fb itself.
+by y vss v=v(vdd)*(1+tanh({gain:.2f}*sin(6.283185307*({REFERENCE_HZ:.6g}*time+v(clk)+{phase:.6f}))))/2
+* ngspice's step control ignores charges under chgtol (10 fC), and with only the gates on it the steps straddled
+* the edge and fb's delay moved by up to 8 ps from cycle to cycle
+xcy y vss cap_cmim w=8.2u l=8.2u
+* load flop's output stage, as Xpq, Xnq and Xnqy of pll_counter_tspc with wpq=2u wnq=1u
+xpq lb y vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnq lb vdd sq vss sg13_lv_nmos w=1u l=0.13u
+xnqy sq y vss vss sg13_lv_nmos w=1u l=0.13u
+* lb's inverter to l (Xil), l's wire and the gates on l, the count bits' and the mc NAND's summed by type
+xilp l lb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xiln l lb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcl l vss cparasitic c=4f
+xgatesn vss l vss vss sg13_lv_nmos w=4u l=0.13u
+xgatesp vdd l vdd vdd sg13_lv_pmos w=8.5u l=0.13u
+* fb driver, as Xfb (wn=1.5u wp=3u)
+xfbp fb lb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xfbn fb lb vss vss sg13_lv_nmos w=1.5u l=0.13u
 bmc mc vss v=0
 .ends pll_counter
 .subckt pll_fmon clk ref start rst count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done vdd vss
@@ -534,14 +617,15 @@ bmc mc vss v=0
 
 
 def settling_run(setting, ratio, band, points, vc_start, cycles):
-    """At least 100 reference cycles with the oscillator and dividers fitted in the phase domain, the rest transistors.
+    """At least 100 reference cycles with the ring and dividers fitted in the phase domain, the rest transistors.
 
     The reference falls at 30 ns and the detector leaves reset just after, so the first comparison is the rising
     reference edge at 50 ns against an fb edge REFERENCE_LATE ahead of it.
     """
     period = 1 / REFERENCE_HZ
     first_reference = 50e-9
-    # fb rises where 25 MHz x time + phase is whole, so this puts fb REFERENCE_LATE ahead of the first reference edge
+    # the load flop's clock rises where 25 MHz x time + phase is whole, so this puts that edge REFERENCE_LATE ahead of
+    # the first reference edge, and fb the output stage's delay after it
     phase = -((first_reference - REFERENCE_LATE) * REFERENCE_HZ % 1.0)
     extra = [fitted_stand_ins(setting, ratio, points, phase)]
     stop = first_reference + (cycles + 0.5) * period
@@ -740,10 +824,11 @@ def step_comparison(setting, ratio, band, points, vc_start, times, offsets):
         temperature = float(setting.need("SIGNOFF_TEMP"))
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
-    near = sorted((vc, vbn) for vc, (_, vbn) in points if vbn is not None)
-    vbn = float(np.interp(vc_start, [vc for vc, _ in near], [value for _, value in near]))
-    blocks = step_model.block_tables(setting, ngspice, ratio, band, vc_start, vbn,
-                                     (min(value for _, value in near), max(value for _, value in near)))
+    vbn = float(np.interp(vc_start, [vc for vc, _ in points], [value for _, (_, value) in points]))
+    # the bias runs span the vbn of the points near lock, not the window's ends, which a step never reaches
+    low, high = window(setting.vdd)
+    near = [value for vc, (_, value) in points if low < vc < high]
+    blocks = step_model.block_tables(setting, ngspice, ratio, band, vc_start, vbn, (min(near), max(near)))
     before = cpu_used()
     pfd = model_bench.detector(setting)
     detector_cpu = cpu_used() - before
@@ -808,6 +893,7 @@ PUMP_INPUT_V = 0.32
 RHIGH_SHEET = 1360.0
 # the transistor run's first cycles still carry most of its 0.75 ns start, so the spur is read over the last ones
 SPUR_CYCLES = 5
+CP2_GAIN = 4.0
 
 
 def mismatch_header(setting, seed):
@@ -878,8 +964,8 @@ def mismatch_terms(setting, vc, vx, icp, width):
     return terms, nominal, deck_icp, cpu_used() - before
 
 
-def mismatch_figures(setting, ratio, band, start):
-    """The pump mismatch terms at the settled point, with Icp and the reset width from this bench's step model."""
+def step_parameters(setting):
+    """The step model's parameters that step_comparison wrote, and the corner's temperature."""
     sys.path.insert(0, str(ROOT))
     from model import params as model_params
     try:
@@ -887,7 +973,16 @@ def mismatch_figures(setting, ratio, band, start):
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
     try:
-        parameters = model_params.load(setting.folder / "step_parameters.json")
+        return model_params.load(setting.folder / "step_parameters.json"), temperature
+    except model_params.ParameterError as error:
+        raise BenchError(f"step model parameters: {error}") from None
+
+
+def mismatch_figures(setting, ratio, band, start):
+    """The pump mismatch terms at the settled point, with Icp and the reset width from this bench's step model."""
+    from model import params as model_params
+    parameters, temperature = step_parameters(setting)
+    try:
         icp = parameters.bias_terms(start["vc"], ratio, band, temperature)[0]
     except model_params.ParameterError as error:
         raise BenchError(f"step model parameters: {error}") from None
@@ -912,9 +1007,26 @@ def mismatch_figures(setting, ratio, band, start):
     return terms, cpu
 
 
-def spur_figures(setting, points, vc, settling, settled_times, transistor, transistor_times, clock):
+def mismatch_kick(setting, ratio, band, vc, terms):
+    """The kick on vc that the largest mismatch term gives through CP2 each reference cycle: (height, tau, offset,
+    C2 with the converter), with Icp, R and the filter from this bench's step model at the settled vc."""
+    from model import params as model_params
+    parameters, temperature = step_parameters(setting)
+    offset = max(terms, key=abs)
+    try:
+        icp, ir, _ = parameters.bias_terms(vc, ratio, band, temperature)
+        resistance = 1 / parameters.mr_conductance(parameters.mr_voltage(ir, temperature), temperature)
+        c2 = parameters.c2 + parameters.converter_capacitance(vc)
+    except model_params.ParameterError as error:
+        raise BenchError(f"step model parameters: {error}") from None
+    height, tau = pllmeas.mismatch_kick(offset, icp, CP2_GAIN, parameters.c1, c2, resistance)
+    return height, tau, offset, c2
+
+
+def spur_figures(setting, points, vc, settling, settled_times, transistor, transistor_times, clock, kick):
     """Reference sidebands of the output: from the transistor run's clock edges and its vc ripple over its last
-    cycles, and from the settling run's vc ripple once settled, each through Kvco at the settled vc."""
+    cycles, and from the settling run's vc ripple once settled, each through Kvco at the settled vc, that ripple
+    also with the mismatch kick (height, tau) added from each reference edge."""
     before = cpu_used()
     if transistor_times.size <= SPUR_CYCLES or settled_times.size <= SETTLED_CYCLES:
         raise BenchError("too few reference cycles to read the spur over")
@@ -923,24 +1035,40 @@ def spur_figures(setting, points, vc, settling, settled_times, transistor, trans
     edges = clock[(clock >= start) & (clock <= stop)]
     spur = pllmeas.edge_spur(edges, REFERENCE_HZ)
     ripple = pllmeas.ripple_spur(transistor["time"], transistor["v(xcore.vc)"], kvco, REFERENCE_HZ, start, stop)
-    settled = pllmeas.ripple_spur(settling["time"], settling["v(xcore.vc)"], kvco, REFERENCE_HZ,
-                                  settled_times[-SETTLED_CYCLES - 1], settled_times[-1])
-    print(f"note: spur_dbc is the 25 MHz sideband of clk_loc in the transistor run, from its rising edges over the "
-          f"last {SPUR_CYCLES} reference cycles, fitted as a quadratic (period and drift) plus sinusoids at 25, 50 "
-          "and 75 MHz, as narrowband phase modulation. The first cycles still correct the run's 0.75 ns start, with "
-          "longer UP pulses than in lock, so the figure is above the locked spur. spur_vc_dbc is the same window's "
-          "25 MHz ripple on vc through Kvco at the settled vc (from the fitted table), and spur_settled_dbc the "
-          f"settling run's over its last {SETTLED_CYCLES} cycles, which lock with the pumps, detector, bias and "
-          "filter on transistors")
-    setting.figure("spur_dbc", spur[0])
+    first, last = settled_times[-SETTLED_CYCLES - 1], settled_times[-1]
+    settled = pllmeas.ripple_spur(settling["time"], settling["v(xcore.vc)"], kvco, REFERENCE_HZ, first, last)
+    kicked = pllmeas.ripple_spur(settling["time"], settling["v(xcore.vc)"], kvco, REFERENCE_HZ, first, last,
+                                 kick=(first, *kick))
+    print(f"note: spur_transistor_dbc is the 25 MHz sideband of clk_loc in the transistor run, from its rising edges "
+          f"over the last {SPUR_CYCLES} reference cycles, fitted as a quadratic (period and drift) plus sinusoids at "
+          "25, 50 and 75 MHz, as narrowband phase modulation. The first cycles still correct the run's 0.75 ns start, "
+          "with longer UP pulses than in lock, so the figure is above the locked spur. spur_vc_dbc is the same "
+          "window's 25 MHz ripple on vc through Kvco at the settled vc (from the fitted table), and spur_settled_dbc "
+          f"the settling run's over its last {SETTLED_CYCLES} cycles, which lock with the pumps, detector, bias, "
+          "filter and converter on transistors. spur_kick_dbc adds to that ripple the kick that the largest pump "
+          "mismatch term gives through CP2 at each reference edge: the loop settles where CP1's net charge is "
+          f"cancelled, and CP2 then puts {CP2_GAIN:g} x Icp x the term into vx, which lifts vc by that charge over C2 "
+          "(the filter's and the converter's, from the step model) and decays with R C1 C2 / (C1 + C2). spur_dbc is "
+          "the larger of spur_transistor_dbc and spur_kick_dbc")
+    setting.figure("spur_dbc", max(spur[0], kicked[0]))
+    setting.figure("spur_transistor_dbc", spur[0])
     setting.figure("spur_h2_dbc", spur[1])
     setting.figure("spur_h3_dbc", spur[2])
     setting.figure("spur_vc_dbc", ripple[0])
     setting.figure("spur_settled_dbc", settled[0])
+    setting.figure("spur_kick_dbc", kicked[0])
     setting.figure("spur_kvco_ghz_per_v", kvco / 1e9)
     used = cpu_used() - before
     setting.figure("spur_cpu_s", used)
     return used
+
+
+def fb_rise(setting, wave, times):
+    """fb's mean 10 to 90 % rise at the detector input over the fb edges near the given reference edges."""
+    half = 0.5 / REFERENCE_HZ
+    rise, _ = pllmeas.rise_time(wave["time"], wave["v(fb)"], 0.1 * setting.vdd, 0.9 * setting.vdd, times[0] - half,
+                                times[-1] + half)
+    return rise
 
 
 def loop_bench(setting, ratio, cycles, whole):
@@ -956,8 +1084,9 @@ def loop_bench(setting, ratio, cycles, whole):
         wave, times, offsets, counts, cpu = transistor_run(setting, ratio, band, {"vc": vc_start}, ring, cycles, REFERENCE_LATE)
         settled, power_wave, power_times = (times, offsets, counts), wave, times
     else:
-        print("note: two runs. locked_cycles and the offsets come from the settling run, with the oscillator and "
-              "dividers fitted in the phase domain and the rest on transistors. Power, counts, the correction and the "
+        print("note: two runs. locked_cycles and the offsets come from the settling run, with the ring, buffer and "
+              "dividers fitted in the phase domain behind a transistor copy of the counter's output stage, and the "
+              "rest, converter included, on transistors. Power, counts, the correction and the "
               "fit come from the transistor run, started at the settled vc, vx and I_R gate with fb "
               f"{TRANSISTOR_STEP * 1e9:g} ns late and the counter preset so that fb first rises a few clock cycles in, "
               "in which the monitor (held in reset, outside the loop) is left out. "
@@ -994,8 +1123,23 @@ def loop_bench(setting, ratio, cycles, whole):
         setting.figure("fit_error_pct", abs(100 * error))
         setting.figure("fit_error_signed_pct", 100 * error)
         cpu += t_cpu
+        settling_rise = fb_rise(setting, wave, times[-SETTLED_CYCLES:])
+        transistor_rise = fb_rise(setting, power_wave, power_times)
+        print("note: fb_rise_settling_ps and fb_rise_transistor_ps are fb's mean 10 to 90 % rise at the detector "
+              f"input over the settling run's last {SETTLED_CYCLES} cycles (the counter's output stage copied behind "
+              "the fitted phase) and over the transistor run (the counter), read on a monotone cubic through the "
+              "simulator's points")
+        setting.figure("fb_rise_settling_ps", settling_rise * 1e12)
+        setting.figure("fb_rise_transistor_ps", transistor_rise * 1e12)
+        setting.figure("fb_rise_ratio", settling_rise / transistor_rise)
         terms, mismatch_cpu = mismatch_figures(setting, ratio, band, start)
-        spur_cpu = spur_figures(setting, points, start["vc"], wave, times, power_wave, power_times, clock)
+        height, tau, offset, c2 = mismatch_kick(setting, ratio, band, start["vc"], terms)
+        setting.figure("spur_kick_offset_ps", offset * 1e12)
+        setting.figure("spur_kick_c2_pf", c2 * 1e12)
+        setting.figure("spur_kick_uv", height * 1e6)
+        setting.figure("spur_kick_tau_ns", tau * 1e9)
+        spur_cpu = spur_figures(setting, points, start["vc"], wave, times, power_wave, power_times, clock,
+                                (height, tau))
         figure_cpu = mismatch_cpu + spur_cpu
 
     times, offsets, counts = settled
@@ -1030,11 +1174,413 @@ def selftest_bench(setting, ratio):
     setting.figure("bench_cpu_s", cpu + tuning_cpu)
 
 
+# Start as the product starts
+
+# CAL's settle state ahead of LOCKING, and the band and preset that its search ends on
+SETTLE_CYCLES = 32
+START_CYCLES = 300
+SEARCH_BAND = 3
+START_VECTORS = ("v(ref)", "v(fb)", "v(near)", "v(ir_fast)", "v(preset1)", "v(pfd_rst)", "v(xcore.vc)", "v(xcore.vx)",
+                 "v(xcore.xbias.filtered_gate)")
+# The I_R map spans the band's vbn over the window and this much more on each side, in this many points
+MAP_MARGIN = 0.01
+MAP_POINTS = 41
+# runs of the ring and the bias cell at the high tap, and how near their vc must come
+SEARCH_RUNS = 4
+SEARCH_AGREEMENT = 2e-3
+# At SETTLING_MAX_STEP the start run at N = 12 and ff stopped with "Timestep too small" 1.58 us after LOCKING, on
+# the fitted counter's y edge, while the detector's idle nodes rang from step to step under trap. 300 ps passed
+# that point, and so did gear at 400 ps, which took a fifth more CPU than 300 ps over the first 3.3 us.
+START_MAX_STEP = 300e-12
+# LOCKING times out after 1024 cycles, which the detector's emulation does not follow
+MODEL_CYCLES = 1000
+
+
+def preset_tap(setting):
+    """vc as pll_lf's preset holds it at the high tap (11), from an operating point of the filter alone."""
+    import model_bench
+    lines = [f"* high preset tap at {setting.corner}", setting.includes(), ".option gminsteps=0 rshunt=1e12",
+             f"vdd vdd 0 {setting.vdd}", *model_bench.logic_nets(), "xlf vc vx ir hi hi vdd 0 pll_lf",
+             ".control", ONE_THREAD, "op", "let tap = v(vc)", 'echo "preset_tap_v = $&tap"', ".endc", ".end"]
+    log, cpu = timed_ngspice(setting, "search_tap", "\n".join(lines) + "\n")
+    return echoed(log, ["preset_tap_v"])["preset_tap_v"], cpu
+
+
+def echoed(log, names):
+    import model_bench
+    try:
+        return model_bench.echoed_values(log, names)
+    except model_bench.CharacterisationError as error:
+        raise BenchError(str(error)) from None
+
+
+def search_bias_deck(setting, ratio, band, vbn, vc_lock, sweep):
+    """Two copies of pll_bias, each feeding a pll_cp and a pll_lf as in pll_core. The first holds the search's end
+    (band 3, preset 11, ir_fast high) at the ring's vbn there, the second the loop's band with the preset off and
+    vc at the lock point, whose vbn is swept for I_R against the filtered gate and vx."""
+    import model_bench
+    import step_model
+    vdd = setting.vdd
+    low, high, count = sweep
+    ratio_pins = " ".join(step_model.pins(ratio, 5))
+    lines = [f"* search end and I_R map, N = {ratio}, {setting.corner}", setting.includes(),
+             ".option gminsteps=0 rshunt=1e12", f"vdd vdd 0 {vdd}", *model_bench.logic_nets(),
+             *step_model.state_lines(vdd, "idle")]
+    copies = (("s", SEARCH_BAND, "hi", "hi hi", vbn), ("m", band, "lo", "lo lo", 0.5 * (low + high)))
+    for name, copy_band, fast, preset, level in copies:
+        lines += [f"* band {copy_band}, ir_fast {fast}, preset {preset}",
+                  f"vvbn{name} vbns{name} 0 {level:.4f}", f"xrv{name} vbns{name} vbn{name} 0 rppd w=1u l=2u",
+                  f"xb{name} vbn{name} {ratio_pins} {' '.join(step_model.pins(copy_band, 2))} {fast} icpb{name} "
+                  f"irb{name} hi vdd 0 pll_bias",
+                  f"vmi{name} icpb{name} icp{name} 0", f"vmr{name} irb{name} ir{name} 0",
+                  f"xwi{name} icp{name} 0 cparasitic c=9f", f"xwr{name} ir{name} 0 cparasitic c=9f",
+                  f"xcp{name} up upb dn dnb vc{name} vx{name} icp{name} hi vdd 0 pll_cp",
+                  f"xlf{name} vc{name} vx{name} ir{name} {preset} vdd 0 pll_lf"]
+    lines.append(f"vvcm vcm 0 {vc_lock:.4f}")
+    step = (high - low) / (count - 1)
+    runs = ["op", "let search_vc = v(vcs)", "let search_vx = v(vxs)", "let search_gate = v(xbs.filtered_gate)",
+            "let search_ir = i(vmrs)",
+            *(f'echo "{quantity} = $&{quantity}"' for quantity in ("search_vc", "search_vx", "search_gate", "search_ir")),
+            f"dc vvbnm {low:.4f} {high + 0.5 * step:.4f} {step:.5f}",
+            "wrdata search_map.dat v(xbm.filtered_gate) i(vmrm) v(vxm)"]
+    return "\n".join([*lines, ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames", *runs, ".endc",
+                      ".end"]) + "\n"
+
+
+def search_end(setting, ratio, band, points, vc_lock):
+    """Where the band search leaves the loop at this corner: vc at band 3's high tap, the ring's vbn there, and the
+    bias cell's filtered gate, I_R and vx with ir_fast high. Also the loop band's I_R against its filtered gate and
+    vx, for reading I_R off a run. Returns the state, the map and the CPU seconds of each kind of run.
+
+    While a preset is on, the clamp ties vx to the ladder, so I_R lifts the ladder and vc with it (from 0.866 to
+    0.904 V at ff and N = 12). The ring runs at the vc that the bias cell's operating point gives, until the two
+    agree within SEARCH_AGREEMENT."""
+    tap, tap_cpu = preset_tap(setting)
+    levels = [value for _, (_, value) in points]
+    sweep = (min(levels) - MAP_MARGIN, max(levels) + MAP_MARGIN, MAP_POINTS)
+    cpu = {"search_tap": tap_cpu, "search_ring": 0.0, "search_bias": 0.0}
+    vc = tap
+    for _ in range(SEARCH_RUNS):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        (_, frequency, vbn), = tuning(setting, SEARCH_BAND, [round(vc, 4)])
+        cpu["search_ring"] += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        deck = search_bias_deck(setting, ratio, band, vbn, vc_lock, sweep)
+        log, seconds = timed_ngspice(setting, "search_bias", deck)
+        cpu["search_bias"] += seconds
+        values = echoed(log, ["search_vc", "search_vx", "search_gate", "search_ir"])
+        if abs(values["search_vc"] - round(vc, 4)) < SEARCH_AGREEMENT:
+            break
+        vc = values["search_vc"]
+    else:
+        raise BenchError(f"vc at the high tap and the ring's vbn there did not agree within {SEARCH_RUNS} runs")
+    table = pllmeas.read_table(setting.folder / "search_map.dat", ["v-sweep", "v(xbm.filtered_gate)", "i(vmrm)",
+                                                                    "v(vxm)"])
+    state = {"vc": values["search_vc"], "vx": values["search_vx"], "gate": values["search_gate"],
+             "ir": values["search_ir"], "vbn": vbn, "frequency": frequency, "tap": tap, "ring_vc": round(vc, 4)}
+    ir_map = {"gate": table["v(xbm.filtered_gate)"], "ir": table["i(vmrm)"], "vx": table["v(vxm)"]}
+    return state, ir_map, cpu
+
+
+def detector_control(vdd, first, edges, source):
+    """ngspice control lines that run to a quarter period ahead of the rising reference edge at first (edge -1,
+    the one ahead of LOCKING's), then step from one rising reference edge to the next and emulate pll_lockdet's
+    count and the sequencer's ir_fast rule on v(near) read at each crossing of v(ref), as the controller's first
+    synchroniser flop samples it, for up to edges edges. Where the rule drops ir_fast, the pulse of source (a kit
+    inverter's input) is set to rise LOCKING_DELAY after that edge, and the run goes on to its end. Each sample and
+    the edge at which ir_fast falls are echoed for the bench to check."""
+    half = f"{vdd / 2:.4g}"
+    period = 1 / REFERENCE_HZ
+    return [
+        f"stop when time > {first - 0.25 * period:.9g}", "run", "delete all",
+        "let refedge = -1", "let nearmeta = 0", "let nearseen = 0", "let hitcount = 0",
+        f"while refedge < {edges - 1}",
+        f"stop when v(ref) > {half}", "resume", "delete all",
+        "let last = length(time) - 1",
+        *stopped_short(f"v(ref)[last-1] > {half}", f"v(ref)[last] < {half}"),
+        f"let crossshare = ({half} - v(ref)[last-1]) / (v(ref)[last] - v(ref)[last-1])",
+        "let crosstime = time[last-1] + crossshare * (time[last] - time[last-1])",
+        "let nearlevel = v(near)[last-1] + crossshare * (v(near)[last] - v(near)[last-1])",
+        "let settledcount = hitcount",
+        "if refedge > 0", "if nearseen > 0.5", "let hitcount = hitcount + 1", "else", "let hitcount = 0", "end", "end",
+        "let nearseen = nearmeta",
+        f"if nearlevel > {half}", "let nearmeta = 1", "else", "let nearmeta = 0", "end",
+        'echo "near_sample $&refedge $&nearmeta"',
+        f"if settledcount > {pllmeas.SETTLED_CYCLES - 0.5}",
+        f"let irfall = crosstime + {LOCKING_DELAY:.3g}",
+        f"alter @{source}[pulse] = [ 0 {vdd} $&irfall 50p 50p 1 2 ]",
+        'echo "ir_fast_fall_edge = $&refedge"',
+        "break", "end",
+        f"stop when v(ref) < {half}", "resume", "delete all",
+        "let last = length(time) - 1",
+        *stopped_short(f"v(ref)[last-1] < {half}", f"v(ref)[last] > {half}"),
+        "let refedge = refedge + 1",
+        "end",
+        "resume",
+    ]
+
+
+def stopped_short(*conditions):
+    """Control lines that end ngspice with an error when any condition shows that the last resume stopped away from
+    the reference edge it waited for. A transient that ngspice aborts ends there, and the next resume would start
+    the run again from its beginning in a new plot."""
+    lines = []
+    for condition in conditions:
+        lines += [f"if {condition}", 'echo "Error: the start run stopped short of reference edge $&refedge"', "quit",
+                  "end"]
+    return lines
+
+
+def echoed_samples(log):
+    """The (edge, level) pairs and the ir_fast edge that detector_control echoed."""
+    samples = []
+    for edge, level in re.findall(r"^near_sample (\S+) (\S+)\s*$", log, re.M):
+        try:
+            samples.append((int(float(edge)), int(float(level))))
+        except ValueError:
+            raise BenchError(f"the run echoed a near sample it could not give: {edge!r} {level!r}") from None
+    found = re.findall(r"^ir_fast_fall_edge = (\S+)\s*$", log, re.M)
+    if len(found) > 1:
+        raise BenchError("the run dropped ir_fast more than once")
+    try:
+        fall = int(float(found[0])) if found else None
+    except ValueError:
+        raise BenchError(f"the run echoed an ir_fast edge it could not give: {found[0]!r}") from None
+    return samples, fall
+
+
+def start_run(setting, ratio, band, points, search, cycles):
+    """The loop from CAL's settle state on: chosen band, preset 10, pumps on, detector in reset and ir_fast high for
+    SETTLE_CYCLES reference cycles from the search's end, then LOCKING as the controller enters it, with ir_fast
+    dropped where the emulated lock detector drops it. Oscillator and dividers are fitted as in the settling run."""
+    vdd, period = setting.vdd, 1 / REFERENCE_HZ
+    locking = SETTLE_CYCLES * period
+    extra = [fitted_stand_ins(setting, ratio, points, 0.0)]
+    pins = {"preset1": [f"vpresetsrc presetsrc 0 pulse(0 {vdd} {locking + LOCKING_DELAY - 25e-12:.9g} 50p 50p 1 2)",
+                        "xpreset preset1 presetsrc drive 0 sg13g2_inv_1"],
+            "ir_fast": [f"virsrc irsrc 0 pulse(0 {vdd} 1 50p 50p 1 2)", "xirfast ir_fast irsrc drive 0 sg13g2_inv_1"]}
+    start = {"vc": search["vc"], "vx": search["vx"], "xbias.filtered_gate": search["gate"]}
+    stop = locking + (cycles + 0.5) * period
+    control = detector_control(vdd, locking - period, cycles - 2, "virsrc")
+    deck = loop_deck(setting, "start run", ratio, band, start, stop, START_MAX_STEP, 0.5e-9, 0.5 * period,
+                     locking + 0.5 * period + LOCKING_DELAY, extra, control, pins, START_VECTORS)
+    log, cpu = timed_ngspice(setting, "start", deck.replace("loop.dat", "start.dat"))
+    wave = pllmeas.read_table(setting.folder / "start.dat", ["time", *START_VECTORS])
+    return wave, log, cpu
+
+
+def start_edges(setting, wave, log):
+    """The rising reference edges from the one ahead of LOCKING's, near sampled at each, and the lock detector run
+    over them, checked against what the run's own emulation sampled and did."""
+    vdd, period = setting.vdd, 1 / REFERENCE_HZ
+    half = vdd / 2
+    reference = pllmeas.crossings(wave["time"], wave["v(ref)"], half)
+    first = reference[reference > (SETTLE_CYCLES - 1.25) * period]
+    if first.size < 3 or abs(first[0] - (SETTLE_CYCLES - 1) * period) > 0.25 * period:
+        raise BenchError("the start run has no rising reference edge where the one ahead of LOCKING's belongs")
+    samples = pllmeas.levels_at(wave["time"], wave["v(near)"], first, half)
+    detector = pllmeas.lock_detector(samples)
+
+    echoes, fall = echoed_samples(log)
+    if not echoes or [edge for edge, _ in echoes] != list(range(-1, len(echoes) - 1)):
+        raise BenchError("the run's lock detector emulation echoed no samples or skipped an edge")
+    differ = [edge for edge, level in echoes if edge + 1 >= len(samples) or samples[edge + 1] != level]
+    if differ:
+        raise BenchError(f"near as the run sampled it differs from the waveform's at edges {differ[:5]}")
+    if fall != detector.ir_fast_edge:
+        raise BenchError(f"the run dropped ir_fast at edge {fall}, the lock detector at {detector.ir_fast_edge}")
+
+    # preset, detector reset and ir_fast must move where the controller moves them
+    falls = {name: pllmeas.crossings(wave["time"], wave[f"v({name})"], half, rising=False)
+             for name in ("preset1", "pfd_rst", "ir_fast")}
+    locking = first[1]
+    expected = {"preset1": locking, "pfd_rst": locking + 0.5 * period}
+    if detector.ir_fast_edge is not None:
+        expected["ir_fast"] = first[detector.ir_fast_edge + 1]
+    for name, edges in falls.items():
+        if name not in expected:
+            if edges.size:
+                raise BenchError(f"{name} fell although the controller holds it")
+        elif edges.size != 1 or not 0 < edges[0] - expected[name] < 2e-9:
+            raise BenchError(f"{name} did not fall once, within 2 ns of {expected[name] * 1e9:.2f} ns")
+    return first, samples, detector
+
+
+def start_model(setting, ratio, band, points, vc_lock, wave, edges, samples, ir_map):
+    """The loop model for the same start, with the step model's parameters measured at this corner over the band's
+    whole vbn window. It takes the start run's state where the detector leaves reset and its first fb edge after
+    that, and runs the same lock detector emulation on its own near. Returns the detector, the model's starting
+    state and the CPU seconds of each part."""
+    import model_bench
+    import step_model
+    from model import loop as model_loop, params as model_params
+    try:
+        temperature = float(setting.need("SIGNOFF_TEMP"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
+    cpu = {}
+
+    def run(setting, name, deck):
+        log, cpu[name] = timed_ngspice(setting, name, deck)
+        return log
+
+    levels = [value for _, (_, value) in points]
+    vbn = float(np.interp(vc_lock, [vc for vc, _ in points], levels))
+    try:
+        blocks = step_model.block_tables(setting, run, ratio, band, vc_lock, vbn, (min(levels), max(levels)))
+        pfd = model_bench.detector(setting)
+    except (pllmeas.MeasureError, model_bench.CharacterisationError) as error:
+        raise BenchError(f"step model blocks: {error}") from None
+    cpu["step_detector"] = model_bench.DECK_CPU["model_pfd"]
+    path = setting.folder / "start_parameters.json"
+
+    time, half = wave["time"], setting.vdd / 2
+    release = pllmeas.crossings(time, wave["v(pfd_rst)"], half, rising=False)[0]
+    feedback = pllmeas.crossings(time, wave["v(fb)"], half)
+    feedback = feedback[feedback > release]
+    at = {name: float(np.interp(release, time, wave[f"v(xcore.{name})"])) for name in ("vc", "vx", "xbias.filtered_gate")}
+    ir = ir_from_gate(ir_map, at["xbias.filtered_gate"])
+    before = process_time()
+    try:
+        model_params.save(step_model.parameters(setting, temperature, ratio, band, points, blocks, pfd), path)
+        parameters = model_params.load(path)
+        controls = model_loop.Controls(ratio=ratio, band=band, preset=0, en=1, cp_en=1, out_en=0, div_rst=0,
+                                       pfd_rst=0, ir_fast=1, mon_rst=1)
+        loop = model_loop.Loop(parameters, controls, vc=at["vc"], vx=at["vx"], temperature=temperature, start=release)
+        loop.state[2] = ir
+        loop.target = loop.frequency() * (feedback[0] - release - parameters.divider_delay)
+        loop.run_until(edges[2])
+        detector = pllmeas.LockDetector()
+        for near in samples[:2]:
+            detector.step(near)
+        for _ in range(MODEL_CYCLES):
+            detector.step(loop.near)
+            controls = replace(controls, ir_fast=int(detector.ir_fast))
+            loop.cycle(controls)
+            if detector.locked_edge is not None:
+                break
+    except (model_loop.ModelError, model_params.ParameterError) as error:
+        raise BenchError(f"loop model: {error}") from None
+    cpu["model"] = process_time() - before
+    return detector, {"vc": at["vc"], "vx": at["vx"], "ir": ir, "release": release}, cpu
+
+
+def ir_from_gate(ir_map, gate):
+    try:
+        return pllmeas.table_lookup(ir_map["gate"], ir_map["ir"], gate)
+    except pllmeas.MeasureError as error:
+        raise BenchError(f"I_R from the filtered gate: {error}") from None
+
+
+def start_bench(setting, ratio, cycles):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    band, margin, vc_lock, points, _ = start_point(setting, ratio)
+    tuning_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    setting.figure("band", band)
+    setting.figure("band_margin_pct", 100 * margin)
+    setting.figure("vc_lock_v", vc_lock)
+    setting.figure("tuning_cpu_s", tuning_cpu)
+
+    search, ir_map, search_cpu = search_end(setting, ratio, band, points, vc_lock)
+    print(f"note: the search_ figures are the state that the band search leaves: pll_lf's preset at its high tap "
+          f"(11) in band {SEARCH_BAND}, and pll_bias with ir_fast high feeding a pll_cp and that pll_lf, from an "
+          "operating point at the ring's mean vbn (search_vbn_v, from a ring run at search_ring_vc_v). The preset's "
+          "clamp ties vx to the ladder, so I_R lifts vc above the unloaded tap (search_tap_v), and the ring and the "
+          f"operating point are run again at the new vc until they agree within {SEARCH_AGREEMENT * 1e3:g} mV. vx is "
+          "the clamp against MR, as it stands while a preset is on")
+    setting.figure("search_tap_v", search["tap"])
+    setting.figure("search_vc_v", search["vc"])
+    setting.figure("search_ring_vc_v", search["ring_vc"])
+    setting.figure("search_ring_mhz", search["frequency"] / 1e6)
+    setting.figure("search_vbn_v", search["vbn"])
+    setting.figure("search_gate_v", search["gate"])
+    setting.figure("search_vx_v", search["vx"])
+    setting.figure("search_ir_ua", search["ir"] * 1e6)
+    for name, seconds in search_cpu.items():
+        setting.figure(f"{name}_cpu_s", seconds)
+
+    wave, log, run_cpu = start_run(setting, ratio, band, points, search, cycles)
+    edges, samples, detector = start_edges(setting, wave, log)
+    time, period = wave["time"], 1 / REFERENCE_HZ
+    locking = edges[1]
+    feedback = pllmeas.crossings(time, wave["v(fb)"], setting.vdd / 2)
+    times, offsets, _ = pllmeas.loop_cycles(edges[2:], feedback, [])
+    counts = np.full(times.size, ratio)
+    np.savetxt(setting.folder / "start_cycles.dat", np.column_stack([times, offsets]),
+               header="reference edge (s), fb - ref (s), from LOCKING's next edge", fmt="%.6e")
+    locked, _ = pllmeas.locked_cycles(offsets, counts, ratio, offsets[0])
+    print(f"note: one settling run from the search's end, with the ring, buffer and dividers fitted in the phase "
+          f"domain behind a transistor copy of the counter's output stage and the rest on transistors. It starts at "
+          f"CAL's settle state in band {band} (preset 10, pumps on, detector in reset, ir_fast high) with vc, vx and "
+          f"the filtered gate at the search_ figures, and LOCKING comes {SETTLE_CYCLES} reference cycles later: "
+          "preset 00 just after that rising reference edge and pfd_rst low just after the next falling one, each "
+          "through a kit inverter. ngspice stops at every rising reference edge, reads v(near) where v(ref) crosses "
+          "half the supply, as the controller's first synchroniser flop samples it, and runs pll_lockdet's count and "
+          "the sequencer's rule on it, so ir_fast falls through a kit inverter just after the edge at which the "
+          "controller drops it. The bench samples near again from the waveform, checks the run's samples and "
+          "ir_fast edge against its own emulation, and takes lock from it. Cycles count rising reference edges from "
+          "LOCKING's: bypass_open_cycles is the edge at which ir_fast fell, and locking_to_lock_cycles the edge at "
+          "which the controller enters LOCKED (the lock detector's lock rises one edge earlier), as the model "
+          "bench's cold starts count it. The fb phase at the start is the fitted ring's phase 0 at t = 0. "
+          "locked_cycles, initial_offset_ns and reference_cycles are read on fb - ref from LOCKING's next edge on, "
+          f"mean_offset_ps and settled_pp_ps over the last {SETTLED_CYCLES} of them. I_R is read from the filtered "
+          "gate through the loop band's DC map (pll_bias into pll_lf with vc at the lock point), ir_end_mr_ua from "
+          "vx through the same map")
+    ends = {"locking": locking, "end": time[-1]}
+    for name, when in ends.items():
+        vc = float(np.interp(when, time, wave["v(xcore.vc)"]))
+        gate = float(np.interp(when, time, wave["v(xcore.xbias.filtered_gate)"]))
+        setting.figure(f"vc_{name}_v", vc)
+        setting.figure(f"gate_{name}_v", gate)
+        setting.figure(f"ir_{name}_ua", ir_from_gate(ir_map, gate) * 1e6)
+    try:
+        vx_end = float(wave["v(xcore.vx)"][-1])
+        setting.figure("ir_end_mr_ua", pllmeas.table_lookup(ir_map["vx"], ir_map["ir"], vx_end) * 1e6)
+    except pllmeas.MeasureError as error:
+        raise BenchError(f"I_R from vx: {error}") from None
+    setting.figure("start_run_cpu_s", run_cpu)
+    lock_figures(setting, detector, period)
+    setting.figure("lock_losses", detector.losses)
+    setting.figure("initial_offset_ns", offsets[0] * 1e9)
+    setting.figure("locked_cycles", locked)
+    setting.figure("mean_offset_ps", float(np.mean(offsets[-SETTLED_CYCLES:])) * 1e12)
+    setting.figure("settled_pp_ps", pllmeas.settled_span(offsets, SETTLED_CYCLES) * 1e12)
+    setting.figure("reference_cycles", times.size)
+
+    model, model_start, model_cpu = start_model(setting, ratio, band, points, vc_lock, wave, edges, samples, ir_map)
+    print("note: the model_ figures come from the loop model (model/loop.py) with the step model's parameters "
+          "(start_parameters.json): this bench's fitted table, and bias, pumps, filter and converter runs at this "
+          "corner with the bias swept over the band's whole vbn window. The model starts where pfd_rst falls in the "
+          "start run, with that run's vc, vx and I_R there and its first fb edge after it, takes the run's near "
+          "samples at the edge ahead of LOCKING's and at LOCKING's (the detector held in reset), and then drives the "
+          "same lock detector emulation with its own near, ir_fast following it")
+    setting.figure("model_start_vc_v", model_start["vc"])
+    setting.figure("model_start_ir_ua", model_start["ir"] * 1e6)
+    lock_figures(setting, model, period, "model_")
+    for name, seconds in model_cpu.items():
+        setting.figure(f"{name}_cpu_s", seconds)
+    total = tuning_cpu + sum(search_cpu.values()) + run_cpu + sum(model_cpu.values())
+    setting.figure("bench_cpu_s", total)
+
+    missing = [where for where, found in (("start run", detector), ("model", model)) if found.locked_edge is None]
+    if missing:
+        raise BenchError(f"no lock in the {' or the '.join(missing)} after LOCKING")
+
+
+def lock_figures(setting, detector, period, prefix=""):
+    """The bypass and lock edges counted from LOCKING's, where the detector found them."""
+    if detector.ir_fast_edge is not None:
+        setting.figure(f"{prefix}bypass_open_cycles", detector.ir_fast_edge)
+    if detector.locked_edge is not None:
+        setting.figure(f"{prefix}locking_to_lock_cycles", detector.locked_edge)
+        setting.figure(f"{prefix}locking_to_lock_us", detector.locked_edge * period * 1e6)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["vco", "loop", "lock", "model", "selftest"])
+    parser.add_argument("mode", choices=["vco", "loop", "lock", "model", "selftest", "start"])
     parser.add_argument("ratio", nargs="?", type=int)
-    parser.add_argument("--cycles", type=int, default=LOOP_CYCLES)
+    parser.add_argument("--cycles", type=int, help=f"reference cycles after the start: {LOOP_CYCLES} in the loop "
+                        f"modes, {START_CYCLES} after LOCKING in start")
     args = parser.parse_args()
     try:
         setting = Setting()
@@ -1047,10 +1593,17 @@ def main():
             if args.ratio not in RATIOS:
                 raise BenchError(f"selftest needs a ratio from 12 to 24, not {args.ratio}")
             selftest_bench(setting, args.ratio)
+        elif args.mode == "start":
+            if args.ratio not in RATIOS:
+                raise BenchError(f"start needs a ratio from 12 to 24, not {args.ratio}")
+            cycles = args.cycles or START_CYCLES
+            if not SETTLED_CYCLES <= cycles <= MODEL_CYCLES:
+                raise BenchError(f"start runs {SETTLED_CYCLES} to {MODEL_CYCLES} cycles after LOCKING, not {cycles}")
+            start_bench(setting, args.ratio, cycles)
         else:
             if args.ratio not in RATIOS:
                 raise BenchError(f"loop needs a ratio from 12 to 24, not {args.ratio}")
-            loop_bench(setting, args.ratio, args.cycles, whole=args.mode == "lock")
+            loop_bench(setting, args.ratio, args.cycles or LOOP_CYCLES, whole=args.mode == "lock")
     except (BenchError, pllmeas.MeasureError) as error:
         print(f"pll_bench: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,11 @@
-* pll_bias testbench: Icp and I_R from a running ring at N = 12 (bands 1 and 0) and N = 24 (band 3)
+* pll_bias testbench: Icp and I_R from a running ring at N = 12 (bands 1 and 0) and N = 24 (band 3), and the I_R filter bypass
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vss vss 0 0
 
 * ring, with vctrl through a kit resistor of about 1 kOhm
-vvc vcs 0 {vctrl_set} ac 1
+vvc vcs 0 dc {vctrl_set} ac 1 pwl(0 {vctrl_set} {step_time} {vctrl_set} {step_time+1n} {vctrl_after})
 Xrv vcs vctrl vss rppd w=1u l=3.5u
 Xvco vctrl band1 band0 vco_en outp outn vbn vdd vss pll_vco
 Xlp vss outp vss vss sg13_lv_nmos w=1.5u l=0.26u
@@ -13,16 +13,17 @@ Xln vss outn vss vss sg13_lv_nmos w=1.5u l=0.26u
 
 * control bits, each from a kit inverter; the sources hold the complement
 .param vctrl_set=0.52 en_n=0 band1_n=0 band0_n=0 ratio4_n=0 ratio3_n=0 ratio2_n=0 ratio1_n=0 ratio0_n=0
+.param fast_n={vdd} step_time=1 release_time=1 vctrl_after=0.52 band1_n_after=0 band0_n_after=0
 vvco_en vco_en_n 0 0
 vben ben_n 0 {en_n}
-vb1 band1_n 0 {band1_n}
-vb0 band0_n 0 {band0_n}
+vb1 band1_n 0 pwl(0 {band1_n} {step_time} {band1_n} {step_time+50p} {band1_n_after})
+vb0 band0_n 0 pwl(0 {band0_n} {step_time} {band0_n} {step_time+50p} {band0_n_after})
 vr4 ratio4_n 0 {ratio4_n}
 vr3 ratio3_n 0 {ratio3_n}
 vr2 ratio2_n 0 {ratio2_n}
 vr1 ratio1_n 0 {ratio1_n}
 vr0 ratio0_n 0 {ratio0_n}
-vfast ir_fast_n 0 {vdd}
+vfast ir_fast_n 0 pwl(0 {fast_n} {release_time} {fast_n} {release_time+50p} {vdd})
 Xiv vco_en vco_en_n vdd vss sg13g2_inv_1
 Xie en ben_n vdd vss sg13g2_inv_1
 Xib1 band1 band1_n vdd vss sg13g2_inv_1
@@ -68,6 +69,16 @@ Xmr vx vx vss vss sg13_lv_nmos w=5u l=1u ng=2
 set num_threads=1
 let vsup = @vdd[dc]
 let fref = 25e6
+
+* Vectors made here stay in the constant plot, so they outlive each analysis.
+let vctrl_band0 = 0
+let vctrl_from = 0
+let vctrl_n24 = 0
+let ir_pole_hz = 0
+let ir_bypassed = 0
+let t_step = 20e-9
+let t_release = 420e-9
+let t_stop = 450e-9
 
 * one pass per case: ratio and band bits, then a bounded secant search on vctrl
 let cases = 3
@@ -192,6 +203,7 @@ while case < cases
     echo "ir_n12_band0_ua = $&ir_ua"
     echo "vx_n12_band0 = $&vx_avg"
     echo "search_n12_band0_ok = $&done"
+    let vctrl_band0 = vsim
   end
   if case = 2
     echo "f_n24_mhz = $&f_mhz"
@@ -202,6 +214,7 @@ while case < cases
     echo "vx_n24 = $&vx_avg"
     echo "supply_n24_ua = $&supply_ua"
     echo "search_n24_ok = $&done"
+    let vctrl_n24 = vsim
   end
   let case = case + 1
 end
@@ -215,10 +228,124 @@ let icp_gain = mag(i(vmicp) / v(vbn))
 let icp_norm = icp_gain / icp_gain[0]
 meas ac ir_pole when ir_norm=0.7071
 meas ac icp_pole when icp_norm=0.7071
+let ir_pole_hz = ir_pole
 let ir_pole_khz = ir_pole / 1e3
 let icp_pole_mhz = icp_pole / 1e6
 echo "ir_pole_khz = $&ir_pole_khz"
 echo "icp_pole_mhz = $&icp_pole_mhz"
+
+* the same with the filter bypassed
+alterparam fast_n = 0
+reset
+ac dec 20 1k 1g
+let ir_gain = mag(i(vmir) / v(vbn))
+let ir_norm = ir_gain / ir_gain[0]
+meas ac ir_pole_fast when ir_norm=0.7071
+let ir_pole_fast_khz = ir_pole_fast / 1e3
+echo "ir_pole_fast_khz = $&ir_pole_fast_khz"
+
+* end of the band search, bypassed: band 3 at N = 12 near the high tap, then band 0 at 300 MHz
+* The step starts at 0.45 V or 80 mV below band 0's vctrl, whichever is lower. That is at or past the high tap
+* through the converter at every corner (0.46, 0.44 and 0.51 V at tt, ss and ff), so the step is never smaller.
+let vctrl_from = vctrl_band0 - 0.08
+if vctrl_from > 0.45
+  let vctrl_from = 0.45
+end
+alterparam ratio4_n = $&vsup
+alterparam ratio3_n = 0
+alterparam ratio2_n = 0
+alterparam ratio1_n = $&vsup
+alterparam ratio0_n = $&vsup
+alterparam band1_n = 0
+alterparam band0_n = 0
+alterparam band1_n_after = $&vsup
+alterparam band0_n_after = $&vsup
+alterparam vctrl_set = $&vctrl_from
+alterparam vctrl_after = $&vctrl_band0
+alterparam step_time = $&t_step
+alterparam release_time = $&t_release
+reset
+tran 20p $&t_stop
+
+let ir_ua = i(vmir) * 1e6
+let t_from = t_step - 10e-9
+let t_final = t_release - 40e-9
+meas tran ir_from avg ir_ua from=$&t_from to=$&t_step
+meas tran gate_from avg v(xdut.filtered_gate) from=$&t_from to=$&t_step
+meas tran ir_final avg ir_ua from=$&t_final to=$&t_release
+meas tran gate_final avg v(xdut.filtered_gate) from=$&t_final to=$&t_release
+echo "ir_step_from_ua = $&ir_from"
+echo "ir_step_to_ua = $&ir_final"
+echo "gate_step_from = $&gate_from"
+echo "gate_step_to = $&gate_final"
+
+* settling: the last sample outside 2 % of the final value, between the step and the release
+let in_step = (time gt t_step) * (time lt t_release)
+let outside = (abs(ir_ua - ir_final) gt 0.02 * ir_final) * in_step
+let t_outside = vecmax(outside * time)
+let settle_fast_ns = (t_outside - t_step) * 1e9
+echo "ir_settle_fast_ns = $&settle_fast_ns"
+* The final value is the mean of the last 40 ns before the release, so a run that is still moving there fails:
+* its two halves must agree within 0.2 %.
+let t_half = t_final + 20e-9
+meas tran ir_first_half avg ir_ua from=$&t_final to=$&t_half
+meas tran ir_second_half avg ir_ua from=$&t_half to=$&t_release
+let settled = 0
+if t_outside < t_final - 20e-9
+  if abs(ir_from - ir_final) > 0.1 * ir_final
+    if abs(ir_second_half - ir_first_half) < 0.002 * ir_final
+      let settled = 1
+    end
+  end
+end
+echo "ir_settle_fast_ok = $&settled"
+
+* Not simulated with the filter in: its RC takes the gate from gate_from to gate_final, and I_R is within 2 %
+* once the gate is as near gate_final as it was at the bypassed run's last sample outside.
+meas tran gate_edge find v(xdut.filtered_gate) at=$&t_outside
+let gate_band = abs(gate_edge - gate_final)
+let settle_slow_us = ln(abs(gate_from - gate_final) / gate_band) / (2 * pi * ir_pole_hz) * 1e6
+echo "ir_settle_slow_us = $&settle_slow_us"
+
+* release with the loop settled, from 10 to 30 ns after ir_fast falls, against the 20 ns before
+* Short windows keep what is left of the settling out of the figure.
+let t_before = t_release - 20e-9
+let t_after = t_release + 10e-9
+meas tran ir_held avg ir_ua from=$&t_before to=$&t_release
+meas tran gate_held avg v(xdut.filtered_gate) from=$&t_before to=$&t_release
+meas tran ir_released avg ir_ua from=$&t_after to=$&t_stop
+meas tran gate_released avg v(xdut.filtered_gate) from=$&t_after to=$&t_stop
+let release_pct = (ir_released / ir_held - 1) * 100
+let release_gate_mv = (gate_released - gate_held) * 1e3
+echo "ir_release_step_pct = $&release_pct"
+echo "gate_release_step_mv = $&release_gate_mv"
+
+* static leakage into the filtered gate: I_R held with the filter against I_R bypassed, at N = 12 band 0
+alterparam step_time = 1
+alterparam release_time = 1
+alterparam band1_n = $&vsup
+alterparam band0_n = $&vsup
+alterparam vctrl_set = $&vctrl_band0
+reset
+op
+let ir_bypassed = i(vmir)
+alterparam fast_n = $&vsup
+reset
+op
+let ir_leak_pct = (i(vmir) / ir_bypassed - 1) * 100
+let gate_leak_uv = (v(xdut.resistor_gate) - v(xdut.filtered_gate)) * 1e6
+echo "ir_leak_pct = $&ir_leak_pct"
+echo "gate_leak_uv = $&gate_leak_uv"
+
+* back to N = 24 in band 3 for the power-down
+alterparam band1_n = 0
+alterparam band0_n = 0
+alterparam ratio4_n = 0
+alterparam ratio3_n = 0
+alterparam ratio2_n = $&vsup
+alterparam ratio1_n = $&vsup
+alterparam ratio0_n = $&vsup
+alterparam vctrl_set = $&vctrl_n24
 
 * power-down with the ring still running
 alterparam en_n = $&vsup

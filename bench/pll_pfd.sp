@@ -9,14 +9,14 @@ vss vss 0 0
 vddp vddp 0 {vdd}
 
 * Each output carries the pump switches' gates that it drives in pll_core, one
-* unit in CP1 and four in CP2, and its 20 um wire. UP and UPB each drive 8 um
-* of PMOS gate, twice the 4 um of NMOS gate on DN and DNB.
+* unit in CP1 and four in CP2, and its 20 um wire. UP and UPB each drive 12 um
+* of PMOS gate, twice the 6 um of NMOS gate on DN and DNB.
 .subckt pumpload_p g vss vdd
-xsw vdd g vdd vdd sg13_lv_pmos w=1.6u l=0.13u m=5
+xsw vdd g vdd vdd sg13_lv_pmos w=2.4u l=0.13u m=5
 xw g vss cparasitic c=3f
 .ends pumpload_p
 .subckt pumpload_n g vss vdd
-xsw vss g vss vss sg13_lv_nmos w=0.8u l=0.13u m=5
+xsw vss g vss vss sg13_lv_nmos w=1.2u l=0.13u m=5
 xw g vss cparasitic c=3f
 .ends pumpload_n
 
@@ -101,6 +101,81 @@ xldn_p2000 dn_p2000 vss vdd pumpload_n
 xldnb_p2000 dnb_p2000 vss vdd pumpload_n
 xn_p2000 nearload_p2000 near_p2000 vdd vss sg13g2_inv_1
 
+* skew against a slow fb edge
+* fb comes from a kit inverter into a kit capacitor, sized for a 10 to 90 % rise of
+* about 80 ps (the counter's own driver into its wire) and about 230 ps (the
+* phase-domain counter's tanh edge) at tt. The skew grows by 0.05 to 0.3 ps for
+* each ps that fb lags ref, and fb's lag moves from -34 to +47 ps over the
+* corners. So each edge drives three detectors, fb early, level with ref at tt
+* and late, and the skew is read at zero lag between the two that bracket it.
+.param lead_80_early=33p lead_80_mid=18p lead_80_late=3p
+.param lead_230_early=143p lead_230_mid=88p lead_230_late=33p
+vfb_s80e fbsrc_s80e 0 pulse({vdd} 0 {10n-lead_80_early} {tedge} {tedge} {tref/2} {tref})
+xr_s80e ref_s80e refsrc vdd vss sg13g2_inv_1
+xf_s80e fb_s80e fbsrc_s80e vdd vss sg13g2_inv_1
+xc_s80e fb_s80e vss cap_cmim w=2u l=2u
+x_s80e ref_s80e fb_s80e vss up_s80e upb_s80e dn_s80e dnb_s80e near_s80e vdd vss pll_pfd
+xlup_s80e up_s80e vss vdd pumpload_p
+xlupb_s80e upb_s80e vss vdd pumpload_p
+xldn_s80e dn_s80e vss vdd pumpload_n
+xldnb_s80e dnb_s80e vss vdd pumpload_n
+xn_s80e nearload_s80e near_s80e vdd vss sg13g2_inv_1
+
+vfb_s80m fbsrc_s80m 0 pulse({vdd} 0 {10n-lead_80_mid} {tedge} {tedge} {tref/2} {tref})
+xr_s80m ref_s80m refsrc vdd vss sg13g2_inv_1
+xf_s80m fb_s80m fbsrc_s80m vdd vss sg13g2_inv_1
+xc_s80m fb_s80m vss cap_cmim w=2u l=2u
+x_s80m ref_s80m fb_s80m vss up_s80m upb_s80m dn_s80m dnb_s80m near_s80m vdd vss pll_pfd
+xlup_s80m up_s80m vss vdd pumpload_p
+xlupb_s80m upb_s80m vss vdd pumpload_p
+xldn_s80m dn_s80m vss vdd pumpload_n
+xldnb_s80m dnb_s80m vss vdd pumpload_n
+xn_s80m nearload_s80m near_s80m vdd vss sg13g2_inv_1
+
+vfb_s80l fbsrc_s80l 0 pulse({vdd} 0 {10n-lead_80_late} {tedge} {tedge} {tref/2} {tref})
+xr_s80l ref_s80l refsrc vdd vss sg13g2_inv_1
+xf_s80l fb_s80l fbsrc_s80l vdd vss sg13g2_inv_1
+xc_s80l fb_s80l vss cap_cmim w=2u l=2u
+x_s80l ref_s80l fb_s80l vss up_s80l upb_s80l dn_s80l dnb_s80l near_s80l vdd vss pll_pfd
+xlup_s80l up_s80l vss vdd pumpload_p
+xlupb_s80l upb_s80l vss vdd pumpload_p
+xldn_s80l dn_s80l vss vdd pumpload_n
+xldnb_s80l dnb_s80l vss vdd pumpload_n
+xn_s80l nearload_s80l near_s80l vdd vss sg13g2_inv_1
+
+vfb_s230e fbsrc_s230e 0 pulse({vdd} 0 {10n-lead_230_early} {tedge} {tedge} {tref/2} {tref})
+xr_s230e ref_s230e refsrc vdd vss sg13g2_inv_1
+xf_s230e fb_s230e fbsrc_s230e vdd vss sg13g2_inv_1
+xc_s230e fb_s230e vss cap_cmim w=4.5u l=4.5u
+x_s230e ref_s230e fb_s230e vss up_s230e upb_s230e dn_s230e dnb_s230e near_s230e vdd vss pll_pfd
+xlup_s230e up_s230e vss vdd pumpload_p
+xlupb_s230e upb_s230e vss vdd pumpload_p
+xldn_s230e dn_s230e vss vdd pumpload_n
+xldnb_s230e dnb_s230e vss vdd pumpload_n
+xn_s230e nearload_s230e near_s230e vdd vss sg13g2_inv_1
+
+vfb_s230m fbsrc_s230m 0 pulse({vdd} 0 {10n-lead_230_mid} {tedge} {tedge} {tref/2} {tref})
+xr_s230m ref_s230m refsrc vdd vss sg13g2_inv_1
+xf_s230m fb_s230m fbsrc_s230m vdd vss sg13g2_inv_1
+xc_s230m fb_s230m vss cap_cmim w=4.5u l=4.5u
+x_s230m ref_s230m fb_s230m vss up_s230m upb_s230m dn_s230m dnb_s230m near_s230m vdd vss pll_pfd
+xlup_s230m up_s230m vss vdd pumpload_p
+xlupb_s230m upb_s230m vss vdd pumpload_p
+xldn_s230m dn_s230m vss vdd pumpload_n
+xldnb_s230m dnb_s230m vss vdd pumpload_n
+xn_s230m nearload_s230m near_s230m vdd vss sg13g2_inv_1
+
+vfb_s230l fbsrc_s230l 0 pulse({vdd} 0 {10n-lead_230_late} {tedge} {tedge} {tref/2} {tref})
+xr_s230l ref_s230l refsrc vdd vss sg13g2_inv_1
+xf_s230l fb_s230l fbsrc_s230l vdd vss sg13g2_inv_1
+xc_s230l fb_s230l vss cap_cmim w=4.5u l=4.5u
+x_s230l ref_s230l fb_s230l vss up_s230l upb_s230l dn_s230l dnb_s230l near_s230l vdd vss pll_pfd
+xlup_s230l up_s230l vss vdd pumpload_p
+xlupb_s230l upb_s230l vss vdd pumpload_p
+xldn_s230l dn_s230l vss vdd pumpload_n
+xldnb_s230l dnb_s230l vss vdd pumpload_n
+xn_s230l nearload_s230l near_s230l vdd vss sg13g2_inv_1
+
 * Leaving reset with UP held, then with DN held. rst is high at the start,
 * low from 5 ns, high again from 15 ns and released just after the reference's
 * falling edge at 30 ns. UP's case has fb edges only from 50.2 ns and DN's case
@@ -184,6 +259,61 @@ xn_hold nearload_hold near_hold vdd vss sg13g2_inv_1
 .meas tran rise_skew_ps param='(t_up0-t_dn0)*1e12'
 .meas tran fall_skew_ps param='(t_upf0-t_dnf0)*1e12'
 .meas tran reset_mismatch_ps param='reset_up_ps-reset_dn_ps'
+
+* fb edges, their lag behind ref at VDD/2, and the detector's skew: the delay
+* from fb to DN less the delay from ref to UP, at the ref edge at 50 ns
+.meas tran t_fb_s80e when v(fb_s80e)='vdd/2' rise=1 td=45n
+.meas tran t_ref_s80e when v(ref_s80e)='vdd/2' rise=1 td=45n
+.meas tran t_up_s80e when v(up_s80e)='vdd/2' rise=1 td=45n
+.meas tran t_dn_s80e when v(dn_s80e)='vdd/2' rise=1 td=45n
+.meas tran lag_s80e param='(t_fb_s80e-t_ref_s80e)*1e12'
+.meas tran skew_s80e param='((t_dn_s80e-t_fb_s80e)-(t_up_s80e-t_ref_s80e))*1e12'
+.meas tran t_fb_s80m when v(fb_s80m)='vdd/2' rise=1 td=45n
+.meas tran t_ref_s80m when v(ref_s80m)='vdd/2' rise=1 td=45n
+.meas tran t_up_s80m when v(up_s80m)='vdd/2' rise=1 td=45n
+.meas tran t_dn_s80m when v(dn_s80m)='vdd/2' rise=1 td=45n
+.meas tran lag_s80m param='(t_fb_s80m-t_ref_s80m)*1e12'
+.meas tran skew_s80m param='((t_dn_s80m-t_fb_s80m)-(t_up_s80m-t_ref_s80m))*1e12'
+.meas tran t_fb_s80l when v(fb_s80l)='vdd/2' rise=1 td=45n
+.meas tran t_ref_s80l when v(ref_s80l)='vdd/2' rise=1 td=45n
+.meas tran t_up_s80l when v(up_s80l)='vdd/2' rise=1 td=45n
+.meas tran t_dn_s80l when v(dn_s80l)='vdd/2' rise=1 td=45n
+.meas tran lag_s80l param='(t_fb_s80l-t_ref_s80l)*1e12'
+.meas tran skew_s80l param='((t_dn_s80l-t_fb_s80l)-(t_up_s80l-t_ref_s80l))*1e12'
+.meas tran t_fb80_lo when v(fb_s80m)='0.1*vdd' rise=1 td=45n
+.meas tran t_fb80_hi when v(fb_s80m)='0.9*vdd' rise=1 td=45n
+.meas tran fb_rise_80_ps param='(t_fb80_hi-t_fb80_lo)*1e12'
+.meas tran fb_lag_80_ps param='lag_s80m'
+.meas tran skew_80_low param='skew_s80e-lag_s80e*(skew_s80m-skew_s80e)/(lag_s80m-lag_s80e)'
+.meas tran skew_80_high param='skew_s80m-lag_s80m*(skew_s80l-skew_s80m)/(lag_s80l-lag_s80m)'
+.meas tran skew_80_ps param='lag_s80m > 0 ? skew_80_low : skew_80_high'
+.meas tran skew_80_bracketed param='lag_s80e < 0 && lag_s80l > 0 ? 1 : 0'
+.meas tran t_fb_s230e when v(fb_s230e)='vdd/2' rise=1 td=45n
+.meas tran t_ref_s230e when v(ref_s230e)='vdd/2' rise=1 td=45n
+.meas tran t_up_s230e when v(up_s230e)='vdd/2' rise=1 td=45n
+.meas tran t_dn_s230e when v(dn_s230e)='vdd/2' rise=1 td=45n
+.meas tran lag_s230e param='(t_fb_s230e-t_ref_s230e)*1e12'
+.meas tran skew_s230e param='((t_dn_s230e-t_fb_s230e)-(t_up_s230e-t_ref_s230e))*1e12'
+.meas tran t_fb_s230m when v(fb_s230m)='vdd/2' rise=1 td=45n
+.meas tran t_ref_s230m when v(ref_s230m)='vdd/2' rise=1 td=45n
+.meas tran t_up_s230m when v(up_s230m)='vdd/2' rise=1 td=45n
+.meas tran t_dn_s230m when v(dn_s230m)='vdd/2' rise=1 td=45n
+.meas tran lag_s230m param='(t_fb_s230m-t_ref_s230m)*1e12'
+.meas tran skew_s230m param='((t_dn_s230m-t_fb_s230m)-(t_up_s230m-t_ref_s230m))*1e12'
+.meas tran t_fb_s230l when v(fb_s230l)='vdd/2' rise=1 td=45n
+.meas tran t_ref_s230l when v(ref_s230l)='vdd/2' rise=1 td=45n
+.meas tran t_up_s230l when v(up_s230l)='vdd/2' rise=1 td=45n
+.meas tran t_dn_s230l when v(dn_s230l)='vdd/2' rise=1 td=45n
+.meas tran lag_s230l param='(t_fb_s230l-t_ref_s230l)*1e12'
+.meas tran skew_s230l param='((t_dn_s230l-t_fb_s230l)-(t_up_s230l-t_ref_s230l))*1e12'
+.meas tran t_fb230_lo when v(fb_s230m)='0.1*vdd' rise=1 td=45n
+.meas tran t_fb230_hi when v(fb_s230m)='0.9*vdd' rise=1 td=45n
+.meas tran fb_rise_230_ps param='(t_fb230_hi-t_fb230_lo)*1e12'
+.meas tran fb_lag_230_ps param='lag_s230m'
+.meas tran skew_230_low param='skew_s230e-lag_s230e*(skew_s230m-skew_s230e)/(lag_s230m-lag_s230e)'
+.meas tran skew_230_high param='skew_s230m-lag_s230m*(skew_s230l-skew_s230m)/(lag_s230l-lag_s230m)'
+.meas tran skew_230_ps param='lag_s230m > 0 ? skew_230_low : skew_230_high'
+.meas tran skew_230_bracketed param='lag_s230e < 0 && lag_s230l > 0 ? 1 : 0'
 
 * complementary outputs at +200 ps
 .meas tran t_up when v(up_p200)='vdd/2' rise=2

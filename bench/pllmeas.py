@@ -54,6 +54,77 @@ def crossings(time, signal, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def _end_slopes(time, signal, index):
+    """Fritsch-Carlson slopes at samples index and index + 1."""
+    def chord(first):
+        span = time[first + 1] - time[first]
+        return (signal[first + 1] - signal[first]) / span if span > 0 else 0.0
+
+    def slope(point):
+        if point == 0:
+            return chord(0)
+        if point == time.size - 1:
+            return chord(point - 1)
+        left, right = time[point] - time[point - 1], time[point + 1] - time[point]
+        before, after = chord(point - 1), chord(point)
+        if before * after <= 0:
+            return 0.0
+        near, far = 2 * right + left, right + 2 * left
+        return (near + far) / (near / before + far / after)
+    return slope(index), slope(index + 1)
+
+
+def smooth_crossings(time, signal, level, rising=True):
+    """As crossings, but on a monotone cubic through the samples, which follows an edge that the simulator sampled
+    only a few times far better than a straight line: on a 80 ps edge sampled every 33 ps a line reads its 10 to
+    90 % time 7 to 12 % long, the cubic 1 to 3 %."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    found = crossings(time, signal, level, rising)
+    above = signal >= level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    for number, start in enumerate(index):
+        width = time[start + 1] - time[start]
+        first, second = (slope * width for slope in _end_slopes(time, signal, start))
+        low, high = 0.0, 1.0
+        for _ in range(50):
+            share = 0.5 * (low + high)
+            value = ((2 * share ** 3 - 3 * share ** 2 + 1) * signal[start]
+                     + (share ** 3 - 2 * share ** 2 + share) * first
+                     + (3 * share ** 2 - 2 * share ** 3) * signal[start + 1] + (share ** 3 - share ** 2) * second)
+            if (value < level) == rising:
+                low = share
+            else:
+                high = share
+        found[number] = time[start] + 0.5 * (low + high) * width
+    return found
+
+
+def rise_time(time, signal, low, high, start=-math.inf, stop=math.inf):
+    """Mean time from low to high over the rising edges that lie within [start, stop], and their number.
+
+    An edge runs from a rising crossing of low to the next rising crossing of high, and counts only when the signal
+    does not fall back through low in between, so a falling edge or a glitch is never taken for a slow rise. The
+    crossings are read on a monotone cubic through the samples."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not low < high:
+        raise MeasureError(f"the rise needs a low level under the high one, not {low!r} and {high!r}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    starts, ends = smooth_crossings(time, signal, low), smooth_crossings(time, signal, high)
+    returns = crossings(time, signal, low, rising=False)
+    rises = []
+    for begin in starts[starts >= start]:
+        later = ends[ends > begin]
+        if later.size == 0 or later[0] > stop:
+            continue
+        if np.any((returns > begin) & (returns < later[0])):
+            continue
+        rises.append(later[0] - begin)
+    if not rises:
+        raise MeasureError(f"no rising edge from {low:.3g} to {high:.3g} between {start:.3g} and {stop:.3g} s")
+    return float(np.mean(rises)), len(rises)
+
+
 def steady_frequency(edges, periods=4, spread=0.01):
     """Frequency over the last periods, refused unless they agree within the spread (a ring still starting up)."""
     edges = np.asarray(edges, float)
@@ -301,9 +372,25 @@ def mismatch_terms(charges, nominal, icp):
     return [-(value - nominal) / icp for value in values]
 
 
+def mismatch_kick(offset, icp, gain, c1, c2, resistance):
+    """vc's kick (height, tau) from the charge gain x icp x offset that CP2 puts into vx when the loop settles at a
+    mismatch offset (fb - ref): C1 from vc to vx, C2 from vc to ground and R from vx to ground take the charge in
+    series, so vc jumps by charge / C2 and both decay through R with R C1 C2 / (C1 + C2)."""
+    values = (offset, icp, gain, c1, c2, resistance)
+    if not all(math.isfinite(value) for value in values) or min(icp, gain, c1, c2, resistance) <= 0:
+        raise MeasureError(f"the kick needs a finite offset and positive current, gain, capacitances and resistance, "
+                           f"not {values!r}")
+    return gain * icp * offset / c2, resistance * c1 * c2 / (c1 + c2)
+
+
 def tone_amplitudes(time, values, frequency, harmonics, trend=None):
     """Amplitude of each harmonic of frequency in values(time), fitted by least squares together with a quadratic in
     trend (time unless given), which takes out an offset, a frequency error and a slow drift."""
+    return np.abs(tone_phasors(time, values, frequency, harmonics, trend))
+
+
+def tone_phasors(time, values, frequency, harmonics, trend=None):
+    """As tone_amplitudes, but each harmonic h as the complex p with the tone Re(p exp(j 2 pi h frequency time))."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     trend = time if trend is None else np.asarray(trend, float)
     x = 2 * (trend - trend[0]) / (trend[-1] - trend[0]) - 1
@@ -313,7 +400,7 @@ def tone_amplitudes(time, values, frequency, harmonics, trend=None):
         columns += [np.cos(angle), np.sin(angle)]
     coefficients = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
     sines = coefficients[3:].reshape(harmonics, 2)
-    return np.hypot(sines[:, 0], sines[:, 1])
+    return sines[:, 0] - 1j * sines[:, 1]
 
 
 def _sideband_dbc(beta):
@@ -345,11 +432,24 @@ def edge_spur(edges, reference_hz, harmonics=3):
     return _sideband_dbc(2 * math.pi * amplitudes / period)
 
 
-def ripple_spur(time, control, kvco, reference_hz, start, stop, harmonics=3):
+def kick_tones(first_edge, height, tau, frequency, harmonics=3):
+    """Complex amplitude at each harmonic of frequency of a periodic train of kicks, each a step of height at an edge
+    decaying with tau, the first at first_edge and one every period. The tone is Re(p exp(j h w t)), as in
+    tone_phasors, and the train's fundamental has |p| = 2 A (tau/T) / sqrt(1 + (2 pi tau/T)^2)."""
+    if not all(math.isfinite(value) for value in (first_edge, height, tau, frequency)) or tau <= 0 or frequency <= 0:
+        raise MeasureError(f"a kick needs finite times, a finite height and a positive time constant, not "
+                           f"{height!r} and {tau!r} from {first_edge!r} at {frequency!r} Hz")
+    harmonic = np.arange(1, harmonics + 1)
+    omega = 2 * math.pi * frequency * harmonic
+    return 2 * height * frequency * tau / (1 + 1j * omega * tau) * np.exp(-1j * omega * first_edge)
+
+
+def ripple_spur(time, control, kvco, reference_hz, start, stop, harmonics=3, kick=None):
     """Sidebands at each harmonic of the reference (dBc) that the ripple on a control voltage gives through Kvco (Hz/V).
 
     The waveform is resampled evenly over [start, stop], and a ripple of amplitude A at h x fref modulates the
-    phase by kvco x A / (h x fref) peak.
+    phase by kvco x A / (h x fref) peak. kick, as (first edge, height, tau), adds the tones of kick_tones to the
+    ripple's own, so a kick's steps are never sampled.
     """
     time, control = np.asarray(time, float), np.asarray(control, float)
     if time.shape != control.shape or time.size < 2:
@@ -369,7 +469,10 @@ def ripple_spur(time, control, kvco, reference_hz, start, stop, harmonics=3):
     even = np.interp(grid, time, control)
     if np.ptp(even) == 0:
         raise MeasureError("the control voltage does not move in the window, so it was not simulated there")
-    amplitudes = tone_amplitudes(grid, even, reference_hz, harmonics)
+    tones = tone_phasors(grid, even, reference_hz, harmonics)
+    if kick is not None:
+        tones = tones + kick_tones(*kick, reference_hz, harmonics)
+    amplitudes = np.abs(tones)
     beta = kvco * amplitudes / (reference_hz * np.arange(1, harmonics + 1))
     return _sideband_dbc(beta)
 
@@ -384,3 +487,110 @@ def slope_at(table, point):
         raise MeasureError(f"{point:.4g} lies outside the table, {xs[0]:.4g} to {xs[-1]:.4g}")
     index = min(int(np.searchsorted(xs, point, "right")) - 1, xs.size - 2)
     return float((ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index]))
+
+
+# Controller's lock detector
+
+LOCK_CYCLES = 64
+SETTLED_CYCLES = 16
+MISS_CYCLES = 4
+
+
+def levels_at(time, signal, instants, threshold):
+    """A logic signal's level (0 or 1) at each instant, read on a straight line between the samples about it."""
+    time, signal, instants = (np.asarray(values, float) for values in (time, signal, instants))
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("a waveform needs two or more points, with one time for each value")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal)) and np.all(np.isfinite(instants))):
+        raise MeasureError("the waveform or an instant is not finite")
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError(f"an instant lies outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    return [int(level > threshold) for level in np.interp(instants, time, signal)]
+
+
+class LockDetector:
+    """pll_lockdet, the sequencer's ir_fast and its LOCKED state, one rising reference edge at a time from the edge
+    ahead of LOCKING's (edge -1; LOCKING is entered at edge 0).
+
+    Each edge takes near as the synchroniser's first flop samples it there, and the count sees that sample two edges
+    later. The count runs from edge 1, because the sequencer raises its run flag at edge 0. ir_fast falls at the
+    first edge from 0 on that finds the count at SETTLED_CYCLES or more (or lock), and stays low after it. Lock rises
+    on the LOCK_CYCLES-th high sample in a row, LOCKED follows one edge later, and MISS_CYCLES low samples in a row
+    drop lock and, one edge later, LOCKED. LOCKING's own time-outs (1024 cycles, 256 on a relock) are not modelled.
+    """
+
+    def __init__(self):
+        self.edge = -2
+        self.meta = self.seen = 0
+        self.hits = self.misses = 0
+        self.lock = self.locked = False
+        self.ir_fast = True
+        self.ir_fast_edge = self.lock_edge = self.locked_edge = None
+        self.losses = 0
+
+    def step(self, near):
+        """The next rising reference edge, with near as sampled there (0 or 1)."""
+        if near not in (0, 1):
+            raise MeasureError(f"a near sample must be 0 or 1, not {near!r}")
+        self.edge += 1
+        settled = self.lock or self.hits >= SETTLED_CYCLES
+        was_locked = self.lock
+
+        if self.edge >= 1 and not self.lock:
+            if not self.seen:
+                self.hits = 0
+            elif self.hits == LOCK_CYCLES - 1:
+                self.lock = True
+                if self.lock_edge is None:
+                    self.lock_edge = self.edge
+            else:
+                self.hits += 1
+        elif self.edge >= 1:
+            if self.seen:
+                self.misses = 0
+            elif self.misses == MISS_CYCLES - 1:
+                self.lock, self.hits, self.misses = False, 0, 0
+            else:
+                self.misses += 1
+
+        if self.edge >= 0 and settled and self.ir_fast:
+            self.ir_fast, self.ir_fast_edge = False, self.edge
+
+        # the sequencer moves between LOCKING and LOCKED on the lock flag as it stood before the edge
+        if was_locked and self.locked_edge is None:
+            self.locked_edge = self.edge
+        if self.locked and not was_locked:
+            self.losses += 1
+        self.locked = was_locked
+
+        self.seen, self.meta = self.meta, int(near)
+
+
+def lock_detector(samples):
+    """A LockDetector run over near sampled at successive rising reference edges, the first being the edge ahead of
+    LOCKING's. Its ir_fast_edge, lock_edge and locked_edge count edges from LOCKING's and are None where the run
+    ends first; losses counts the exits from LOCKED."""
+    samples = list(samples)
+    if not samples:
+        raise MeasureError("no near sample given")
+    detector = LockDetector()
+    for near in samples:
+        detector.step(near)
+    return detector
+
+
+def table_lookup(xs, ys, x):
+    """y at x on a straight line between the points of a table whose x is strictly monotone, refused outside it."""
+    xs, ys = np.asarray(xs, float), np.asarray(ys, float)
+    if xs.ndim != 1 or xs.shape != ys.shape or xs.size < 2:
+        raise MeasureError("a table needs two or more points, with one y for each x")
+    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys)) and math.isfinite(x)):
+        raise MeasureError("the table or the point is not finite")
+    steps = np.diff(xs)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the table's x is not strictly monotone")
+    if steps[0] < 0:
+        xs, ys = xs[::-1], ys[::-1]
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError(f"{x:.4g} lies outside the table, {xs[0]:.4g} to {xs[-1]:.4g}")
+    return float(np.interp(x, xs, ys))

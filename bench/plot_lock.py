@@ -16,7 +16,7 @@ import pllmeas  # noqa: E402
 
 TITLES = {
     "transistor": "every block on transistors",
-    "settling": "oscillator and dividers fitted, the rest on transistors",
+    "settling": "ring and dividers fitted, the rest on transistors",
 }
 
 

@@ -1,4 +1,5 @@
-"""cocotb testbench of pll_ctrl with the loop model in place of pll_core, cold start then a temperature ramp."""
+"""cocotb testbench of pll_ctrl with the loop model in place of pll_core: cold start then a temperature ramp, and
+cold starts held at one temperature, timed from LOCKING to lock."""
 
 import json
 import os
@@ -22,6 +23,8 @@ SAMPLE_PS = 1                 # outputs are read and inputs driven this long aft
 RESET_CYCLES = 4
 EVENTS_KEPT = 200
 TRACE_EVERY = 500             # reference cycles between trace points of the ramp
+LOCKING_TRACE_EVERY = 5       # and of a cold start held still, from CAL's settle to 100 cycles after lock
+LOCKING_TRACE_AFTER = 100
 STATES = ("OFF", "BIAS", "CAL_SEARCH", "CAL_SETTLE", "CAL_FAIL", "LOCKING", "LOCKED")
 
 
@@ -70,7 +73,7 @@ class Bench:
             self.last_controls = loop.Controls(
                 ratio=levels & 31, band=levels >> 5 & 3, preset=levels >> 7 & 3, en=levels >> 9 & 1,
                 cp_en=levels >> 10 & 1, out_en=levels >> 11 & 1, div_rst=levels >> 12 & 1, pfd_rst=levels >> 13 & 1,
-                mon_start=levels >> 14 & 1, mon_rst=levels >> 15 & 1)
+                mon_start=levels >> 14 & 1, mon_rst=levels >> 15 & 1, ir_fast=levels >> 18 & 1)
         return self.last_controls
 
     @property
@@ -142,14 +145,8 @@ class Bench:
         return STATES[int(self.dut.ctrl.seq.state.value)]
 
 
-async def run_case(dut, parameters, ratio, direction, seconds, lock_limit):
-    start_c, stop_c = ramp.DIRECTIONS[direction]
-    temperature = Temperature(start_c, stop_c, seconds)
-    bench = Bench(dut, parameters, temperature)
-    result = {"ratio": ratio, "direction": direction, "start_c": start_c, "stop_c": stop_c, "locked": False,
-              "reason": None, "window_v": [linear.WINDOW_LOW, parameters.vdd - linear.WINDOW_TOP]}
-
-    # reset, then RATIO and CTRL (enable, out_en) as firmware writes them
+async def power_up(dut, bench, ratio):
+    """Reset, then RATIO and CTRL (enable, out_en) as firmware writes them."""
     dut.rst_n.value = 0
     await bench.start()
     for _ in range(RESET_CYCLES):
@@ -159,6 +156,15 @@ async def run_case(dut, parameters, ratio, direction, seconds, lock_limit):
         await bench.step()
     await bench.step((1, ratio))
     await bench.step((0, 0x11))
+
+
+async def run_case(dut, parameters, ratio, direction, seconds, lock_limit):
+    start_c, stop_c = ramp.DIRECTIONS[direction]
+    temperature = Temperature(start_c, stop_c, seconds)
+    bench = Bench(dut, parameters, temperature)
+    result = {"ratio": ratio, "direction": direction, "start_c": start_c, "stop_c": stop_c, "locked": False,
+              "reason": None, "window_v": [linear.WINDOW_LOW, parameters.vdd - linear.WINDOW_TOP]}
+    await power_up(dut, bench, ratio)
 
     # cold start, given up as firmware would on cal_fail
     for count in range(lock_limit):
@@ -202,6 +208,56 @@ async def run_case(dut, parameters, ratio, direction, seconds, lock_limit):
     return result
 
 
+async def run_locking(dut, parameters, ratio, hold_cycles, lock_limit):
+    """A cold start at the corner's temperature, held still: the cycles from the enabling write to LOCKING, to the
+    bypass of I_R's filter opening and to lock, then hold_cycles in lock counted as the ramp counts them."""
+    temperature = parameters.temperature
+    bench = Bench(dut, parameters, lambda time: temperature)
+    result = {"kind": "locking", "ratio": ratio, "temperature_c": temperature, "locked": False, "reason": None,
+              "period_s": 1 / parameters.reference_hz}
+    trace = result["trace"] = []
+    begin = time.process_time()
+    await power_up(dut, bench, ratio)
+
+    def note(count, state):
+        if state in ("CAL_SETTLE", "LOCKING", "LOCKED") and count % LOCKING_TRACE_EVERY == 0:
+            trace.append({"cycle": count, "state": state, "ir_fast": bench.read().ir_fast, "near": bench.cycle.near,
+                          "vc_v": bench.cycle.vc, "vx_v": bench.cycle.vx, "ir_a": bench.model.state[2]})
+
+    locking = bypass_open = None
+    for count in range(1, lock_limit + 1):
+        await bench.step()
+        state = bench.state()
+        note(count, state)
+        if locking is None and state == "LOCKING":
+            locking = count
+        if locking is not None and bypass_open is None and not bench.read().ir_fast:
+            bypass_open = count
+        if bench.locked or bench.cal_fail:
+            break
+    result.update(locking_cycle=locking, bypass_open_cycle=bypass_open, band_at_lock=bench.read().band,
+                  vc_at_lock=bench.cycle.vc, vx_at_lock=bench.cycle.vx, ir_at_lock=bench.model.state[2])
+    if not bench.locked:
+        result["reason"] = (f"no lock within {count} reference cycles of enable at {temperature:g} C, N = {ratio} "
+                            f"(state {bench.state()}, vc {bench.cycle.vc:.3f} V, band {bench.read().band})")
+        result["cpu_s"] = time.process_time() - begin
+        return result
+    result.update(locked=True, lock_cycle=count)
+
+    locked, bands, fast = [], [], 0
+    for index in range(hold_cycles):
+        await bench.step()
+        if index < LOCKING_TRACE_AFTER:
+            note(count + index + 1, bench.state())
+        locked.append(bench.locked)
+        bands.append(bench.read().band)
+        fast += bench.read().ir_fast
+    unlocked, changes = ramp.tally([True, *locked], [result["band_at_lock"], *bands])
+    result.update(hold_cycles=len(locked), unlocked=unlocked, band_changes=changes, bypass_cycles=fast,
+                  vc_end=bench.cycle.vc, ir_end=bench.model.state[2], cpu_s=time.process_time() - begin)
+    return result
+
+
 @cocotb.test()
 async def temperature_ramp(dut):
     """Every case of RAMP_CASES in turn, results to RAMP_RESULTS."""
@@ -213,7 +269,10 @@ async def temperature_ramp(dut):
     results = []
     for case in cases:
         try:
-            results.append(await run_case(dut, parameters, case["ratio"], case["direction"], seconds, lock_limit))
+            if case.get("kind") == "locking":
+                results.append(await run_locking(dut, parameters, case["ratio"], case["hold_cycles"], lock_limit))
+            else:
+                results.append(await run_case(dut, parameters, case["ratio"], case["direction"], seconds, lock_limit))
         except loop.ModelError as error:
             results.append({**case, "locked": False, "reason": f"the loop model stopped: {error}"})
         Path(os.environ["RAMP_RESULTS"]).write_text(json.dumps(results, indent=1) + "\n")

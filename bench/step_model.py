@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 import pllmeas
-from model_bench import cpu_children, logic_nets
+from model_bench import converter_capacitance_lines, converter_capacitances, cpu_children, logic_nets
 from pll_bench import ONE_THREAD
 from model import params as model_params
 
@@ -18,6 +18,7 @@ PUMP_STEP = 0.1
 RHIGH_SHEET, RHIGH_WIDTH = 1360.0, 1e-6
 MR_STOP, MR_STEP = 0.9, 0.02
 CAPACITANCE_HZ = 1e6
+CONVERTER_SPAN = 0.05       # the converter's capacitance at the lock point and this far each side of it
 FIRST_EDGE_CLOCKS = 32
 STATES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "idle": (0, 1, 0, 1)}
 
@@ -46,20 +47,30 @@ def cpu_marks(log):
 
 def bias_deck(setting, ratio, band, vc, vbn_range):
     """pll_bias at one ratio and band, feeding the pump's input through an ammeter and its I_R into a pll_lf whose vc
-    is held at the lock point, as in pll_core: a DC sweep of vbn, then an AC run for the I_R pole."""
+    is held at the lock point, as in pll_core: a DC sweep of vbn, then AC runs for the I_R pole through the filter
+    and with it bypassed (ir_fast high)."""
     vdd = setting.vdd
     low, high = vbn_range
     middle = 0.5 * (low + high)
     lines = [f"* step model bias, N = {ratio}, band {band}, {setting.corner}", setting.includes(),
              ".option gminsteps=0 rshunt=1e12", f"vdd vdd 0 {vdd}", *logic_nets(), *state_lines(vdd, "idle"),
+             f"vsfast sfast 0 {vdd}", "xfast fast sfast vdd 0 sg13g2_inv_1",
              f"vvbn vbns 0 dc {middle:.4f} ac 1", "xrv vbns vbn 0 rppd w=1u l=2u",
-             f"xb vbn {' '.join(pins(ratio, 5))} {' '.join(pins(band, 2))} lo icpb irb hi vdd 0 pll_bias",
+             f"xb vbn {' '.join(pins(ratio, 5))} {' '.join(pins(band, 2))} fast icpb irb hi vdd 0 pll_bias",
              "vmi icpb icp 0", "vmr irb irf 0", "xwi icp 0 cparasitic c=9f", "xwr irf 0 cparasitic c=9f",
              "xcp up upb dn dnb vc vx icp hi vdd 0 pll_cp", f"vvc vc 0 {vc:.4f}", "xlf vc vx irf lo lo vdd 0 pll_lf"]
     runs = [f"dc vvbn {low:.4f} {high + 1e-4:.4f} {(high - low) / (BIAS_POINTS - 1):.5f}",
             "wrdata step_bias.dat i(vmi) i(vmr) v(vx) v(icp)", "ac dec 20 100 100meg", "let ir_gain = abs(i(vmr))",
-            "wrdata step_irpole.dat ir_gain"]
+            "wrdata step_irpole.dat ir_gain", "alter vsfast dc = 0", "ac dec 20 100 100meg",
+            "let ir_fast_gain = abs(i(vmr))", "wrdata step_irfast.dat ir_fast_gain"]
     return "\n".join([*lines, *control(runs)]) + "\n"
+
+
+def converter_deck(setting, band, levels):
+    """pll_vv's input capacitance at the given vc levels, vctrl loaded by the ring in the bench's band."""
+    body, runs = converter_capacitance_lines(setting.vdd, levels, band)
+    return "\n".join([f"* step model converter, band {band}, {setting.corner}", setting.includes(), *body, *runs,
+                      ".end"]) + "\n"
 
 
 def pump_deck(setting, vc, vx, levels):
@@ -95,8 +106,8 @@ def pump_deck(setting, vc, vx, levels):
 
 
 def block_tables(setting, run, ratio, band, vc, vbn, vbn_range):
-    """Icp, I_R and the I_R pole at the lock point's vbn; pumps and filter. Returns the model's tables, vx at lock,
-    and the CPU seconds of each part."""
+    """Icp, I_R and the I_R poles (filter and bypass) at the lock point's vbn; pumps, filter and the converter's input
+    capacitance about vc. Returns the model's tables, vx at lock, and the CPU seconds of each part."""
     folder = setting.folder
     low, high = min(vbn_range[0], vbn - VBN_SPAN), max(vbn_range[1], vbn + VBN_SPAN)
     before = cpu_children()
@@ -107,6 +118,7 @@ def block_tables(setting, run, ratio, band, vc, vbn, vbn_range):
     if np.any(icp <= 0) or np.any(ir <= 0):
         raise pllmeas.MeasureError(f"pll_bias at N = {ratio}, band {band} gave no Icp or I_R somewhere on its vbn sweep")
     gain = pllmeas.read_table(folder / "step_irpole.dat", ["frequency", "ir_gain"])
+    fast_gain = pllmeas.read_table(folder / "step_irfast.dat", ["frequency", "ir_fast_gain"])
     at = {name: float(np.interp(vbn, bias["v-sweep"], bias[name])) for name in ("i(vmi)", "v(vx)", "v(icp)")}
 
     levels = [(share * at["i(vmi)"], at["v(icp)"]) for share in PUMP_LEVELS]
@@ -147,9 +159,18 @@ def block_tables(setting, run, ratio, band, vc, vbn, vbn_range):
     marks = cpu_marks(log)
     if len(marks) != 2:
         raise pllmeas.MeasureError(f"the pump deck's log gives {len(marks)} CPU marks, not 2")
-    cpu = {"bias": bias_cpu, "pumps": pump_deck_cpu - marks[1], "filter": marks[1]}
+
+    levels = [round(vc + offset, 4) for offset in (-CONVERTER_SPAN, 0.0, CONVERTER_SPAN)]
+    before = cpu_children()
+    converter = converter_capacitances(run(setting, "step_converter", converter_deck(setting, band, levels)), levels)
+    cpu = {"bias": bias_cpu, "pumps": pump_deck_cpu - marks[1], "filter": marks[1],
+           "converter": cpu_children() - before}
+    setting.figure("step_c_converter_pf", converter["c_f"][1] * 1e12)
     return {"bias": {"vbn_v": list(bias["v-sweep"]), "icp_a": list(icp), "ir_a": list(ir)}, "pumps": pumps,
-            "filter": lf, "ir_pole_hz": pllmeas.corner_frequency(gain["frequency"], gain["ir_gain"]), "vx_v": at["v(vx)"], "cpu": cpu}
+            "filter": lf, "converter": converter,
+            "ir_pole_hz": pllmeas.corner_frequency(gain["frequency"], gain["ir_gain"]),
+            "ir_fast_pole_hz": pllmeas.corner_frequency(fast_gain["frequency"], fast_gain["ir_fast_gain"]),
+            "vx_v": at["v(vx)"], "cpu": cpu}
 
 
 def parameters(setting, temperature, ratio, band, points, blocks, pfd):
@@ -158,8 +179,11 @@ def parameters(setting, temperature, ratio, band, points, blocks, pfd):
     The tuning is the settling run's fitted table, sampled finely so that the model's monotone cubic follows its
     straight segments, with vbn held at its end values beyond the points that have one. Everything is measured at
     the corner's temperature alone, and every band repeats this band's tables, because the format asks for two
-    temperatures and four bands and a step response uses one of each. The divider gets no delay, because the
-    settling run's divider is the phase-domain fit, whose fb edge falls where its phase is whole.
+    temperatures and four bands and a step response uses one of each. The divider gets no delay. The settling run's fb
+    reaches the detector through a transistor copy of the counter's output stage, about 140 to 150 ps after the
+    fitted phase is whole, but that lag is constant. The step is read on fb itself and the model's first fb edge is
+    placed on the settling run's, so the lag drops out, and what it adds to the loop's delay (about 0.1 degree at
+    the loop's bandwidth) is too small to show.
     """
     vcs = np.array([vc for vc, _ in points])
     frequencies = np.array([f for _, (f, _) in points])
@@ -175,7 +199,8 @@ def parameters(setting, temperature, ratio, band, points, blocks, pfd):
     data = {
         "format": model_params.FORMAT,
         "about": (f"loop model parameters for N = {ratio} in band {band} at {setting.corner}, from the loop bench's own "
-                  "runs: tuning from its fitted table, bias, pumps and filter from one DC and AC deck, the reset pulse "
+                  "runs: tuning from its fitted table, bias, pumps and filter from one DC and AC deck, the converter's "
+                  "input capacitance about the lock point from an AC deck with the ring on vctrl, the reset pulse "
                   "from the model bench's detector run; one temperature and one band measured, repeated where the format asks for "
                   "more; preset and clamp are params.ideal()'s and unused with the preset off"),
         "corner": {"name": setting.corner, "process": setting.process, "vdd_v": setting.vdd, "temperature_c": temperature},
@@ -186,9 +211,11 @@ def parameters(setting, temperature, ratio, band, points, blocks, pfd):
         "bias": {"vbn_v": bias["vbn_v"],
                  "ratios": {str(ratio): {str(b): {"icp_a": twice(bias["icp_a"]), "ir_a": twice(bias["ir_a"])}
                                          for b in model_params.BANDS}},
-                 "ir_pole_hz": {str(ratio): blocks["ir_pole_hz"]}},
+                 "ir_pole_hz": {str(ratio): blocks["ir_pole_hz"]},
+                 "ir_fast_pole_hz": {str(ratio): blocks["ir_fast_pole_hz"]}},
         "pumps": pumps,
-        "filter": lf | {"mr_a": twice(lf["mr_a"]), "preset": ideal["filter"]["preset"], "clamp": ideal["filter"]["clamp"]},
+        "filter": lf | {"mr_a": twice(lf["mr_a"]), "preset": ideal["filter"]["preset"],
+                        "clamp": ideal["filter"]["clamp"], "converter": blocks["converter"]},
         "pfd": pfd,
         "divider": {"delay_s": 0.0, "first_edge_clocks": FIRST_EDGE_CLOCKS},
         "monitor": ideal["monitor"],

@@ -554,3 +554,29 @@ On the first 300 ns of the run at 25 steps (N = 12, tt, run by hand), ``reltol=3
 point while the ring starts and the counter toggles. The run is now a bench of its own (``make selftest``) and the self-test rows stay
 open.
 
+
+Settling run's offset set by a stand-in's fb edge
+-------------------------------------------------
+
+The settling run's fitted counter made fb as a tanh of a sine, a 233 ps edge, against about 90 ps from the
+counter's own output inverter into its 23 fF wire. The set/clear detector fires DN later on a slow edge (skew 74 ps
+at 230 ps against 9 ps at 80 ps, pfd deck at tt), so the settled offset read -43 ps at N = 24 and tt, and the model,
+which has no such skew, was 11.8 % off the settling run. fb now reaches the detector through a copy of the counter's
+output stage, driven from the fitted phase, and the bench prints both runs' fb edges. The offset is +1.5 ps and the
+step error 4.4 % at N = 24 and tt (loop bench by hand). The first copy also drove the clock device's gate from its
+own fitted clock edge, and the run stopped with "Timestep too small" as the load flop's internal node fell (at
+460 ns at N = 24 and tt); with the clock device's gate held high and one fitted edge it runs at every corner. With
+only gate charge on the fitted node, the step control straddled its edge and fb's delay wandered by 6 ps from cycle
+to cycle (settled peak-to-peak 11.1 ps, 30 locked cycles); 0.1 pF of cap_cmim on that node smooths it (1.9 ps, 44).
+
+I_R filter still at the search's last tap when the loop closes
+--------------------------------------------------------------
+
+The band search ends in band 3 at the high tap, where I_R is 200 to 300 uA against about 45 uA in lock, and the
+I_R mirror's 40 kHz filter had not settled when LOCKING released the preset. In the model under the controller's RTL
+lock came 14.2 to 14.6 us after LOCKING at N = 12 (tt, ss, ff). A transmission gate now bypasses the filter's
+resistor while a preset is on and until the lock detector has seen 16 cycles with near high, and lock comes 3.4 to
+5.6 us after LOCKING at every corner and ratio. The first-cut gate (1 and 2 um at minimum length) measured 43 kOhm
+at ss, 1.14 V and -40 C, where the filtered gate sits near VDD - 0.6 V, and I_R was still 5.8 % high 400 ns after
+the band change. The gate is now two 4 um devices at L = 0.3 um (1.2 kOhm there, pole 3.5 to 4.6 MHz), equal in
+width so that their charge at release cancels (I_R moves by under 0.17 %).

@@ -30,7 +30,7 @@ class OperatingPoint:
     ir_slope: float     # A/V, dI_R/dvc through vbn
     ir_pole: float      # Hz
     c1: float
-    c2: float
+    c2: float           # vc to ground: the filter's own and the converter's input at vc
     cx: float
     delay: float        # s, half a reference period plus the divider's delay
     reference: float = 25e6
@@ -68,7 +68,7 @@ def operating_point(parameters, ratio, band=None, temperature=None):
     return OperatingPoint(ratio=ratio, band=band, margin=margins[band], vc=vc, kvco=parameters.kvco(vc, band, temperature),
                           icp=icp, gain=cp2 / icp, ir=ir, vx=vx, conductance=conductance,
                           ir_slope=parameters.ir_slope(vc, ratio, band, temperature), ir_pole=parameters.ir_pole(ratio),
-                          c1=parameters.c1, c2=parameters.c2, cx=parameters.cx,
+                          c1=parameters.c1, c2=parameters.c2 + parameters.converter_capacitance(vc), cx=parameters.cx,
                           delay=0.5 / parameters.reference_hz + parameters.divider_delay,
                           reference=parameters.reference_hz)
 

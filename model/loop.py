@@ -181,12 +181,17 @@ class Flow:
 
 
 class Blocks:
-    """Tuning, bias, MR, leakage and pump terms at one linearisation point (vc, vx, temperature)."""
+    """Tuning, bias, MR, leakage and pump terms at one linearisation point (vc, vx, temperature), and the inverse of
+    the filter's capacitance matrix there, whose C2 carries the converter's input."""
 
     def __init__(self, parameters, key, vc, vx, temperature):
         self.p, self.key = parameters, key
         self.vc, self.vx, self.temperature = vc, vx, temperature
         ratio, band, on = key
+        c1, cx = parameters.c1, parameters.cx
+        c2 = parameters.c2 + parameters.converter_capacitance(vc)
+        determinant = (c1 + c2) * (c1 + cx) - c1 * c1
+        self.inverse = (((c1 + cx) / determinant, c1 / determinant), (c1 / determinant, (c1 + c2) / determinant))
         self.leak = parameters.leakage(vc)
         self.mr = parameters.mr_terms(vx, temperature)
         self.bias = parameters.bias_terms(vc, ratio, band, temperature) if on else None
@@ -212,6 +217,7 @@ class Controls:
     out_en: int = 0
     div_rst: int = 0
     pfd_rst: int = 0
+    ir_fast: int = 0
     mon_start: int = 0
     mon_rst: int = 0
 
@@ -220,7 +226,7 @@ class Controls:
             raise ModelError(f"ratio {self.ratio} lies outside 12 to 24, which the bias cell and divider serve")
         if self.band not in (0, 1, 2, 3) or self.preset not in (0, 1, 2, 3):
             raise ModelError(f"band {self.band} or preset {self.preset} is not a two-bit code")
-        for name in ("en", "cp_en", "out_en", "div_rst", "pfd_rst", "mon_start", "mon_rst"):
+        for name in ("en", "cp_en", "out_en", "div_rst", "pfd_rst", "ir_fast", "mon_start", "mon_rst"):
             if getattr(self, name) not in (0, 1):
                 raise ModelError(f"{name} must be 0 or 1, not {getattr(self, name)!r}")
 
@@ -291,9 +297,10 @@ class Monitor:
 class Loop:
     """The loop's state between reference edges, and one method that runs a reference cycle.
 
-    State: vc and vx on the filter, I_R out of its low-passed mirror, the VCO phase theta in cycles (clk_loc rises
-    where theta is whole), the detector's two flops, the divider's next target phase and the monitor. Between events
-    the state equations are linear once the blocks are linearised, and exp(M t) solves them exactly.
+    State: vc and vx on the filter, I_R out of its low-passed mirror (through the bypass's pole while ir_fast is
+    high), the VCO phase theta in cycles (clk_loc rises where theta is whole), the detector's two flops, the
+    divider's next target phase and the monitor. Between events the state equations are linear once the blocks are
+    linearised, and exp(M t) solves them exactly.
     """
 
     def __init__(self, parameters, controls=None, vc=None, vx=None, temperature=None, start=0.0):
@@ -322,8 +329,6 @@ class Loop:
         self.held_pfd = bool(self.controls.pfd_rst)
         self._carried = None
         self._last_blocks = None
-        p = parameters
-        self._inverse = np.linalg.inv(np.array([[p.c1 + p.c2, -p.c1], [-p.c1, p.c1 + p.cx]])).tolist()
 
     # Blocks at the present state
 
@@ -365,11 +370,11 @@ class Loop:
             clamp, clamp_resistance = p.clamp
             kx, gx = kx + clamp / clamp_resistance, gx - 1 / clamp_resistance
 
-        (m00, m01), (m10, m11) = self._inverse
+        (m00, m01), (m10, m11) = blocks.inverse
         a = [[m00 * gc, m01 * gx, m01, 0.0], [m10 * gc, m11 * gx, m11, 0.0], [0.0] * 4, [0.0] * 4]
         b = [m00 * kc + m01 * kx, m10 * kc + m11 * kx, 0.0, 0.0]
         if on:
-            rate = 2 * math.pi * p.ir_pole(c.ratio)
+            rate = 2 * math.pi * p.ir_pole(c.ratio, fast=bool(c.ir_fast))
             a[2][0], a[2][2] = rate * slope, -rate
             b[2] = rate * (ir_static - slope * vc)
             frequency, kvco = blocks.tuning

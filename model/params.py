@@ -7,7 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "pll-loop-model-parameters/1"
+FORMAT = "pll-loop-model-parameters/2"
+# Files of an older format lack fields that the model now needs, and their blocks were measured on older cells, so
+# they are refused with the reason and never filled in.
+OLDER_FORMATS = {"pll-loop-model-parameters/1": "the converter's capacitance on vc and the I_R bypass pole"}
 BANDS = (0, 1, 2, 3)
 RATIOS = tuple(range(12, 25))
 
@@ -196,7 +199,11 @@ class Parameters:
     def __init__(self, data):
         self.data = data
         self._nearest, self._poles = {}, {}
-        if not isinstance(data, dict) or data.get("format") != FORMAT:
+        found = data.get("format") if isinstance(data, dict) else None
+        if found in OLDER_FORMATS:
+            raise ParameterError(f"the file is of format {found}, which lacks {OLDER_FORMATS[found]}; "
+                                 f"rerun the model bench for format {FORMAT}")
+        if found != FORMAT:
             raise ParameterError(f"not a parameter file of format {FORMAT}")
         corner = _get(data, "corner", "the file")
         self.corner = str(_get(corner, "name", "corner"))
@@ -244,11 +251,8 @@ class Parameters:
         for band in BANDS:
             if not any(key[1] == band for key in self.icp_table):
                 raise ParameterError(f"bias.ratios holds no ratio in band {band}")
-        poles = _get(bias, "ir_pole_hz", "bias")
-        self.ir_pole_points = sorted((int(ratio), _number(value, f"bias.ir_pole_hz.{ratio}")) for ratio, value in poles.items()) \
-            if isinstance(poles, dict) and poles else None
-        if not self.ir_pole_points:
-            raise ParameterError("bias.ir_pole_hz must give the pole at one ratio or more")
+        self.ir_pole_points = _poles(bias, "ir_pole_hz")
+        self.ir_fast_pole_points = _poles(bias, "ir_fast_pole_hz")
 
         pumps = _get(data, "pumps", "the file")
         levels = _vector(_get(pumps, "icp_a", "pumps"), "pumps.icp_a", rising=True)
@@ -269,6 +273,12 @@ class Parameters:
         self.cx = _number(_get(lf, "cx_f", "filter"), "filter.cx_f")
         if min(self.c1, self.c2, self.cx) <= 0:
             raise ParameterError("filter capacitances must be positive")
+        converter = _get(lf, "converter", "filter")
+        converter_vc = _vector(_get(converter, "vc_v", "filter.converter"), "filter.converter.vc_v", rising=True)
+        converter_c = _vector(_get(converter, "c_f", "filter.converter"), "filter.converter.c_f", converter_vc.size)
+        if np.any(converter_c < 0):
+            raise ParameterError("filter.converter.c_f must not be negative")
+        self.converter = Curve(converter_vc, converter_c)
         mr_vx = _vector(_get(lf, "mr_vx_v", "filter"), "filter.mr_vx_v", rising=True)
         mr = _matrix(_get(lf, "mr_a", "filter"), "filter.mr_a", count, mr_vx.size)
         if np.any(np.diff(mr, axis=1) < 0):
@@ -367,11 +377,12 @@ class Parameters:
         return (self.icp_table[measured, band](vbn, temperature) * measured / ratio, ir * (measured / ratio) ** 2,
                 ir_slope * vbn_slope * (measured / ratio) ** 2)
 
-    def ir_pole(self, ratio):
-        pole = self._poles.get(ratio)
+    def ir_pole(self, ratio, fast=False):
+        """The I_R mirror's low-pass (Hz) through its filter, or with the filter bypassed (ir_fast high)."""
+        pole = self._poles.get((ratio, fast))
         if pole is None:
-            ratios, poles = zip(*self.ir_pole_points)
-            pole = self._poles[ratio] = float(np.interp(ratio, ratios, poles))
+            ratios, poles = zip(*(self.ir_fast_pole_points if fast else self.ir_pole_points))
+            pole = self._poles[ratio, fast] = float(np.interp(ratio, ratios, poles))
         return pole
 
     # Pumps and filter
@@ -380,6 +391,10 @@ class Parameters:
         """Output current of one pump path (cp1_up, cp1_dn, cp2_up, cp2_dn) at its output voltage and Icp."""
         level = float(min(max(icp, self._pump_range[0]), self._pump_range[1]))
         return icp * self.pumps[name](voltage, level)
+
+    def converter_capacitance(self, vc):
+        """What the V-V converter's input adds to C2 at vc, held at its end values outside the measured points."""
+        return self.converter.value(vc)
 
     def leakage(self, vc):
         """Current into vc with both pumps idle and the preset off."""
@@ -409,6 +424,23 @@ class Parameters:
         return 0.5 * (low + high)
 
 
+def _poles(bias, key):
+    poles = _get(bias, key, "bias")
+    if not isinstance(poles, dict) or not poles:
+        raise ParameterError(f"bias.{key} must give the pole at one ratio or more")
+    points = []
+    for ratio, value in poles.items():
+        try:
+            number = int(ratio)
+        except ValueError:
+            raise ParameterError(f"bias.{key}.{ratio} is not a ratio") from None
+        pole = _number(value, f"bias.{key}.{ratio}")
+        if pole <= 0:
+            raise ParameterError(f"bias.{key}.{ratio} must be positive")
+        points.append((number, pole))
+    return sorted(points)
+
+
 def load(path):
     try:
         text = Path(path).read_text()
@@ -428,9 +460,10 @@ def save(data, path):
 
 
 def ideal(vdd=1.2, kvco=0.9e9, icp=15e-6, gain=4.0, ir=45e-6, resistance=2700.0, c1=50e-12, c2=3e-12, cx=0.1e-12,
-          ir_slope=0.0, ir_pole=35e3, reset=290e-12, divider_delay=0.3e-9):
+          ir_slope=0.0, ir_pole=35e3, ir_fast_pole=2e6, converter=0.0, reset=290e-12, divider_delay=0.3e-9):
     """Parameters of a loop built to the design's equations: straight tuning lines 1.35x apart, Icp in proportion
     to N (icp at N = 24) and a fixed I_R (or one rising with vc by ir_slope), square-law MR with the given R at I_R, and no mismatch or leakage.
+    The converter adds a fixed capacitance on vc (none unless given).
     For tests and hand calculations, not a characterisation."""
     temps = [-40.0, 27.0, 125.0]
     vc = np.round(np.arange(0.0, vdd + 1e-9, 0.02), 4)
@@ -455,12 +488,14 @@ def ideal(vdd=1.2, kvco=0.9e9, icp=15e-6, gain=4.0, ir=45e-6, resistance=2700.0,
         "reference_hz": 25e6,
         "temperatures_c": temps,
         "tuning": {"vc_v": list(vc), "bands": bands},
-        "bias": {"vbn_v": vbn, "ratios": ratios, "ir_pole_hz": {"12": ir_pole, "24": ir_pole}},
+        "bias": {"vbn_v": vbn, "ratios": ratios, "ir_pole_hz": {"12": ir_pole, "24": ir_pole},
+                 "ir_fast_pole_hz": {"12": ir_fast_pole, "24": ir_fast_pole}},
         "pumps": {"icp_a": [5e-6, 30e-6], "vc_v": pump_vc, "vx_v": pump_vc,
                   "cp1_up_per_icp": [[1.0] * len(pump_vc)] * 2, "cp1_dn_per_icp": [[1.0] * len(pump_vc)] * 2,
                   "cp2_up_per_icp": [[gain] * len(pump_vc)] * 2, "cp2_dn_per_icp": [[gain] * len(pump_vc)] * 2,
                   "leak_vc_a": [0.0] * len(pump_vc)},
         "filter": {"c1_f": c1, "c2_f": c2, "cx_f": cx, "mr_vx_v": list(mr_vx), "mr_a": [list(mr)] * 3,
+                   "converter": {"vc_v": [0.0, vdd], "c_f": [converter, converter]},
                    "preset": {"1": {"v": 0.27 * vdd, "ohm": 1500.0}, "2": {"v": 0.5 * vdd, "ohm": 1500.0},
                               "3": {"v": 0.69 * vdd, "ohm": 1500.0}},
                    "clamp": {"v": 0.4 * vdd, "ohm": 500.0}},

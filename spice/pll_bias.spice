@@ -164,8 +164,11 @@ Xir ir filtered_gate vdd vdd sg13_lv_pmos w=2u l=1u m=10            $ 10/6 of Xr
 * vc in use within a few hundred ns instead of the filter's 4 us.
 Xfi_n fast_n ir_fast vss vss sg13_lv_nmos w=0.5u l=0.13u            $ minimum logic, static
 Xfi_p fast_n ir_fast vdd vdd sg13_lv_pmos w=1u l=0.13u              $ minimum logic, static
-Xfb_n resistor_gate ir_fast filtered_gate vss sg13_lv_nmos w=1u l=0.13u   $ transmission gate across Xrf
-Xfb_p resistor_gate fast_n filtered_gate vdd sg13_lv_pmos w=2u l=0.13u    $ carries it near VDD - 0.6 V, where the NMOS is weak
+* Both devices are 0.3 um long, where the kit's reverse short-channel effect gives a lower threshold. Near
+* VDD - 0.6 V at ss and -40 C a pair of 1 and 2 um at 0.13 um reached 43 kOhm, and I_R was still 6 % high 400 ns
+* after a band change. Equal widths cancel most of the charge that the gates put into Xcf when ir_fast falls.
+Xfb_n resistor_gate ir_fast filtered_gate vss sg13_lv_nmos w=4u l=0.3u    $ with Xfb_p 1.2 kOhm at the gate's 0.50 V at ss and -40 C, so the diode's 1/gm sets the speed
+Xfb_p resistor_gate fast_n filtered_gate vdd sg13_lv_pmos w=4u l=0.3u     $ same width as Xfb_n, so the two gate edges nearly cancel
 
 * wire loads
 Xw1 pump_gate vdd cparasitic c=20f                                  $ wire load, estimated 120 um of Metal2 across the pump legs

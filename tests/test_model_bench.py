@@ -128,3 +128,39 @@ def test_a_ring_settles_on_the_mean_of_two_periods():
     assert model_bench.settled(period * (1 + 0.4e-3 * np.arange(5)))
     assert not model_bench.settled(np.array([period, period]))
     assert not model_bench.settled(np.array([]))
+
+
+# converter input capacitance
+
+class Folder:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_converter_capacitance_of_a_known_load(tmp_path):
+    """The deck's control section on 0.45 pF in parallel with 10 kOhm, whose conductance is 35 times the
+    capacitor's susceptance at 1 MHz: every level must read the capacitor alone."""
+    import pll_bench
+    levels = [0.3, 0.6, 0.9]
+    body, runs = model_bench.converter_capacitance_lines(1.2, levels, 3)
+    assert sum(line.startswith("alter vvc dc") for line in runs) == 3 and "xvv vc vctrl hi vdd 0 pll_vv" in body
+    deck = "\n".join(["* known load", "vvc vc 0 dc 0.3 ac 1", "c1 vc 0 0.45p", "r1 vc 0 10k", *runs, ".end"]) + "\n"
+    found = model_bench.converter_capacitances(pll_bench.ngspice(Folder(tmp_path), "known", deck), levels)
+    assert found["vc_v"] == levels
+    assert found["c_f"] == pytest.approx([0.45e-12] * 3, rel=1e-4)
+
+
+def test_converter_capacitance_log_cut_short_fails():
+    log = (Path(__file__).resolve().parent / "cases" / "model_converter_cut.log").read_text()
+    levels = [0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95]
+    found = model_bench.converter_capacitances(log, levels[:3])
+    assert found["c_f"] == pytest.approx([5.16849e-13, 4.71724e-13, 4.17285e-13])
+    with pytest.raises(model_bench.CharacterisationError, match="model_c_converter_3"):
+        model_bench.converter_capacitances(log, levels)
+
+
+@pytest.mark.parametrize("value", ["-4.1e-13", "nan", "4.1e-9", "0.41pF"])
+def test_converter_capacitance_out_of_reason_fails(value):
+    log = f"model_c_converter_0 = 4.2e-13\nmodel_c_converter_1 = {value}\n"
+    with pytest.raises(model_bench.CharacterisationError):
+        model_bench.converter_capacitances(log, [0.3, 0.6])

@@ -24,9 +24,10 @@ def test_expm_of_a_rotation():
     assert found == pytest.approx(np.array([[math.cos(angle), -math.sin(angle)], [math.sin(angle), math.cos(angle)]]), abs=1e-12)
 
 
-def fine_filter(parameters, vc, vx, up, dn, icp, duration, steps=20000):
+def fine_filter(parameters, vc, vx, up, dn, icp, duration, steps=20000, c2=None):
     """vc and vx with fixed pump currents and MR's nonlinear I-V, by fourth-order Runge-Kutta in small steps."""
-    inverse = np.linalg.inv(np.array([[parameters.c1 + parameters.c2, -parameters.c1],
+    c2 = parameters.c2 if c2 is None else c2
+    inverse = np.linalg.inv(np.array([[parameters.c1 + c2, -parameters.c1],
                                       [-parameters.c1, parameters.c1 + parameters.cx]]))
 
     def rate(state):
@@ -293,3 +294,38 @@ def test_reused_block_terms_move_a_step_response_by_under_a_picosecond(ideal, mo
     _, fresh = loop.step_response(ideal, 24, point.band, point.vc, 2e-9, 40)
     assert np.max(np.abs(reused - fresh)) < 1e-12
     assert np.max(np.abs(fresh)) > 0.1e-9
+
+
+@pytest.mark.parametrize("fast, pole", [(1, 2.0e6), (0, 35e3)])
+def test_ir_follows_a_step_of_its_static_value_with_the_pole_in_use(fast, pole):
+    """I_R started at half its static value with the pumps and detector idle: after 80 ns it must have closed the
+    gap as exp(-t / tau) with the bypass's tau (1/e left) when ir_fast is high and the filter's (98 % left) when it
+    is low."""
+    parameters = params.Parameters(params.ideal(ir_pole=35e3, ir_fast_pole=2.0e6))
+    controls = loop.Controls(ratio=24, band=1, cp_en=0, pfd_rst=1, ir_fast=fast)
+    model = loop.Loop(parameters, controls, vc=0.55)
+    model.target = None
+    static = model.state[2]
+    model.state[2] = 0.5 * static
+    model.run_until(model.time + 80e-9)
+    left = math.exp(-80e-9 * 2 * math.pi * pole)
+    assert (static - model.state[2]) / (0.5 * static) == pytest.approx(left, rel=2e-3)
+
+
+def test_converter_capacitance_adds_to_c2():
+    """A 10 ns UP pulse with 1.5 pF of converter on vc: vc and vx as a fine integration with C2 = 4.5 pF gives them,
+    and vc's rise 15 % or more short of what the filter's own 3 pF gives."""
+    parameters = params.Parameters(params.ideal(icp=22e-6, converter=1.5e-12))
+    bare = params.Parameters(params.ideal(icp=22e-6))
+    model = loop.Loop(parameters, loop.Controls(ratio=24, band=1, cp_en=1), vc=0.6)
+    model.target = None
+    model.up = True
+    vx = model.state[1]
+    model.run_until(model.time + 10e-9)
+    icp = parameters.icp(0.6, 24, 1, 27.0)
+    expected = fine_filter(parameters, 0.6, vx, 1, 0, icp, 10e-9, c2=4.5e-12)
+    assert model.state[0] == pytest.approx(expected[0], abs=0.2e-3)
+    assert model.state[1] == pytest.approx(expected[1], abs=0.2e-3)
+    without = fine_filter(bare, 0.6, vx, 1, 0, icp, 10e-9)
+    assert without[0] - 0.6 > 1.15 * (model.state[0] - 0.6) > 0
+    assert linear.operating_point(parameters, 24).c2 == pytest.approx(4.5e-12)

@@ -91,3 +91,48 @@ def test_mr_voltage_inverts_its_current():
     assert 1 / parameters.mr_conductance(vx, 27.0) == pytest.approx(2700, rel=0.01)
     with pytest.raises(params.ParameterError):
         parameters.mr_voltage(1.0, 27.0)
+
+
+def test_file_of_the_older_format_fails_with_its_reason():
+    data = params.ideal()
+    data["format"] = "pll-loop-model-parameters/1"
+    del data["bias"]["ir_fast_pole_hz"], data["filter"]["converter"]
+    with pytest.raises(params.ParameterError, match="lacks the converter's capacitance.*rerun the model bench"):
+        params.Parameters(data)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["bias"].pop("ir_fast_pole_hz"), "ir_fast_pole_hz"),
+    (lambda data: data["bias"].update(ir_fast_pole_hz={}), "ir_fast_pole_hz"),
+    (lambda data: data["bias"].update(ir_fast_pole_hz={"24": -2e6}), "positive"),
+    (lambda data: data["bias"].update(ir_fast_pole_hz={"high": 2e6}), "not a ratio"),
+    (lambda data: data["filter"].pop("converter"), "converter"),
+    (lambda data: data["filter"]["converter"].update(c_f=[0.4e-12]), "holds 1 values, not 2"),
+    (lambda data: data["filter"]["converter"].update(c_f=[0.4e-12, -0.1e-12]), "negative"),
+    (lambda data: data["filter"]["converter"].update(vc_v=[0.9, 0.3]), "rise"),
+])
+def test_missing_or_wrong_bypass_pole_and_converter_fail(change, message):
+    data = params.ideal()
+    change(data)
+    with pytest.raises(params.ParameterError, match=message):
+        params.Parameters(data)
+
+
+def test_converter_capacitance_follows_its_table_and_holds_at_the_ends():
+    data = params.ideal()
+    data["filter"]["converter"] = {"vc_v": [0.3, 0.5, 0.7], "c_f": [0.5e-12, 0.4e-12, 0.5e-12]}
+    parameters = params.Parameters(data)
+    assert parameters.converter_capacitance(0.5) == pytest.approx(0.4e-12)
+    assert parameters.converter_capacitance(0.4) == pytest.approx(0.45e-12, rel=0.05)
+    assert parameters.converter_capacitance(0.1) == pytest.approx(0.5e-12)
+    assert parameters.converter_capacitance(1.0) == pytest.approx(0.5e-12)
+
+
+def test_bypass_and_filter_poles_are_kept_apart():
+    data = params.ideal(ir_pole=35e3, ir_fast_pole=2.4e6)
+    data["bias"]["ir_fast_pole_hz"] = {"12": 2.0e6, "24": 3.0e6}
+    parameters = params.Parameters(data)
+    assert parameters.ir_pole(24) == pytest.approx(35e3)
+    assert parameters.ir_pole(24, fast=True) == pytest.approx(3.0e6)
+    assert parameters.ir_pole(18, fast=True) == pytest.approx(2.5e6)
+    assert parameters.ir_pole(18) == pytest.approx(35e3)

@@ -27,6 +27,89 @@ def test_crossings_refuse_unequal_lengths():
         pllmeas.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
 
 
+# rise time of an edge
+
+def pulses(rise, fall, count=4, period=40e-9, high=1.2, step=1e-12):
+    """Trapezoids from 0 to high: a linear rise whose 10 to 90 % time is rise, then a linear fall likewise."""
+    time = np.arange(0, count * period, step)
+    phase = time % period
+    up, down = rise / 0.8, fall / 0.8
+    start, top = 5e-9, 20e-9
+    rising = np.clip((phase - start) / up, 0, 1) * (phase < top)
+    wave = rising + np.clip(1 - (phase - top) / down, 0, 1) * (phase >= top)
+    return time, high * wave
+
+
+def test_rise_time_of_a_known_edge():
+    time, wave = pulses(80e-12, 200e-12)
+    mean, count = pllmeas.rise_time(time, wave, 0.12, 1.08)
+    assert mean == pytest.approx(80e-12, rel=1e-3)
+    assert count == 4
+
+
+@pytest.mark.parametrize("step", [20e-12, 33e-12])
+def test_rise_time_of_a_sparsely_sampled_edge(step):
+    # a tanh edge of 80 ps from 10 to 90 %, sampled as coarsely as the loop runs sample fb, at ten offsets
+    gain = 2 * math.atanh(0.8) / 80e-12
+    readings = []
+    for offset in np.linspace(0, step, 10, endpoint=False):
+        time = np.arange(-1e-9, 1e-9, step) + offset
+        readings.append(pllmeas.rise_time(time, 0.6 * (1 + np.tanh(gain * time)), 0.12, 1.08)[0])
+    assert np.mean(readings) == pytest.approx(80e-12, rel=0.02)
+    assert max(readings) < 80e-12 * 1.04
+
+
+def test_smooth_crossings_of_straight_ramps():
+    time = np.linspace(0, 8, 17)
+    signal = np.interp(time, [0, 3, 4, 7, 8], [0.0, 1.5, 1.5, 0.0, 0.0])
+    assert pllmeas.smooth_crossings(time, signal, 0.25) == pytest.approx([0.5], abs=1e-9)
+    assert pllmeas.smooth_crossings(time, signal, 1.0, rising=False) == pytest.approx([5.0], abs=1e-9)
+
+
+def test_rise_time_does_not_take_the_falling_edge():
+    time, wave = pulses(200e-12, 80e-12)
+    assert pllmeas.rise_time(time, wave, 0.12, 1.08)[0] == pytest.approx(200e-12, rel=1e-3)
+
+
+def test_twice_the_rise_reads_twice():
+    slow = pllmeas.rise_time(*pulses(160e-12, 80e-12), 0.12, 1.08)[0]
+    fast = pllmeas.rise_time(*pulses(80e-12, 80e-12), 0.12, 1.08)[0]
+    assert slow / fast == pytest.approx(2.0, rel=1e-3)
+
+
+def test_rise_time_counts_only_the_window():
+    time, fast = pulses(80e-12, 80e-12)
+    _, slow = pulses(240e-12, 80e-12)
+    wave = np.where(time < 80e-9, fast, slow)
+    assert pllmeas.rise_time(time, wave, 0.12, 1.08, 80e-9, 160e-9) == (pytest.approx(240e-12, rel=1e-3), 2)
+    assert pllmeas.rise_time(time, wave, 0.12, 1.08, 0.0, 80e-9) == (pytest.approx(80e-12, rel=1e-3), 2)
+
+
+def test_a_dip_below_the_low_level_restarts_the_edge():
+    time = np.arange(0, 2e-9, 1e-12)
+    # up to 0.5 V, back to 0, then a clean 100 ps edge from 1.0 ns
+    wave = np.interp(time, [0, 0.2e-9, 0.4e-9, 1.0e-9, 1.125e-9, 2e-9], [0, 0.5, 0, 0, 1.2, 1.2])
+    assert pllmeas.rise_time(time, wave, 0.12, 1.08) == (pytest.approx(100e-12, rel=1e-3), 1)
+
+
+def test_rise_time_refuses_a_flat_missing_or_broken_signal():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.rise_time(time, np.full(time.size, 1.2), 0.12, 1.08)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.rise_time([], [], 0.12, 1.08)
+    broken = pulses(80e-12, 80e-12)[1]
+    broken[100] = float("nan")
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.rise_time(pulses(80e-12, 80e-12)[0], broken, 0.12, 1.08)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.rise_time(*pulses(80e-12, 80e-12), 1.08, 0.12)
+    # a swing that never reaches 90 %
+    time, wave = pulses(80e-12, 80e-12, high=1.0)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.rise_time(time, wave, 0.12, 1.08)
+
+
 # range figures
 
 EDGES = {0: (180e6, 400e6), 1: (250e6, 530e6), 2: (340e6, 720e6), 3: (460e6, 960e6)}

@@ -63,15 +63,18 @@ def test_a_run_that_gave_no_ramp_gives_its_reason_and_no_sum():
 
 def test_report_prints_an_unlocked_ramp_and_fails_on_a_stopped_one(tmp_path, monkeypatch, capsys):
     stopped = {"ratio": 24, "direction": "down", "locked": False, "reason": "the loop model stopped: too many events"}
-    results = [case(12, "up"), case(12, "down", unlocked=100, locked=False), case(24, "up"), stopped]
+    results = [case(12, "up"), case(12, "down", unlocked=100, locked=False), case(24, "up"), stopped,
+               start(12), start(24)]
     (tmp_path / "ramp").mkdir()
-    monkeypatch.setattr(ramp, "simulate", lambda path, folder: (results, 1.0, 100))
+    monkeypatch.setattr(ramp, "simulate", lambda path, folder, **options: (results, 1.0, 100))
     setting = Setting(tmp_path)
     assert ramp.report(setting, tmp_path / "parameters.json") == 1
     captured = capsys.readouterr()
     assert "too many events" in captured.err and "no lock within 10 cycles" in captured.out
     assert ("ramp_unlocked_n12", 100) in setting.printed
     assert not any(name == "ramp_unlocked_n24" for name, _ in setting.printed)
+    assert ("locking_to_lock_us_n24", pytest.approx(4.0)) in setting.printed
+    assert ("cpu_locking_s", 1.0) in setting.printed and ("ramp_cpu_s", 0.0) in setting.printed
     summary = (tmp_path / "ramp" / "summary.txt").read_text()
     assert "no lock within 10 cycles" in summary and "too many events" in summary
 
@@ -85,6 +88,50 @@ def test_report_prints_an_unlocked_ramp_and_fails_on_a_stopped_one(tmp_path, mon
 def test_missing_short_or_garbled_results_fail(results, message):
     with pytest.raises(ramp.RampError, match=message):
         ramp.figures(results, cycles=100)
+
+
+def start(ratio, locking=700, opened=760, lock=800, **changes):
+    """A cold start held still, as ramp_tb.run_locking gives it."""
+    return {"kind": "locking", "ratio": ratio, "temperature_c": 27.0, "locked": True, "reason": None,
+            "period_s": 40e-9, "locking_cycle": locking, "bypass_open_cycle": opened, "lock_cycle": lock,
+            "band_at_lock": 2, "vc_at_lock": 0.6, "vx_at_lock": 0.5, "ir_at_lock": 45e-6,
+            "hold_cycles": ramp.HOLD_CYCLES, "unlocked": 0, "band_changes": 0, "bypass_cycles": 0, "vc_end": 0.6,
+            "ir_end": 45e-6, "cpu_s": 0.5, "trace": []} | changes
+
+
+@pytest.mark.parametrize("first, second", [((700, 760, 800), (650, 700, 900)), ((650, 700, 900), (700, 760, 800))])
+def test_locking_time_runs_from_locking_to_lock_at_each_ratio(first, second):
+    values, failures = ramp.locking_figures([start(12, *first), start(24, *second, unlocked=3, band_changes=1)])
+    assert failures == []
+    assert values["locking_to_lock_us_n12"] == pytest.approx((first[2] - first[0]) * 0.04)
+    assert values["locking_to_lock_us_n24"] == pytest.approx((second[2] - second[0]) * 0.04)
+    assert values["locking_to_bypass_open_us_n12"] == pytest.approx((first[1] - first[0]) * 0.04)
+    assert values["cold_start_locking_cycles_n24"] == second[0] and values["cold_start_lock_cycles_n24"] == second[2]
+    assert values["locking_hold_unlocked_n24"] == 3 and values["locking_hold_band_changes_n24"] == 1
+    assert values["locking_hold_unlocked_n12"] == 0
+
+
+def test_a_cold_start_without_lock_or_with_the_bypass_still_on_gives_its_reason_and_no_figure():
+    never = {"kind": "locking", "ratio": 12, "locked": False, "reason": "no lock within 4096 reference cycles"}
+    values, failures = ramp.locking_figures([never, start(24, opened=None)])
+    assert failures == ["no lock within 4096 reference cycles",
+                        "the cold start at N = 24 locked with I_R's filter still bypassed"]
+    assert values == {}
+
+
+@pytest.mark.parametrize("results, message", [
+    ([start(12)], "no result"),
+    ([start(12), start(12), start(24)], "twice"),
+    ([start(12), start(24, locking=810)], "out of order"),
+    ([start(12), start(24, opened=820)], "out of order"),
+    ([start(12), start(24, hold_cycles=20)], "held 20"),
+    ([start(12), start(24, unlocked=None)], "no count of unlocked"),
+    ([start(12), start(24, lock_cycle="800")], "no count of lock_cycle"),
+    ([start(12), start(24, period_s=None)], "no reference period"),
+])
+def test_missing_or_garbled_cold_starts_fail(results, message):
+    with pytest.raises(ramp.RampError, match=message):
+        ramp.locking_figures(results)
 
 
 def test_empty_ramp_fails():
@@ -121,6 +168,26 @@ def test_short_ramp_around_the_rtl_holds_lock(tmp_path):
     for result in results:
         assert result["band_at_lock"] == 0
         assert result["vc_at_lock"] == pytest.approx(0.3 + 300e6 / 0.9e9, abs=0.01)
+
+
+def test_cold_start_held_still_through_the_rtl_times_its_lock(tmp_path):
+    """The ideal loop at N = 24 and 27 C: the search, LOCKING, the bypass of I_R's filter opening once 16 cycles
+    with near high have passed the synchroniser, and lock 64 such cycles in; then 500 cycles in lock with the
+    filter in place."""
+    path = tmp_path / "ideal.json"
+    params.save(params.ideal(), path)
+    results, _, _ = ramp.simulate(path, tmp_path / "run", ratios=(), locking=(24,))
+    values, failures = ramp.locking_figures(results, ratios=(24,))
+    assert failures == []
+    result = results[0]
+    assert result["band_at_lock"] == 0
+    assert result["bypass_open_cycle"] - result["locking_cycle"] >= 2 + 16
+    assert result["lock_cycle"] - result["bypass_open_cycle"] >= 64 - 16
+    assert 66 * 0.04 <= values["locking_to_lock_us_n24"] < 10
+    assert values["locking_hold_unlocked_n24"] == 0 and values["locking_hold_band_changes_n24"] == 0
+    assert values["locking_hold_bypass_cycles_n24"] == 0
+    states = {point["state"]: point["ir_fast"] for point in result["trace"]}
+    assert states["CAL_SETTLE"] == 1 and states["LOCKED"] == 0
 
 
 def test_cold_start_that_cannot_calibrate_counts_every_ramp_cycle(tmp_path):

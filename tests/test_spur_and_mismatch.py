@@ -134,6 +134,113 @@ def test_ripple_spur_refuses_bad_input():
         pllmeas.ripple_spur(time, np.full(time.size, 0.6), 1e9, REFERENCE, 20e-9, 180e-9)
 
 
+# the pump mismatch's kick through CP2
+
+def kick_train(time, first, height, tau, period=1 / REFERENCE):
+    """Kicks summed in the time domain, from well ahead of the window so that the train has settled."""
+    wave = np.zeros(time.size)
+    for edge in first + period * np.arange(-20, int((time[-1] - first) / period) + 1):
+        wave += np.where(time >= edge, height * np.exp(-(time - edge) / tau), 0.0)
+    return wave
+
+
+@pytest.mark.parametrize("tau", [2e-9, 7.6e-9, 20e-9])
+def test_kick_fundamental_by_hand(tau):
+    height, period = 1e-3, 1 / REFERENCE
+    expected = 2 * height * (tau / period) / math.sqrt(1 + (2 * math.pi * tau / period) ** 2)
+    tones = pllmeas.kick_tones(103e-9, height, tau, REFERENCE)
+    assert abs(tones[0]) == pytest.approx(expected, rel=1e-9)
+    assert abs(pllmeas.kick_tones(103e-9, 2 * height, tau, REFERENCE)[0]) == pytest.approx(2 * expected, rel=1e-9)
+    # the same train summed in time and fitted, phase included
+    time = np.linspace(103e-9, 103e-9 + 16 * period, 16 * 20000 + 1)
+    fitted = pllmeas.tone_phasors(time, kick_train(time, 103e-9, height, tau), REFERENCE, 3)
+    assert np.abs(fitted - tones) == pytest.approx(np.zeros(3), abs=0.005 * expected)
+
+
+def test_kick_on_a_zero_ripple_through_kvco():
+    # 1 mV kicks decaying with 6.37 ns every 40 ns: the fundamental is 2 x 1 mV x 0.159 / sqrt(2) = 0.225 mV, so
+    # beta = 1 GHz/V x 0.225 mV / 25 MHz = 9.0 mrad
+    tau = 40e-9 / (2 * math.pi)
+    time = np.linspace(0, 800e-9, 40001)
+    flat = 0.6 + 1e-9 * np.sin(2 * math.pi * 3e6 * time)
+    spur = pllmeas.ripple_spur(time, flat, 1e9, REFERENCE, 100e-9, 740e-9, kick=(100e-9, 1e-3, tau))
+    assert spur[0] == pytest.approx(sideband(1e9 * 2e-3 * (tau / 40e-9) / math.sqrt(2) / REFERENCE), abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_kick_against_a_ripple_in_either_sign(sign):
+    # the ripple carries kicks of one sign in the time domain and the figure adds kicks of the other: only the
+    # sinusoid remains. Adding the same sign instead reads what the time-domain sum of both reads.
+    tau, height = 5e-9, sign * 0.4e-3
+    time = np.linspace(0, 800e-9, 400001)
+    sinusoid = 0.2e-3 * np.sin(2 * math.pi * REFERENCE * time + 0.3)
+    vc = 0.6 + sinusoid + kick_train(time, 100e-9, height, tau)
+    cancelled = pllmeas.ripple_spur(time, vc, 1e9, REFERENCE, 100e-9, 740e-9, kick=(100e-9, -height, tau))
+    assert cancelled[0] == pytest.approx(sideband(1e9 * 0.2e-3 / REFERENCE), abs=0.05)
+    doubled = pllmeas.ripple_spur(time, vc, 1e9, REFERENCE, 100e-9, 740e-9, kick=(100e-9, height, tau))
+    summed = pllmeas.ripple_spur(time, vc + kick_train(time, 100e-9, height, tau), 1e9, REFERENCE, 100e-9, 740e-9)
+    # the time-domain sum samples each step on the even grid, which moves it by under 0.1 dB
+    assert doubled[0] == pytest.approx(summed[0], abs=0.15)
+    alone = pllmeas.ripple_spur(time, 0.6 + sinusoid, 1e9, REFERENCE, 100e-9, 740e-9)[0]
+    assert abs(doubled[0] - alone) > 3
+
+
+def test_mismatch_kick_by_hand():
+    # fb 49.4 ps late at 16.6 uA: CP2 puts 4 x 16.6 uA x 49.4 ps = 3.28 fC into vx, which lifts vc by 3.28 fC / 3.44 pF
+    # = 0.954 mV, and R C1 C2 / (C1 + C2) = 2.79 kohm x 3.219 pF = 8.98 ns
+    height, tau = pllmeas.mismatch_kick(49.4e-12, 16.6e-6, 4.0, 50e-12, 3.44e-12, 2.79e3)
+    assert height == pytest.approx(0.9535e-3, rel=1e-3)
+    assert tau == pytest.approx(8.981e-9, rel=1e-3)
+    # fb early runs DN longer, so vc falls
+    assert pllmeas.mismatch_kick(-49.4e-12, 16.6e-6, 4.0, 50e-12, 3.44e-12, 2.79e3)[0] == pytest.approx(-height)
+    # C1 and C2 do not trade places: a larger C2 lowers the kick, and tau takes them in series either way
+    swapped = pllmeas.mismatch_kick(49.4e-12, 16.6e-6, 4.0, 3.44e-12, 50e-12, 2.79e3)
+    assert swapped[0] == pytest.approx(height * 3.44 / 50)
+    assert swapped[1] == pytest.approx(tau)
+
+
+@pytest.mark.parametrize("values", [
+    (float("nan"), 16e-6, 4.0, 50e-12, 3e-12, 2.8e3),
+    (40e-12, 0.0, 4.0, 50e-12, 3e-12, 2.8e3),
+    (40e-12, 16e-6, 4.0, 50e-12, -3e-12, 2.8e3),
+    (40e-12, 16e-6, 4.0, 50e-12, 3e-12, 0.0),
+])
+def test_mismatch_kick_refuses_bad_input(values):
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.mismatch_kick(*values)
+
+
+@pytest.mark.parametrize("transistor, kicked", [(-50.0, -45.0), (-45.0, -50.0)])
+def test_spur_row_takes_the_larger_sideband_in_either_order(monkeypatch, capsys, transistor, kicked):
+    monkeypatch.setattr(pll_bench.pllmeas, "edge_spur", lambda edges, reference: [transistor, -60.0, -70.0])
+    monkeypatch.setattr(pll_bench.pllmeas, "ripple_spur",
+                        lambda *arguments, kick=None, **keywords: [kicked if kick else -58.0, -70.0, -80.0])
+
+    class Quiet:
+        stand_ins = []
+
+        def figure(self, name, value, digits=4):
+            print(f"{name} = {value:.{digits}g}")
+
+    times = 100e-9 + 40e-9 * np.arange(20)
+    wave = {"time": np.linspace(0, 1e-6, 11), "v(xcore.vc)": np.full(11, 0.6)}
+    pll_bench.spur_figures(Quiet(), [(0.5, (550e6, 0.5)), (0.7, (650e6, 0.6))], 0.6, wave, times, wave, times,
+                           np.linspace(0, 1e-6, 601), (1e-3, 8e-9))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["spur_dbc"]) == -45.0
+    assert float(figures["spur_transistor_dbc"]) == transistor
+    assert float(figures["spur_kick_dbc"]) == kicked
+    assert float(figures["spur_settled_dbc"]) == -58.0
+
+
+def test_kick_refuses_a_bad_time_constant():
+    for tau in (0.0, -1e-9, float("nan")):
+        with pytest.raises(pllmeas.MeasureError):
+            pllmeas.kick_tones(100e-9, 1e-3, tau, REFERENCE)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.kick_tones(100e-9, float("inf"), 5e-9, REFERENCE)
+
+
 def test_slope_at_picks_the_segment():
     table = [(0.7, 900e6), (0.5, 600e6), (0.6, 700e6)]
     assert pllmeas.slope_at(table, 0.55) == pytest.approx(1e9)

@@ -136,7 +136,8 @@ def blocks_from_ideal(ratio):
     pumps = ideal["pumps"]
     lf = ideal["filter"]
     return {"bias": {"vbn_v": ideal["bias"]["vbn_v"], "icp_a": entry["icp_a"][0], "ir_a": entry["ir_a"][0]},
-            "pumps": pumps, "ir_pole_hz": 35e3,
+            "pumps": pumps, "ir_pole_hz": 35e3, "ir_fast_pole_hz": 2e6,
+            "converter": {"vc_v": [0.55, 0.60, 0.65], "c_f": [0.40e-12, 0.42e-12, 0.45e-12]},
             "filter": {key: lf[key] for key in ("c1_f", "c2_f", "cx_f", "mr_vx_v")} | {"mr_a": lf["mr_a"][0]}}
 
 
@@ -151,6 +152,8 @@ def test_parameters_follow_the_fitted_table_and_run():
     assert parameters.kvco(0.59, band, 27.0) == pytest.approx(0.5e9, rel=0.02)
     assert parameters.bias_vbn(0.70, band, 27.0) == pytest.approx(0.60)
     assert parameters.divider_delay == 0.0
+    assert parameters.converter_capacitance(0.60) == pytest.approx(0.42e-12)
+    assert parameters.ir_pole(ratio, fast=True) == pytest.approx(2e6)
     _, offsets = loop.step_response(parameters, ratio, band, 0.60, -STEP, 80, 27.0)
     assert offsets[0] == pytest.approx(STEP, abs=1e-12)
     assert abs(np.mean(offsets[-10:])) < 0.05 * abs(STEP)

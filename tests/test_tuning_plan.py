@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
@@ -60,7 +61,8 @@ def test_a_first_level_with_a_scale_runs_narrow(monkeypatch):
 
     def ring_point(setting, band, vc, vctrl, name, near, expected, span):
         spans.append(span)
-        return expected, None, None
+        edges = np.arange(6) / expected
+        return expected, edges, {"time": edges, "v(vbn0)": np.full(6, 0.55)}
 
     monkeypatch.setattr(pll_bench, "ring_point", ring_point)
     monkeypatch.setattr(pll_bench, "converter_levels", lambda setting, levels: list(levels))

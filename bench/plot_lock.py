@@ -45,7 +45,7 @@ def main(folder, run, output):
     bottom.set_xlabel("time (us)")
     bottom.set_yscale("symlog", linthresh=10)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(f"N = 24 at {folder.name}, {TITLES[run]}, schematic\ndotted: detector leaves reset", fontsize=10)
+    figure.suptitle(f"N = 24 at {folder.name}, {TITLES[run]}, pumps extracted, other cells schematic\ndotted: detector leaves reset", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

@@ -259,10 +259,10 @@ quoted are in the README's results, each with its run.
        cores can give in 120 minutes.
      - Each bench records its CPU time, and the whole run stays under about 180 CPU minutes: no separate first-fb
        search, fewer tuning runs, faults aimed at the short benches.
-     - the run-cost table in the README, from the CI run of 70adc59: about 135 CPU minutes with the drawn pumps'
-       configuration, the pump mismatch decks and the spur, every loop bench within its cap and the model bench
-       16 to 23 % over its own (``model_cpu_budget``). The self-test run costs 1600 to 2200 CPU seconds a corner,
-       about ten times its share, so it runs as a bench of its own and the self-test rows stay open.
+     - the run-cost table in the README, from the CI run of 4746c11: 135 CPU minutes and 27.6 minutes of wall
+       time on eight cores, every bench within its cap except the model-row fault (``fault_cpu_budget``). The
+       self-test run costs 1400 to 2700 CPU seconds a corner, so it still runs as a bench of its own and the
+       self-test rows stay open (DR-21).
 
 Review of the plan for the model, the layout and the flow
 ---------------------------------------------------------
@@ -375,3 +375,68 @@ found in the detector, the controller's sequences or the prescaler.
      - open
      - pending (``vco_power_line``); row power.
 
+
+Review of the model, the controller and the drawn pumps as built
+----------------------------------------------------------------
+
+The loop as it stood after the pumps were drawn was reviewed from its netlists, benches and RTL, with short block
+runs at tt, ss and ff. DR-21 to DR-23 belong to parts not built yet and stay pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-19
+     - serious
+     - The settling run's fitted counter made fb with a 233 ps edge against about 90 ps from the counter's own
+       output stage, and the set/clear detector fires DN later on a slow edge. The settled offset followed the
+       stand-in's edge (-43 ps at N = 24 and tt), and so did part of the model's step error (11.8 % at tt). The
+       settling run also lacked the converter's load on vc (about 0.44 pF, 14 % of C2), which the model lacked too.
+     - fb reaches the detector through a transistor copy of the counter's output stage driven from the fitted
+       phase, the transistor converter stays on vc with the fitted ring tabulated against vctrl, and the model's C2
+       takes the converter's capacitance against vc as the model bench measures it. The detector's drives were not
+       retuned.
+     - bench ``pfd`` (``skew_80_ps`` 9.3 and ``skew_230_ps`` 74.4 at tt, with the pumps' 12 and 6 um switch gates);
+       benches ``loop_n12`` and ``loop_n24`` (``fb_rise_ratio``, rows fb_edge_300 and fb_edge_600; the offsets, the
+       static phase rows and model_agreement_300 and model_agreement_600); bench ``model`` (``c_converter_pf``).
+   * - DR-20
+     - moderate
+     - The band search ends in band 3 at the high tap, where I_R is 200 to 400 uA, and the I_R filter (about
+       4 us) had not settled when LOCKING released the preset. In the model under the controller's RTL lock came
+       14.2 to 14.6 us after LOCKING at N = 12.
+     - A transmission gate across the filter's resistor, driven by a new pin ``ir_fast``, which the sequencer holds
+       high from BIAS through CAL and in LOCKING until the lock detector has seen 16 cycles with near high. A relock
+       keeps the filter.
+     - bench ``bias`` (``ir_pole_fast_khz``, ``ir_settle_fast_ns``, ``ir_release_step_pct``); rows
+       locking_time_300 and locking_time_600 (bench ``model``, a cold start through the RTL at each corner);
+       bench ``start_n12`` (``make start``), the settling run from the middle tap at N = 12 and ff;
+       ``tests/logic/pll_ctrl_ir_fast_tb.sv`` through ``tests/test_ir_fast_rule.py``.
+   * - DR-21
+     - serious
+     - The self-test run costs about 2,500 CPU s at N = 24, so the self-test rows cannot run in CI as a bench of
+       their own within the run budget.
+     - The self-test run goes into the loop benches beside the settling run, with a lean monitor, the ring started
+       running and the coarsest time control that still counts every edge.
+     - pending (``pll:spec:selftest_300``, ``pll:spec:selftest_600``).
+   * - DR-22
+     - moderate
+     - ``pll_pfd`` holds ``near`` high while its reset is held, so after a loss of reference 13 of the 64 cycles
+       that assert lock are counted with no comparison.
+     - open
+     - pending (``review_dr22``), with the logic bench.
+   * - DR-23
+     - serious
+     - ``pll_bist`` waits 512 cycles for LOCKED from the start, so a self-test started with the enabling write or
+       just after a ratio write ends with lock_fault on a healthy PLL.
+     - open
+     - pending (``review_dr23``), with the logic bench.
+
+Smaller points of the same review: the pfd deck's pump loads now match ``pll_cp`` (12 um of PMOS gate on up and upb,
+6 um of NMOS on dn and dnb); the spur row now takes the larger of the transistor run's sideband and the settled
+ripple with the largest mismatch term's kick through CP2 added (``spur_kick_dbc``); band_margin is taken at the
+window's ends while the band search ranks bands at the preset taps, which is not changed.

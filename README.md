@@ -13,7 +13,8 @@ Every analog block, the divider and the monitor are transistor-level schematics 
 are drawn (`layout/pll_cp.py`) and signed off as a block, and the controller is synthesisable SystemVerilog in
 `rtl/`. Every loop bench simulates the pumps' extracted layout. The loop locks at tt, ss and ff at N = 12 and
 N = 24 in the two-run form described under Run cost, and the loop model (`model/`) gives the loop's dynamics,
-jitter and temperature ramp at every corner from block runs at that corner. The loop benches compare the model with
+jitter, temperature ramp and the time from LOCKING to lock after a cold start at every corner from block runs at
+that corner. The loop benches compare the model with
 the transistor run on the same phase step, and print the static phase error with the pumps' fixed-seed mismatch and
 the reference spur. The self-test run is built but costs more than the loop benches' share of the run budget, so it
 is a bench of its own (`make selftest`) and its rows are open. The controller's self-checking bench and its
@@ -46,10 +47,12 @@ areas from the model's own defaults and estimated wire loads (`cparasitic`), or 
 parameters measured on them.
 
 The rows below are from one `signoff run signoff/pll.toml`, through `.ci/run` on a clean clone at commit
-70adc59, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
+4746c11, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
 with its blocks measured at that corner), the lock rows from the loop benches' settling runs, the in-lock rows,
-fit error, power and spur from their transistor runs, the static phase error from the settling run's mean offset
-and the pump mismatch runs, and the model agreement from the model run against the settling run.
+fit error and power from their transistor runs, the static phase error from the settling run's mean offset
+and the pump mismatch runs, the spur from the transistor run and the settled ripple with the mismatch kick, and
+the model agreement from the model run against the settling run. The rows from fit_error_300 down are the
+project's own.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -57,45 +60,50 @@ and the pump mismatch runs, and the model agreement from the model run against t
 | range_high | ≥ 600 MHz | 1014 | 698.1 | 1518 | `vco` |
 | band_overlap | ≥ 5 % | 56.19 | 44.37 | 79.76 | `vco` |
 | band_margin | ≥ 10 % | 23.59 | 16.35 | 21.2 | `vco` |
-| peaking_300 | ≤ 2 dB | 1.329 | 1.077 | 1.706 | `model` |
-| peaking_600 | ≤ 2 dB | 1.299 | 1.029 | 1.478 | `model` |
-| bandwidth | ≤ 2.5 MHz | 1.74 | 1.843 | 2.062 | `model` |
-| bandwidth_tracking | ≤ 20 % | 13.31 | 12.78 | 15.89 | `model` |
-| damping_constant | ≤ 20 % | 8.003 | 5.089 | 14.72 | `model` |
-| jitter | ≤ 15 ps | 8.152 | 9.818 | 7.629 | `model` |
-| jitter_stretch | ≤ 12 ps | 8.152 | 9.818 | 7.629 | `model` |
+| peaking_300 | ≤ 2 dB | 1.344 | 1.089 | 1.725 | `model` |
+| peaking_600 | ≤ 2 dB | 1.315 | 1.041 | 1.495 | `model` |
+| bandwidth | ≤ 2.5 MHz | 1.74 | 1.848 | 2.06 | `model` |
+| bandwidth_tracking | ≤ 20 % | 13.36 | 12.8 | 15.91 | `model` |
+| damping_constant | ≤ 20 % | 8.087 | 5.199 | 14.87 | `model` |
+| jitter | ≤ 15 ps | 8.202 | 9.876 | 7.675 | `model` |
+| jitter_stretch | ≤ 12 ps | 8.202 | 9.876 | 7.675 | `model` |
 | ramp_lock_300 | ≤ 0 cycles | 0 | 0 | 0 | `model` |
 | ramp_band_300 | ≤ 0 changes | 0 | 0 | 0 | `model` |
 | ramp_lock_600 | ≤ 0 cycles | 0 | 0 | 0 | `model` |
 | ramp_band_600 | ≤ 0 changes | 0 | 0 | 0 | `model` |
 | lock_tt | ≥ 10 cycles | 44 | – | – | `loop_n24` |
-| lock_600 | ≥ 10 cycles | 44 | 31 | 56 | `loop_n24` |
-| lock_300 | ≥ 10 cycles | 49 | 35 | 61 | `loop_n12` |
+| lock_600 | ≥ 10 cycles | 44 | 33 | 54 | `loop_n24` |
+| lock_300 | ≥ 10 cycles | 49 | 36 | 60 | `loop_n12` |
 | in_lock_count_300 | ≤ 0 cycles | 0 | 0 | 0 | `loop_n12` |
 | in_lock_count_600 | ≤ 0 cycles | 0 | 0 | 0 | `loop_n24` |
 | in_lock_sign_300 | ≤ 0 runs | 0 | 0 | 0 | `loop_n12` |
 | in_lock_sign_600 | ≤ 0 runs | 0 | 0 | 0 | `loop_n24` |
 | divider_count | ≤ 0 periods | 0 | 0 | 0 | `div` |
-| static_phase_300 | ≤ 150 ps | 74.78 | 70.85 | 60.65 | `loop_n12` |
-| static_phase_600 | ≤ 150 ps | 92.34 | 86.31 | 74.64 | `loop_n24` |
-| power | ≤ 30 mW | 9.554 | – | – | `loop_n24` |
-| reference_spur | ≤ -35 dBc | – | -54.02 | – | `loop_n24` |
-| model_agreement_300 | ≤ 20 % | 10.86 | 8.046 | 12.02 | `loop_n12` |
-| model_agreement_600 | ≤ 20 % | 11.82 | 8.025 | 16.03 | `loop_n24` |
+| static_phase_300 | ≤ 150 ps | 48.15 | 63.35 | 27.03 | `loop_n12` |
+| static_phase_600 | ≤ 150 ps | 50.86 | 68.1 | 26.08 | `loop_n24` |
+| power | ≤ 30 mW | 9.555 | – | – | `loop_n24` |
+| reference_spur | ≤ -35 dBc | – | -47.1 | – | `loop_n24` |
+| model_agreement_300 | ≤ 20 % | 4.471 | 5.08 | 7.046 | `loop_n12` |
+| model_agreement_600 | ≤ 20 % | 4.366 | 5.201 | 4.429 | `loop_n24` |
 | logic_reset | ≤ 0 outputs | 0 (no corner) | – | – | `logic` |
-| fit_error_300 | ≤ 0.2 % | 0.0263 | 0.02643 | 0.01481 | `loop_n12` |
-| fit_error_600 | ≤ 0.2 % | 0.01872 | 0.03266 | 0.02639 | `loop_n24` |
+| selftest_300, selftest_600 | ≤ 1 % | not measured | | | open, see Run cost |
+| logic_bench, flow rows | | not built | | | open |
+| fit_error_300 | ≤ 0.2 % | 0.02321 | 0.02851 | 0.0148 | `loop_n12` |
+| fit_error_600 | ≤ 0.2 % | 0.02062 | 0.03237 | 0.026 | `loop_n24` |
+| locking_time_300 | ≤ 10 µs | 3.4 | 5.56 | 4.88 | `model` |
+| locking_time_600 | ≤ 10 µs | 4.44 | 4.76 | 3.92 | `model` |
+| fb_edge_300 | 0.9 to 1.1 | 0.9492 | 0.9436 | 0.9431 | `loop_n12` |
+| fb_edge_600 | 0.9 to 1.1 | 0.95 | 0.9585 | 0.9515 | `loop_n24` |
 | logic_lint | ≤ 0 warnings | 0 (no corner) | – | – | `logic` |
 | logic_latches | ≤ 0 latches | 0 (no corner) | – | – | `logic` |
 
 The same run signed off the drawn pumps (`signoff run signoff/pll_cp.toml`, `SIGNOFF PASS`): cp_charge read 0.332,
 0.370 and 0.230 fC at tt, ss and ff, and cp_charge_hot_low 0.287 fC at ff, 1.14 V and 125 °C, against 0.4 fC, on
 the extracted netlist. The model-row fault (`tests/faults/icp_band_leg.patch`, a band leg of the pump current
-switched by the wrong band decode) is caught by bandwidth_tracking (22.9 to 23.7 % over the three corners), and the
-layout fault
-(`tests/faults/dump_plate_short.patch`, the CP1 dump capacitor's top plate joined to a CP2 capacitor) by LVS.
-The rows still open are listed in `signoff/pending`: the self-test rows, whose run the loop benches can't hold
-yet (see Run cost), the logic bench and the flow.
+switched by the wrong band decode) is caught by bandwidth_tracking (22.98 to 23.87 % over the three corners), and the
+layout fault (`tests/faults/dump_plate_short.patch`, the CP1 dump capacitor's top plate joined to a CP2 capacitor)
+by LVS. The rows still open are listed in `signoff/pending`: the self-test rows, whose run the loop benches can't
+hold yet (see Run cost), the logic bench and the flow.
 
 The loop benches print more than their rows. These figures are from the same run.
 
@@ -103,19 +111,24 @@ The loop benches print more than their rows. These figures are from the same run
 |---|---|---|---|---|---|---|---|
 | band | 2 | 3 | 1 | 0 | 1 | 0 | tuning |
 | vc at lock (V) | 0.664 | 0.648 | 0.620 | 0.586 | 0.563 | 0.419 | tuning |
-| mean fb − ref, last 10 cycles (ps) | −43.0 | −23.5 | −54.7 | −35.6 | −17.8 | −47.1 | settling |
-| peak-to-peak, last 16 cycles (ps) | 2.2 | 3.1 | 0.6 | 1.0 | 2.3 | 0.9 | settling |
-| largest pump mismatch term (ps) | 49.4 | 62.8 | 19.9 | 39.2 | 53.0 | 13.5 | pump mismatch |
+| mean fb − ref, last 10 cycles (ps) | 1.5 | 5.3 | 6.1 | 9.0 | 10.3 | 13.5 | settling |
+| the same in the model's step response (ps) | −5.9 | −5.8 | −5.0 | −6.4 | −7.2 | −6.1 | model |
+| peak-to-peak, last 16 cycles (ps) | 1.9 | 3.0 | 1.0 | 1.8 | 4.2 | 2.1 | settling |
+| fb 10 to 90 % rise, settling run / transistor run (ps) | 91 / 96 | 133 / 139 | 63 / 67 | 91 / 96 | 133 / 141 | 64 / 67 | both |
+| largest pump mismatch term (ps) | −49.4 | −62.8 | −19.9 | −39.2 | −53.0 | −13.5 | pump mismatch |
 | spread of the mismatch terms, 1 σ (ps) | 22.5 | 28.3 | 10.5 | 17.4 | 24.9 | 5.7 | pump mismatch |
-| model against settling run, first 60 cycles (%) | 11.8 | 8.0 | 16.0 | 10.9 | 8.0 | 12.0 | settling and model |
-| fit error (%) | 0.019 | 0.033 | 0.026 | 0.026 | 0.026 | 0.015 | transistor |
-| vc drift over ten cycles (mV) | 0.65 | 0.50 | 0.57 | 0.56 | 0.45 | 0.45 | transistor |
+| model against settling run, first 60 cycles (%) | 4.4 | 5.2 | 4.4 | 4.5 | 5.1 | 7.0 | settling and model |
+| converter's capacitance on vc (pF) | 0.437 | 0.444 | 0.409 | 0.419 | 0.427 | 0.397 | step model |
+| fit error (%) | 0.021 | 0.032 | 0.026 | 0.023 | 0.029 | 0.015 | transistor |
+| vc drift over ten cycles (mV) | 0.66 | 0.51 | 0.57 | 0.53 | 0.45 | 0.46 | transistor |
 | fb periods with other than N clocks | 0 | 0 | 0 | 0 | 0 | 0 | transistor |
 | correction of the wrong sign | 0 | 0 | 0 | 0 | 0 | 0 | transistor |
-| 25 MHz sideband of clk_loc, last 5 cycles (dBc) | −49.6 | −54.0 | −51.6 | −48.0 | −56.6 | −54.7 | transistor |
-| the same from vc's ripple through Kvco (dBc) | −49.6 | −52.3 | −64.6 | −51.4 | −57.7 | −58.6 | transistor |
-| the same from the settled vc ripple (dBc) | −57.8 | −64.6 | −59.2 | −68.4 | −76.6 | −71.4 | settling |
-| power (mW) | 9.55 | 9.56 | 9.57 | 4.89 | 4.50 | 5.31 | transistor |
+| 25 MHz sideband of clk_loc, last 5 cycles (dBc) | −48.6 | −53.8 | −50.7 | −53.7 | −54.6 | −55.5 | transistor |
+| the same from vc's ripple through Kvco (dBc) | −48.6 | −51.8 | −68.5 | −56.2 | −56.8 | −66.7 | transistor |
+| the same from the settled vc ripple (dBc) | −58.5 | −65.9 | −59.9 | −69.1 | −77.1 | −72.0 | settling |
+| settled ripple with the mismatch kick (dBc) | −46.1 | −47.1 | −51.0 | −54.3 | −54.8 | −60.7 | settling |
+| spur figure, the larger of the first and the last of these four (dBc) | −46.1 | −47.1 | −50.7 | −53.7 | −54.6 | −55.5 | both |
+| power (mW) | 9.56 | 9.56 | 9.58 | 4.89 | 4.50 | 5.31 | transistor |
 
 The mean offset is the loop's own static offset in the settling run. The static phase error adds to its magnitude
 the largest magnitude of ten pump mismatch terms. Each term comes from one extracted `pll_cp` at the bench's corner
@@ -125,15 +138,23 @@ kit inverters. The term is CP1's net charge into vc over one update, less that o
 divided by Icp and taken with the sign that cancels it (a net charge into vc gives fb early). The largest of ten
 draws has its median at 1.83 σ.
 
-The spur row is the 25 MHz sideband of clk_loc in the transistor run, from its rising edges over the run's last five
-reference cycles, fitted as a line plus a slow drift and sinusoids at 25, 50 and 75 MHz, read as narrowband phase
-modulation. The first five cycles still correct the run's 0.75 ns start with longer UP pulses than in lock, so
-the figure lies above the locked spur, which the settling run's ripple puts 8 to 20 dB lower.
+The spur row takes the larger of two figures. The first is the 25 MHz sideband of clk_loc in the transistor run,
+from its rising edges over the run's last five reference cycles, fitted as a line plus a slow drift and sinusoids at
+25, 50 and 75 MHz, read as narrowband phase modulation. Those cycles still correct the run's 0.75 ns start, so it
+reads above the loop's own ripple. The second is the settled vc ripple of the settling run plus the kick that the
+largest mismatch term gives through CP2: held at that offset, the loop cancels CP1's extra charge, but CP2 then puts
+G·Icp·Δt into vx every update. That charge lifts vc by G·Icp·Δt/C2 (C2 with the converter's load) and decays with
+R·C1·C2/(C1 + C2), 7 to 12 ns, and the bench adds that train's exact tones to the ripple before reading its 25 MHz
+sideband through Kvco. At N = 24 the kick sets the row (−46.1 dBc at tt, −47.1 at ss, against the −35 dBc limit).
 
-The offset grew with the set/clear detector (from −22.7 to −37.2 ps at N = 24 and tt before the pumps were drawn),
-because its edges on the vc-side switch gates put about 0.2 fC more into vc an update, and the extracted pumps add
-a little more. The model holds the pumps' currents but not that charge, so its step error against the settling
-run is 8 to 16 %, against 4 to 6 % with the first detector. Both are listed (`pfd_offset`). The lock transient
+Before the settling run drove fb through a copy of the counter's output stage, its fitted fb had a 233 ps edge,
+and the set/clear detector fires DN later on a slow edge (`skew_230_ps` 74 ps against `skew_80_ps` 9.3 ps in the
+pfd deck at tt). The settled offset then read −43.0 ps at N = 24 and tt, and the model, which has no such skew, was
+11.8 % off the settling run. With the counter's own edge and the converter's load on vc in both the settling run
+and the model, the offset is +1.5 ps and the step error 4.4 %, close to the 4 to 6 % of the first detector. What
+is left between them is mostly the detector's skew at the real edge: the settling run's offset lies 7 to 20 ps
+above the model's at every corner and ratio, near the pfd deck's skew for an 80 ps edge (9.3, 15.1 and 5.2 ps at
+tt, ss and ff), which the model does not carry. The detector's drives were not retuned. The lock transient
 below is the N = 24 settling run at tt, from a 2 ns phase step, plotted by `bench/plot_lock.py` from the CI run
 above. `make lock` replaces it with the plot of the one-run deck.
 
@@ -172,13 +193,46 @@ detector's gain. The first behavioural loop rang, and Icp is now about six times
 The I_R mirror is low-passed at about 40 kHz. Without that, a rise of vc lifts I_T, I_R and vx, and C1 carries the
 rise back to vc, a positive feedback path with a gain of about 0.5 at N = 12. The model carries this path.
 
+The filter is slow on purpose, and that hurts at the start. The band search ends in band 3 at the high preset tap,
+where I_R is 200 to 400 µA against about 45 µA in lock, and a 4 µs filter still holds much of that when LOCKING
+releases the preset. In the model under the controller's RTL lock then came about 14.5 µs after LOCKING at N = 12.
+We bypass the filter's resistor with a transmission gate (pin `ir_fast`) while a preset is on and through
+acquisition, so I_R follows the band and vc in use within about 200 ns (pole 3.5 to 4.6 MHz, bench `bias`). The
+controller opens the bypass once its lock detector has seen 16 consecutive cycles with `near` high, well before the
+64 that assert lock. Opening it at LOCKING instead would leave I_R about 1.5 times high at ff and N = 12, because
+the middle tap lies 0.21 V from the lock point there, and that case is the slowest to lock. A relock after a loss
+of lock or reference keeps the filter, since I_R is already at its value. The positive path above acts without the
+filter during acquisition, but its gain stays under one and the model carries it.
+
+`make start` runs the settling run from the product's own start at N = 12 and ff, the worst case: the filtered
+gate, vc and vx where the search leaves them in band 3 at the high tap (from a band 3 ring at that tap and an
+operating point of the bias cell, pumps and filter), 32 cycles of CAL's settle state in the chosen band with the
+middle tap, then LOCKING, with ir_fast dropped when the controller would drop it. ngspice's control loop stops at
+each rising reference edge, samples the run's own `near` and runs the lock detector's count, and the bench checks
+that count against the RTL's rule in Python. The figures below were run by hand on the tree committed as 4746c11 (schematics,
+extracted pumps, ring and dividers fitted), with the loop model started from the same state beside them.
+
+| Start run, N = 12 | ff | tt |
+|---|---|---|
+| vc, filtered gate and I_R at the end of the search (V, V, µA) | 0.905, 0.288, 411 | 0.849, 0.274, 268 |
+| vc and I_R at LOCKING (V, µA), lock point (V) | 0.632, 70.2, 0.419 | 0.598, 46.8, 0.586 |
+| bypass opened after LOCKING (cycles), model | 72, 75 | 42, 49 |
+| LOCKING to LOCKED (cycles, µs), model | 120, 4.80; 123, 4.92 | 90, 3.60; 97, 3.88 |
+| locked cycles, mean offset and peak-to-peak over the last 16 (ps) | 126, 17.7, 1.6 | 160, 12.2, 2.3 |
+| reference cycles, CPU of the run (s) | 298, 1168 | 299, 1054 |
+
+At ff vc falls from 0.63 V to 0.33 V within about 250 ns of LOCKING, the loop slips one cycle and it has settled
+about 2.3 µs after LOCKING. The first attempt stopped with "Timestep too small" 1.58 µs after LOCKING at ff on an
+edge of the fitted counter's drive node, so the start run steps at most 300 ps, against 400 ps in the loop
+benches. It was not run at ss, and only one fb phase at LOCKING was tried.
+
 ## Blocks
 
 | Cell | Function | Testbench (bench name) | Figures at tt |
 |---|---|---|---|
-| `pll_pfd` | reset PFD with two set/clear stages (69 MOS), 308 ps reset pulse, `near` flag, reset input | `bench/pll_pfd.sp` (`pfd`) | gain 1.06 at ±200 ps, −0.8 ps at zero offset |
+| `pll_pfd` | reset PFD with two set/clear stages (69 MOS), 305 ps reset pulse, `near` flag, reset input | `bench/pll_pfd.sp` (`pfd`) | gain 1.07 at ±200 ps, −2.5 ps at zero offset; DN later than UP by 9.3 ps for an 83 ps fb edge and 74 ps for a 233 ps one |
 | `pll_cp` | CP1 and CP2 (4:1), current steering, folded-cascode dump amplifiers; drawn (`layout/pll_cp.py`) | `bench/pll_cp.sp` (`cp`) | extracted: 0.33 fC an update at worst over the window, 0.42 mW |
-| `pll_bias` | copies I_T from vbn through band-switched legs, ÷N mirrors, low-passed I_R | `bench/pll_bias.sp` (`bias`) | Icp 13.9 µA, I_R 46.6 µA at N = 24 (band 3), I_R pole 39 kHz |
+| `pll_bias` | copies I_T from vbn through band-switched legs, ÷N mirrors, low-passed I_R with a bypass (`ir_fast`) | `bench/pll_bias.sp` (`bias`) | Icp 13.7 µA, I_R 46.2 µA at N = 24 (band 3), I_R pole 39 kHz, 4.1 MHz bypassed; I_R settles in 180 ns from band 3 to band 0 bypassed |
 | `pll_lf` | C1 50 pF, C2 3 pF, MR, preset ladder with T-switched taps | `bench/pll_lf.sp` (`lf`) | R = 2.68 kΩ, 0.002 nA into vc with preset 00 (0.64 nA at ff and 125 °C), preset source 1.04 kΩ |
 | `pll_vv` | inverting V-V converter, clamp on vctrl | `bench/pll_vv.sp` (`vv`) | active over the whole window, gain ratio 1.085, 39.5 nV/√Hz at 100 kHz referred to vc |
 | `pll_vco` | four symmetric-load stages, replica bias, two band bits | `bench/pll_vco.sp` (`ring`) | 4.8 mW at 534 MHz (band 2) |
@@ -246,6 +300,7 @@ and 29 nA at ss (125 °C) through its switches, which matters only while the ref
 | out_en | in | fabric clock enable, retimed in the buffer |
 | div_rst | in | divider reset |
 | pfd_rst | in | holds both detector flops cleared |
+| ir_fast | in | bypasses the I_R mirror's filter |
 | mon_start, mon_rst | in | monitor start and reset |
 | clk_out | out | fabric clock, drives 1 pF |
 | fb | out | divided clock, as seen by the PFD |
@@ -274,15 +329,15 @@ cycle.
 STATUS bit 0 follows the LOCKED state. Bits 1 to 7 are sticky and are cleared by writing 1 to them. cal_done and
 cal_fail also clear when CAL is entered, and the three self-test flags clear when a test starts.
 
-| State | en | preset | band | div_rst | pfd_rst | cp_en | out_en | Next |
-|---|---|---|---|---|---|---|---|---|
-| OFF | 0 | 00 | kept | 1 | 1 | 0 | 0 | BIAS when enabled |
-| BIAS | 1 | 10 | kept | 1 | 1 | 0 | 0 | CAL after 32 cycles |
-| CAL, search | 1 | 01, 11 | 0 to 3 | 0 | 1 | 0 | 0 | settle, or hold if no band fits |
-| CAL, settle | 1 | 10 | chosen | 0 | 1 | 1 | 0 | LOCKING after 32 cycles (400 with band_override) |
-| CAL, hold after cal_fail | 1 | 10 | kept | 0 | 1 | 0 | 0 | cal_start or a new ratio |
-| LOCKING | 1 | 00 | chosen | 0 | 0 | 1 | 0 | LOCKED on lock, CAL after 1024 cycles (256 on relock) |
-| LOCKED | 1 | 00 | chosen | 0 | 0 | 1 | CTRL out_en | LOCKING on loss of lock or reference |
+| State | en | preset | band | div_rst | pfd_rst | cp_en | ir_fast | out_en | Next |
+|---|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | 00 | kept | 1 | 1 | 0 | 0 | 0 | BIAS when enabled |
+| BIAS | 1 | 10 | kept | 1 | 1 | 0 | 1 | 0 | CAL after 32 cycles |
+| CAL, search | 1 | 01, 11 | 0 to 3 | 0 | 1 | 0 | 1 | 0 | settle, or hold if no band fits |
+| CAL, settle | 1 | 10 | chosen | 0 | 1 | 1 | 1 | 0 | LOCKING after 32 cycles (400 with band_override) |
+| CAL, hold after cal_fail | 1 | 10 | kept | 0 | 1 | 0 | 1 | 0 | cal_start or a new ratio |
+| LOCKING | 1 | 00 | chosen | 0 | 0 | 1 | 1 until settled | 0 | LOCKED on lock, CAL after 1024 cycles (256 on relock) |
+| LOCKED | 1 | 00 | chosen | 0 | 0 | 1 | 0 | CTRL out_en | LOCKING on loss of lock or reference |
 
 Clearing enable goes to OFF from any state. out_en falls at once and en four reference cycles later, so the
 buffer's retimed gate closes while the ring still runs.
@@ -299,7 +354,9 @@ The pumps are turned on in CAL's settle state, 32 cycles before LOCKING, because
 charge of the wrong sign for up to eight updates while their mirrors restart. LOCKING releases the preset, and
 the detector's reset follows on a falling reference edge once the pumps have run for twelve cycles, so the first
 comparison is correct for any offset within half a reference period. `pll_lockdet` synchronises `near` and asserts
-lock after 64 consecutive cycles with it high, and drops lock after 4 without.
+lock after 64 consecutive cycles with it high, and drops lock after 4 without. It also flags `settled` after 16
+such cycles, and from then on the sequencer holds ir_fast low until the loop leaves LOCKING and LOCKED, so a relock
+keeps the I_R filter.
 
 `pll_refmon` watches a Gray-coded reference heartbeat from fb. After 4 fb edges without a reference edge in
 LOCKED, or 8 elsewhere (the top band at its high tap runs fb above 75 MHz at ff), it drops cp_en and the locked pin
@@ -318,23 +375,26 @@ state equations are solved exactly (two modes, or a matrix exponential where the
 integrated from the tuning table f(vc, band, T). The events are the reference edge, the divider's edge (found
 within the step by its phase), the end of each detector pulse and its reset pulse. Each pump delivers its own
 measured I(v) for UP and DN, MR follows its measured I-V (it cuts off on long DN pulses at ss, which a fixed R
-would miss), I_R reaches MR through the mirror's low-pass, and the preset drives vc through its source resistance.
+would miss), I_R reaches MR through the mirror's low-pass (the filter's pole, or the bypass's while `ir_fast` is
+high), and the preset drives vc through its source resistance. vc carries C2 and the converter's input capacitance,
+measured against vc (0.38 to 0.54 pF over the window).
 The tables, the pump currents and MR's conductance are linearised again at every detector event and after every
 5 mV of vc or vx. A point within 0.5 mV and 1 mK of the last one reuses its table lookups.
 
 | File | Contents |
 |---|---|
-| `model/params.py` | the parameter file: tuning per band at −40, 27 and 125 °C, Icp and I_R against vbn per ratio and band, pumps, MR, C1, C2, reset pulse, divider delay, monitor |
+| `model/params.py` | the parameter file: tuning per band at −40, 27 and 125 °C, Icp and I_R against vbn per ratio and band, the I_R filter's and bypass's poles, pumps, MR, C1, C2, the converter's capacitance on vc, reset pulse, divider delay, monitor |
 | `model/loop.py` | the edge-by-edge loop, one reference cycle a call, driven by the controller's pins |
 | `model/linear.py` | the linear form at each N: filter with G, the I_R path, the third pole and the detector's sampling delay (Padé) |
 | `model/jitter.py` | output phase noise by source through the linear form, the integrated jitter and its plot |
 
 The model bench (`python3 bench/pll_bench.py model`, bench `model`) measures every block at its corner through
 the same netlists as every other bench: the tuning tables in every band at the three temperatures, pump currents
-against their output voltage, MR's I-V, Icp and I_R against N and band, the I_R pole, the reset pulse, the divider
-delay and the noise sources (`bench/noise_sources.py`). It writes `model_parameters.json` and prints peaking at
-N = 12 and 24, the largest bandwidth, the bandwidth and damping spreads over N = 12 to 24, the jitter at N = 24
-with its share by source, and the temperature ramp.
+against their output voltage, MR's I-V, Icp and I_R against N and band, the I_R pole with the bypass open and
+closed, the converter's input capacitance, the reset pulse, the divider delay and the noise sources
+(`bench/noise_sources.py`). It writes `model_parameters.json` and prints peaking at N = 12 and 24, the largest
+bandwidth, the bandwidth and damping spreads over N = 12 to 24, the jitter at N = 24 with its share by source, the
+temperature ramp and the time from LOCKING to lock after a cold start at N = 12 and 24.
 
 Damping and natural frequency come from the dominant closed-loop pole pair, the two poles nearest the classic ωn
 on a log scale, so a pair of real poles gives ζ > 1 as a second-order loop would. The bandwidth is the −3 dB
@@ -352,19 +412,22 @@ The temperature ramp runs `pll_ctrl` in Icarus under cocotb (`bench/ramp.py`, `b
 model in place of `pll_core`, so every band change is the controller's own. The testbench starts the PLL cold at
 one end of the range, waits for lock, and then ramps −40 to 125 °C over 1 ms, or back, at N = 12 and 24. It counts
 the reference cycles with LOCKED low and the band changes over the ramp. A cold start that never locks still runs
-its ramp, so that every cycle of it counts as out of lock.
+its ramp, so that every cycle of it counts as out of lock. In the same Icarus session a cold start at each ratio,
+held at the corner's own temperature, times LOCKING to LOCKED (rows locking_time_300 and locking_time_600) and
+then holds 500 cycles in lock, which must show no loss of lock and no band change. Its band search ends in band 3
+at the high tap, as every search does, so the filter starts where the search leaves it.
 
 ### Model against transistors
 
 Each loop bench runs the model for its own step at its own corner. The model's parameters come from that bench's
-tuning fit and short block runs of its own (bias at that ratio and band, pumps, filter and MR, the reset pulse),
-11 to 20 CPU seconds in CI. The model starts from the settling run's vc with the same 2 ns step, and both responses are
+tuning fit and short block runs of its own (bias at that ratio and band, pumps, filter and MR, the converter's
+capacitance at the bench's vc, the reset pulse). The model starts from the settling run's vc with the same 2 ns step, and both responses are
 read as fb − ref at each reference edge. The figure is
 
     step_error_pct = 100 · rms(model − transistor) / rms(transistor)
 
-over the first 60 reference cycles, where "transistor" is the settling run (PFD, pumps, bias and filter on
-transistors, oscillator and divider fitted). Identical responses give 0, and a natural frequency 20 % higher at
+over the first 60 reference cycles, where "transistor" is the settling run (PFD, pumps, bias, filter and
+converter on transistors, oscillator and divider fitted). Identical responses give 0, and a natural frequency 20 % higher at
 ζ = 0.8 gives the closed-form value in `tests/test_step_error.py`.
 
 ## Crossings
@@ -429,6 +492,10 @@ SG13G2 PDK under `PDK_ROOT` and `signoff`:
 | `make layout`, `make layout-plot` | draws the pumps into `build/gds/pll_cp.gds` and extracts them, and `doc/pll_cp_layout.png` |
 | `make crossings` | every block testbench, `div` and `vco` at the four crossings, into `build/crossings/table.md` |
 | `make selftest` | the self-test run at N = 12 and 24 at tt, ss and ff |
+| `make start` | the settling run from the product's own start (middle tap after the band search) at N = 12 and ff |
+
+Every target that simulates a bench holding `pll_cp` builds the drawn pumps' extraction first, unless it is
+already newer than the layout script, the merge script and the pump's schematic.
 
 `.ci/run` installs what is missing (apt and pip packages) and calls `make test`. The Python packages are numpy,
 pytest, matplotlib, cocotb and gdstk (`requirements.txt`).
@@ -440,8 +507,8 @@ through the same bench script with `PLL_STAND_IN=all`, which prefixes every figu
 so that a stand-in run can never be read as a row. That run exposed the pump current that was 2π too small, and
 locked once it was fixed. A run with only the PFD on transistors was stopped after 15 CPU minutes, because the
 stand-ins' XSPICE bridges made every PFD edge expensive, so the next run had every block on transistors. The loop
-decks that CI runs hold no stand-in of the plan's blocks except the fitted oscillator and dividers of the settling
-run and the monitor left out of the ten-cycle run, as described below.
+decks that CI runs hold no stand-in of the plan's blocks except the fitted ring, buffer and dividers of the
+settling run and the monitor left out of the ten-cycle run, as described below.
 
 ## Run cost
 
@@ -451,10 +518,14 @@ A 60 ns piece of it took 213 CPU seconds, so 120 reference cycles at N = 24 (abo
 a VCO cycle) would take about two CPU hours. Both loop benches therefore use the two-run form, the N = 12 run first
 and then the N = 24 run:
 
-1. A settling run of 100 reference cycles from a 2 ns phase step, with the oscillator and dividers replaced by a
-   phase-domain model fitted to the same bench's tuning run at that corner (frequency and vbn against vc), and the
-   PFD, pumps, bias and filter on transistors. `locked_cycles`, the offsets, `settled_pp_ps` and the step
-   comparison come from this run.
+1. A settling run of 100 reference cycles from a 2 ns phase step, with the ring, buffer and dividers replaced by a
+   phase-domain model fitted to the same bench's tuning runs at that corner (frequency and vbn against vctrl, over
+   the whole control window), and the PFD, pumps, bias, filter and converter on transistors. fb reaches the
+   detector through a transistor copy of the counter's output stage (the load flop's output stage, lb's loads and
+   the fb inverter) driven from the fitted phase, so the detector sees the counter's own edge: the bench prints
+   fb's 10 to 90 % rise in both runs, and their ratio must lie within 0.9 to 1.1 (rows fb_edge_300 and
+   fb_edge_600). The ring's load on vctrl is a kit capacitor of its estimated gate area plus a copy of its own
+   capacitor there. `locked_cycles`, the offsets, `settled_pp_ps` and the step comparison come from this run.
 2. Ten reference cycles with every loop block on transistors, started at the settled vc, vx and I_R gate with the
    ring running from a snapshot, the divider preset at a count of 2 so that fb first rises two or three clock
    cycles in, and fb 0.75 ns late. The pumps are on from the start, and `pfd_rst` is released
@@ -494,20 +565,23 @@ named under Results, with up to eight benches at once on eight cores, which leng
 
 | Bench | tt | ss | ff | Cap a run |
 |---|---|---|---|---|
-| `loop_n12` (tuning, settling, step comparison, transistor, pump mismatch) | 738 s (49, 300, 13, 351, 25) | 714 s (37, 316, 12, 325, 24) | 703 s (54, 269, 10, 345, 25) | 14 min |
-| `loop_n24` (the same) | 1008 s (47, 315, 12, 606, 28) | 939 s (46, 312, 11, 543, 26) | 1021 s (62, 318, 12, 603, 27) | 18 min |
-| `model` (blocks and noise, ramp) | 359 s (308, 51) | 347 s (297, 50) | 370 s (317, 54) | 5 min |
-| `div` | 77 s | 72 s | 82 s | 1.5 min |
-| `vco` | 91 s | 88 s | 108 s | 2 min |
-| `logic` (no corner) | 2 s | | | |
-| fault `icp_band_leg` (bench `model` at each corner) | 386 s | 382 s | 394 s | |
-| `signoff/pll_cp.toml` whole (layout checks, `cp` at four points, fault `dump_plate_short`) | 190 s | | | 6 min |
+| `loop_n12` (tuning, settling, step comparison, transistor, pump mismatch) | 719 s (38, 322, 15, 321, 23) | 683 s (32, 318, 14, 297, 23) | 692 s (58, 292, 13, 307, 22) | 14 min |
+| `loop_n24` (the same) | 947 s (33, 314, 18, 559, 23) | 865 s (31, 308, 16, 488, 22) | 993 s (48, 345, 15, 554, 30) | 18 min |
+| `model` (blocks and noise, ramp, cold starts) | 319 s (257, 60, 2) | 329 s (255, 72, 2) | 350 s (285, 63, 2) | 7 min |
+| `div` | 80 s | 78 s | 75 s | 1.5 min |
+| `vco` | 63 s | 56 s | 78 s | 2 min |
+| `logic` (no corner) | 2 s | | | 3 min |
+| fault `icp_band_leg` (bench `model` at each corner) | 478 s | 446 s | 473 s | 7 min |
+| `signoff/pll_cp.toml` whole (layout checks, `cp` at four points, fault `dump_plate_short`) | about 90 s by its checks' own times | | | 6 min |
 
-The whole run took about 135 CPU minutes (33 minutes of wall time on eight cores, with two self-test runs by hand
-beside it), under the 180 minutes that CI on two cores allows. The pumps' configuration was timed by hand on the
-same commit. Every loop bench met its cap in this run (the transistor and settling runs took 5 to 15 % less CPU
-than in the run before, for reasons not traced), and the model bench is still 16 to 23 % over its own
-(`model_cpu_budget`). The
+The whole run took 135 CPU minutes and 27.6 minutes of wall time on eight cores (`time` around `.ci/run`), pytest
+and the layout build included, within the 60 minutes that CI allows and the 45 it aims at. The specification's aim
+of 30 minutes is met by this run, but only because the self-test rows are not in it: with the self-test run in the
+loop benches, as planned, the run will pass 30 minutes. A machine with two cores would not finish within CI's 120
+minutes once the self-test is in, which is a known risk. Every bench met its cap in this run except the model-row
+fault, whose model bench runs took 446 to 478 s against 420 (`fault_cpu_budget`), while the same bench took 319 to
+350 s unpatched in the same run. The settling run carries the transistor converter and the copy of the counter's
+output stage (about 29 more devices) and took 292 to 345 s, against 269 to 318 s in the run before. The
 one-run deck is kept for `make lock`. It was run once at tt (N = 24, 120 reference cycles, an earlier set of
 cells) and was stopped by the bench's time limit of 120 minutes, after about two CPU hours, before it finished. Its
 limit is now 360 minutes, and a finished run is an open item (`lock_one_run`).

@@ -179,13 +179,14 @@ in its best band, with the blocks measured on the schematic.
 
 | Quantity | N = 12, 300 MHz | N = 24, 600 MHz |
 |---|---|---|
-| Band (of 0 to 3), vc at lock | 0, 0.585 V | 2, 0.664 V |
+| Band (of 0 to 3), vc at lock | 0, 0.585 V | 2, 0.663 V |
 | Kvco at lock | 0.45 GHz/V | 0.76 GHz/V |
-| Icp | 15.1 µA | 16.7 µA |
+| Icp | 15.1 µA | 16.8 µA |
 | I_R, R | 45.4 µA, 2.67 kΩ | 41.8 µA, 2.79 kΩ |
-| G, C1, C2 | 4, 50 pF, 3 pF | 4, 50 pF, 3 pF |
-| fn, ζ | 0.54 MHz, 1.17 | 0.52 MHz, 1.19 |
-| −3 dB bandwidth, peaking | 1.74 MHz, 1.33 dB | 1.69 MHz, 1.30 dB |
+| G, C1, C2 | 4, 50 pF, 3.03 pF | 4, 50 pF, 3.03 pF |
+| converter's capacitance on vc | 0.42 pF | 0.44 pF |
+| fn, ζ | 0.54 MHz, 1.17 | 0.52 MHz, 1.18 |
+| −3 dB bandwidth, peaking | 1.74 MHz, 1.34 dB | 1.69 MHz, 1.32 dB |
 
 The plan sized Icp at 2.5 µA from ωn² = Icp·Kvco/(N·C1) with Kvco in rad/s/V, which drops the 2π of the
 detector's gain. The first behavioural loop rang, and Icp is now about six times larger (see `doc/failures.rst`).
@@ -272,7 +273,7 @@ as the extraction, and signoff checks that it matches the schematic and holds Ma
 `pll_cp` the same layout and netlist, so every loop bench simulates the extracted pumps. Neither the GDS nor any
 extraction is committed.
 
-| Figure (CI run of 70adc59, extracted) | tt | ss | ff | ff, 1.14 V, 125 °C |
+| Figure (CI run of 70adc59, extracted; the run of 4746c11 printed the same cp_charge) | tt | ss | ff | ff, 1.14 V, 125 °C |
 |---|---|---|---|---|
 | cp_charge, worst charge an update over vc = 0.30 V to VDD − 0.35 V (fC, ≤ 0.4) | 0.332 | 0.370 | 0.230 | 0.287 |
 | Icp in the testbench (µA) | 15.0 | 14.1 | 18.9 | 25.6 |
@@ -485,7 +486,7 @@ SG13G2 PDK under `PDK_ROOT` and `signoff`:
 |---|---|
 | `make test` | CI's check: the Python tests, the layout, `signoff run` on `signoff/pll.toml` and `signoff/pll_cp.toml`, then the open items |
 | `make model`, `make phase-noise` | the model bench at tt, and `doc/phase_noise.png` from its run |
-| `make logic` | the controller's reset test, lint and synthesis |
+| `make logic` | the controller's reset test, lint and synthesis; it exits with an error while the logic bench's row (logic_bench) is not built, because `signoff sim` fails a row that prints no figure |
 | `make lock` | the one-run transistor loop at tt, N = 24, with its figures and `doc/lock_transient.png` |
 | `make vco`, `make blocks` | the tuning bench, and every block testbench once at tt |
 | `make tables` | regenerates the gm/ID and delay tables |
@@ -604,5 +605,5 @@ limit is now 360 minutes, and a finished run is an open item (`lock_one_run`).
 | `bench/selftest.py` | the monitor's reading against the ring's frequency in the self-test run |
 | `signoff/` | the sign-off configurations (`pll.toml`, the drawn pumps' `pll_cp.toml`), the locked limits and the open items |
 | `tools/gmid/` | the gm/ID and delay tables and their generator |
-| `tests/` | tests of the measurements, the bench scripts and the model; `tests/cases/` holds their inputs, `tests/logic/` the reset testbench, `tests/faults/` the planted faults |
+| `tests/` | tests of the measurements, the bench scripts and the model; `tests/cases/` holds their inputs, `tests/logic/` the reset testbench and the testbenches that check the I_R bypass rule and the start run's lock count against the RTL, `tests/faults/` the planted faults |
 | `doc/` | the design review (`design_review.rst`), the design failures met so far (`failures.rst`), the plots |

@@ -580,3 +580,16 @@ resistor while a preset is on and until the lock detector has seen 16 cycles wit
 at ss, 1.14 V and -40 C, where the filtered gate sits near VDD - 0.6 V, and I_R was still 5.8 % high 400 ns after
 the band change. The gate is now two 4 um devices at L = 0.3 um (1.2 kOhm there, pole 3.5 to 4.6 MHz), equal in
 width so that their charge at release cancels (I_R moves by under 0.17 %).
+
+Start run stopped on the fitted counter's edge
+----------------------------------------------
+
+The first settling run from the product's own start (N = 12, ff, ``make start``) stopped with "Timestep too small"
+1.58 us after LOCKING, on a falling edge of the fitted counter's drive node while the detector's idle nodes rang
+from step to step under the trapezoidal rule. Steps of at most 300 ps with trap, or 400 ps with gear, both passed
+that point, and gear cost about a fifth more CPU, so the start run steps at most 300 ps. After the stop, the
+control loop's next ``resume`` had started the whole run again in a new plot; the loop now checks that each stop
+lands on the reference edge it waited for and ends ngspice with an error otherwise. The first version also took
+vc at the end of the search to be the unloaded high tap, but with the preset on the filter's clamp ties vx to the
+ladder, and I_R lifts the tap by 39 mV at ff, so the band 3 ring and the bias cell's operating point are now run
+until their vc agree within 2 mV.

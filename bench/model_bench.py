@@ -56,7 +56,8 @@ class CharacterisationError(Exception):
 
 
 def cpu_children():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+    """CPU of the ngspice runs that have ended, each from its own process."""
+    return pll_bench.ngspice_cpu()
 
 
 def cpu_self():

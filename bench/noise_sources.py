@@ -7,7 +7,6 @@ estimate from simulated device noise (.noise at frozen bias points) and simulate
 
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pll_bench  # noqa: E402
 import pllmeas  # noqa: E402
-from pll_bench import ONE_THREAD, REFERENCE_HZ, RING_NODES, BenchError, ngspice  # noqa: E402
+from pll_bench import ONE_THREAD, REFERENCE_HZ, RING_NODES, BenchError, ngspice, ngspice_cpu  # noqa: E402
 
 GRID = np.logspace(3, 8, 201)
 KINDS = ("vco_phase", "vc_voltage", "vc_current", "vx_current", "input_phase")
@@ -643,7 +642,7 @@ def edges(setting):
 
 def sources(setting, ratio, band, vc):
     """Noise sources of the loop at the lock point (ratio, band, vc), each one-sided on GRID."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = ngspice_cpu()
     period = 1 / (ratio * REFERENCE_HZ)
 
     ngspice(setting, "converter", converter_deck(setting, band, vc))
@@ -677,7 +676,7 @@ def sources(setting, ratio, band, vc):
     jitter = gate * math.sqrt(EDGE_TRANSITIONS)
 
     detail |= {"duty": duty, "reset_pulse_s": pulse, "gate_jitter_s": gate, "edge_jitter_s": jitter,
-               "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before}
+               "cpu_s": ngspice_cpu() - before}
     sources.detail = detail
     return [
         {"name": "ring", "kind": "vco_phase", "freq": GRID.copy(), "psd": ring},

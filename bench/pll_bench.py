@@ -15,6 +15,11 @@ from time import process_time
 
 import numpy as np
 
+# Run as a script, this module is also the pll_bench that model_bench and step_model import, so that they share
+# its CPU ledger and its exceptions
+if __name__ == "__main__":
+    sys.modules.setdefault("pll_bench", sys.modules[__name__])
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pllmeas  # noqa: E402
 import selftest  # noqa: E402
@@ -92,16 +97,59 @@ class Setting:
         print(f"{prefix}{name} = {value:.{digits}g}")
 
 
+class Background:
+    """One ngspice run in its own process beside the bench's other runs. Its CPU comes from its own usage when it
+    is reaped, so no other run's CPU is folded into it."""
+
+    def __init__(self, setting, name, deck):
+        self.name = name
+        self.path, self.log, self.output = (setting.folder / f"{name}.{kind}" for kind in ("sp", "log", "out"))
+        self.path.write_text(deck)
+        self.stream = open(self.output, "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-b", self.path.name, "-o", self.log.name], cwd=setting.folder,
+                                            stdin=subprocess.DEVNULL, stdout=self.stream, stderr=subprocess.STDOUT)
+        except OSError as error:
+            self.stream.close()
+            raise BenchError(f"ngspice did not start: {error}") from None
+
+    def finish(self):
+        """Wait for the run and return its log and the CPU seconds of its process."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.stream.close()
+        cpu = usage.ru_utime + usage.ru_stime
+        NGSPICE_CPU[0] += cpu
+        return checked_log(self.name, self.log, self.output.read_text(errors="replace"), self.process.returncode), cpu
+
+    def stop(self):
+        if self.process.returncode is None:
+            self.process.kill()
+            self.finish_quietly()
+
+    def finish_quietly(self):
+        try:
+            self.finish()
+        except BenchError:
+            pass
+
+
+# CPU seconds of every ngspice run of this bench that has ended, each from its own process
+NGSPICE_CPU = [0.0]
+
+
+def timed_ngspice(setting, name, deck):
+    """Run one deck in the bench's folder and return its log and the CPU seconds of that ngspice process."""
+    return Background(setting, name, deck).finish()
+
+
 def ngspice(setting, name, deck):
     """Run one deck in the bench's folder and return its log."""
-    path, log = setting.folder / f"{name}.sp", setting.folder / f"{name}.log"
-    path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=setting.folder,
-                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error}") from None
-    return checked_log(name, log, done.stdout, done.returncode)
+    return timed_ngspice(setting, name, deck)[0]
+
+
+def ngspice_cpu():
+    return NGSPICE_CPU[0]
 
 
 def checked_log(name, log, output, returncode):
@@ -111,23 +159,6 @@ def checked_log(name, log, output, returncode):
         reason = found.group(0).strip() if found else f"exit code {returncode}"
         raise BenchError(f"ngspice failed on {name}.sp ({reason}); see {log}")
     return text
-
-
-def timed_ngspice(setting, name, deck):
-    """As ngspice, but also returns the CPU seconds of that ngspice process alone, so that a run beside other
-    children of the same bench is not charged for them."""
-    path, log, output = (setting.folder / f"{name}.{kind}" for kind in ("sp", "log", "out"))
-    path.write_text(deck)
-    with open(output, "w") as stream:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", path.name, "-o", log.name], cwd=setting.folder,
-                                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"ngspice did not start: {error}") from None
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = checked_log(name, log, output.read_text(errors="replace"), process.returncode)
-    return text, usage.ru_utime + usage.ru_stime
 
 
 def logic(level, vdd):
@@ -340,7 +371,7 @@ def candidates(setting, target):
 
 
 def vco_bench(setting):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = ngspice_cpu()
     bottom, top = window(setting.vdd)
     levels = [float(level) for level in np.linspace(bottom, top, TUNING_LEVELS)]
     curves = frequencies(band_curves(setting, BANDS, levels))
@@ -353,7 +384,7 @@ def vco_bench(setting):
         setting.figure(f"band{band}_slope_min_ghz_per_v", smallest / 1e9)
     for name, value in pllmeas.range_figures(edges, RATIOS, REFERENCE_HZ).items():
         setting.figure(name, value)
-    setting.figure("vco_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
+    setting.figure("vco_cpu_s", ngspice_cpu() - before)
 
 
 # Closed loop
@@ -515,9 +546,9 @@ def start_point(setting, ratio):
 
 def run_loop(setting, name, deck, ratio, counted=True):
     """Run a loop deck and read its reference cycles: edge times, fb - ref offsets and clock counts."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = ngspice_cpu()
     log = ngspice(setting, name, deck.replace("loop.dat", f"{name}.dat"))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    cpu = ngspice_cpu() - before
     wave = pllmeas.read_table(setting.folder / f"{name}.dat", ["time", *LOOP_VECTORS])
     level = setting.vdd / 2
     reference = pllmeas.crossings(wave["time"], wave["v(ref)"], level)
@@ -710,30 +741,41 @@ def transistor_run(setting, ratio, band, start, ring, cycles, late, monitor=True
 
 
 # Self-test run
-# The monitor's start is sampled on the falling reference edge at SELFTEST_FALL, so its gate opens two rising
-# edges later, 80 ns in, once the ring has left its balanced state.
-# At 25 steps a cycle the ring ran 0.36 % slower over the gate than at 50 (N = 12, tt, vc within 0.1 mV), and the
-# run took 1609 CPU s against about 1770 at 50 over the same length, because the step control rejects more points.
-# The run keeps 50.
-SELFTEST_STEPS = 50
-SELFTEST_FALL = 20e-9
+# The ring starts from the tuning's running snapshot, as it runs in lock when the product tests itself. The
+# monitor's reset is released and its start raised ahead of the reference's first falling edge, which the monitor
+# takes start on, so its gate opens at the rising edge after it.
+# The row compares the count with the same run's clk_loc over the same gate, so the run's own frequency accuracy
+# does not matter, only that every edge is counted. Over the first 100 ns at ff and N = 24 (with the monitor of 563
+# MOS) the run took 17866 Newton iterations at 50 steps a cycle, 13835 at 20, and 8160 at 20 with reltol=3e-3 and
+# trtol=20. Coarser steps saved nothing, because each point then needs more iterations (7901 at 15 steps, 8212 at
+# 12 with reltol=1e-2 and trtol=40), and steps of 111 ps stopped with "Timestep too small" at ff at both ratios, as
+# did 167 ps at N = 12 and tt. The step is therefore 83 ps at both ratios, since the monitor's edges, not the
+# ring's period, set it. The whole window at ff counted 380 against 380.36 clk/2 cycles of its own clk_loc at
+# N = 24 and 192 against 191.68 at N = 12, with clk_loc 0.9 % slower than at 50 steps a cycle.
+SELFTEST_STEP = 1 / (20 * 600e6)
+SELFTEST_OPTIONS = "reltol=3e-3 trtol=20"
+SELFTEST_FALL = 10e-9
 SELFTEST_RELEASE = 1e-9
 SELFTEST_START = 5e-9
+# the gate opens a reference period after the falling edge and done rises two periods after it closes; the run
+# ends at done, or two periods after that
+SELFTEST_PERIODS = 1 + selftest.GATE_CYCLES + 2 + 2
 SELFTEST_VECTORS = ("v(ref)", "v(clk_loc)", "v(xmon.gate)", "v(done)", *(f"v(c{bit})" for bit in reversed(range(10))))
 
 
-def selftest_deck(setting, ratio, band, vc, steps):
-    """Converter, ring, buffer and monitor, with vc held through the filter's output resistance. The ring is enabled
-    and starts from its operating point at rest, and the monitor is started as the controller starts it."""
-    vdd, period = setting.vdd, 1 / REFERENCE_HZ
-    step = 1 / (steps * ratio * REFERENCE_HZ)
-    stop = SELFTEST_FALL + (selftest.GATE_CYCLES + 6.5) * period
+def selftest_deck(setting, ratio, band, vc, ring):
+    """Converter, ring, buffer and monitor, with vc held through the filter's output resistance, the ring started
+    from ring's node voltages and the monitor started as the controller starts it."""
+    vdd, period, step = setting.vdd, 1 / REFERENCE_HZ, SELFTEST_STEP
+    stop = SELFTEST_FALL + SELFTEST_PERIODS * period
     b1, b0 = ("high" if bit else "low" for bit in bits(band, 2))
     half = vdd / 2
+    start = [f"v(xvco.{node})={ring[node]:.4f}" for node in RING_NODES[:6]]
+    start += [f"v({node})={ring[node]:.4f}" for node in RING_NODES[6:]]
     lines = [
         f"* self-test run, N = {ratio}, {setting.corner}", setting.includes(),
-        ".option method=trap rshunt=1e12", f"vdd vdd 0 {vdd}", f"vdrive drive 0 {vdd}", f"vhigh high 0 {vdd}",
-        "vlow low 0 0", f"ven en 0 {vdd}", f"vout_en out_en 0 {vdd}",
+        f".option method=trap rshunt=1e12 {SELFTEST_OPTIONS}", f"vdd vdd 0 {vdd}", f"vdrive drive 0 {vdd}",
+        f"vhigh high 0 {vdd}", "vlow low 0 0", f"ven en 0 {vdd}", f"vout_en out_en 0 {vdd}",
         "* vc held through the filter's output resistance",
         f"vc vcs 0 {vc:.4f}", "xr vcs vc 0 rppd w=1u l=2u",
         "* reference through kit inverters",
@@ -761,6 +803,7 @@ def selftest_deck(setting, ratio, band, vc, steps):
         "xw_vc vc 0 cparasitic c=15f", "xw_vbn vbn 0 cparasitic c=12f", "xw_vctrl vctrl 0 cparasitic c=9f",
         "xw_outp outp 0 cparasitic c=3f", "xw_outn outn 0 cparasitic c=3f", "xw_loc clk_loc 0 cparasitic c=15f",
         "xw_ref ref 0 cparasitic c=23f",
+        ".ic " + " ".join(start),
         f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
         ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames",
         f"save {' '.join(SELFTEST_VECTORS)}",
@@ -773,12 +816,15 @@ def selftest_deck(setting, ratio, band, vc, steps):
     return "\n".join(lines) + "\n"
 
 
-def selftest_run(setting, ratio, band, vc, steps=SELFTEST_STEPS):
-    """The monitor's whole window on transistors at vc, its reading against the ring's frequency over the same
-    gate. Returns the CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice(setting, "selftest", selftest_deck(setting, ratio, band, vc, steps))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+def start_selftest(setting, ratio, band, vc, ring):
+    """The self-test run, started in its own process."""
+    return Background(setting, "selftest", selftest_deck(setting, ratio, band, vc, ring))
+
+
+def finish_selftest(setting, run):
+    """The monitor's reading against the ring's frequency over the same gate, once the self-test run has ended.
+    Returns the CPU seconds of its process."""
+    _, cpu = run.finish()
     wave = pllmeas.read_table(setting.folder / "selftest.dat", ["time", *SELFTEST_VECTORS])
     level = setting.vdd / 2
     if pllmeas.crossings(wave["time"], wave["v(done)"], level).size == 0:
@@ -788,13 +834,16 @@ def selftest_run(setting, ratio, band, vc, steps=SELFTEST_STEPS):
     frequency = selftest.window_frequency(clock, opened, closed)
     count = selftest.count_from_levels([wave[f"v(c{bit})"][-1] for bit in reversed(range(10))], setting.vdd)
     reading = selftest.reading_hz(count)
+    expected = selftest.expected_count(frequency, opened, closed)
     print("note: the selftest figures come from the self-test run: converter, ring, buffer and monitor on "
-          "transistors, vc held at the tuning runs' vc for the ratio in the band they chose, the ring started from "
-          "rest. selftest_frequency_mhz "
-          "is clk_loc's mean frequency between the monitor's gate edges, selftest_expected_count the clk/2 cycles it "
-          "gives over that gate, and selftest_reading_mhz the count x 2 x 25 MHz / 32")
+          "transistors, vc held at the tuning's vc for the ratio in the band it chose, the ring started from the "
+          "tuning's running snapshot, in its own ngspice process beside the bench's other runs. "
+          "selftest_frequency_mhz is clk_loc's mean frequency between the monitor's gate edges, "
+          "selftest_expected_count the clk/2 cycles it gives over that gate, selftest_count_slip the count's "
+          "distance from it, and selftest_reading_mhz the count x 2 x 25 MHz / 32")
     setting.figure("selftest_count", count)
-    setting.figure("selftest_expected_count", selftest.expected_count(frequency, opened, closed))
+    setting.figure("selftest_expected_count", expected)
+    setting.figure("selftest_count_slip", abs(count - expected))
     setting.figure("selftest_frequency_mhz", frequency / 1e6, 6)
     setting.figure("selftest_reading_mhz", reading / 1e6, 6)
     setting.figure("selftest_error_pct", selftest.error_pct(reading, frequency))
@@ -807,9 +856,9 @@ STEP_CYCLES = 60
 
 
 def cpu_used():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """The bench's own CPU and that of its ngspice runs that have ended."""
     own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    return ngspice_cpu() + own.ru_utime + own.ru_stime
 
 
 def step_comparison(setting, ratio, band, points, vc_start, times, offsets):
@@ -1072,13 +1121,22 @@ def fb_rise(setting, wave, times):
 
 
 def loop_bench(setting, ratio, cycles, whole):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = ngspice_cpu()
     band, margin, vc_start, points, ring = start_point(setting, ratio)
-    tuning_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    tuning_cpu = ngspice_cpu() - before
     setting.figure("band", band)
     setting.figure("band_margin_pct", 100 * margin)
     setting.figure("vc_start_v", vc_start)
     setting.figure("tuning_cpu_s", tuning_cpu)
+    monitor = None if whole else start_selftest(setting, ratio, band, vc_start, ring)
+    try:
+        loop_figures(setting, ratio, cycles, whole, band, vc_start, points, ring, tuning_cpu, monitor)
+    finally:
+        if monitor is not None:
+            monitor.stop()
+
+
+def loop_figures(setting, ratio, cycles, whole, band, vc_start, points, ring, tuning_cpu, monitor):
     if whole:
         print("note: one run, every block on transistors (the whole deck), the counter preset")
         wave, times, offsets, counts, cpu = transistor_run(setting, ratio, band, {"vc": vc_start}, ring, cycles, REFERENCE_LATE)
@@ -1158,19 +1216,26 @@ def loop_bench(setting, ratio, cycles, whole):
     setting.figure("settled_pp_ps", pllmeas.settled_span(offsets, SETTLED_CYCLES) * 1e12)
     setting.figure("reference_cycles", times.size)
     setting.figure("loop_cpu_s", cpu)
-    setting.figure("bench_cpu_s", cpu + tuning_cpu + (0 if whole else step_cpu + figure_cpu))
+    if whole:
+        setting.figure("bench_cpu_s", cpu + tuning_cpu)
+        return
+    selftest_cpu = finish_selftest(setting, monitor)
+    setting.figure("bench_cpu_s", cpu + tuning_cpu + step_cpu + figure_cpu + selftest_cpu)
 
 
 def selftest_bench(setting, ratio):
-    """The self-test run alone, at the vc and band that the tuning runs give for the ratio. It costs 1600 to 2200 CPU
-    seconds a corner, more than the loop benches can hold within the run budget, so make selftest runs it."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    band, margin, vc_start, _, _ = start_point(setting, ratio)
-    tuning_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    """The self-test run alone, after the same tuning as the loop bench's, for measuring its cost by hand."""
+    before = ngspice_cpu()
+    band, margin, vc_start, _, ring = start_point(setting, ratio)
+    tuning_cpu = ngspice_cpu() - before
     setting.figure("band", band)
     setting.figure("vc_start_v", vc_start)
     setting.figure("tuning_cpu_s", tuning_cpu)
-    cpu = selftest_run(setting, ratio, band, vc_start)
+    monitor = start_selftest(setting, ratio, band, vc_start, ring)
+    try:
+        cpu = finish_selftest(setting, monitor)
+    finally:
+        monitor.stop()
     setting.figure("bench_cpu_s", cpu + tuning_cpu)
 
 
@@ -1261,9 +1326,9 @@ def search_end(setting, ratio, band, points, vc_lock):
     cpu = {"search_tap": tap_cpu, "search_ring": 0.0, "search_bias": 0.0}
     vc = tap
     for _ in range(SEARCH_RUNS):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        before = ngspice_cpu()
         (_, frequency, vbn), = tuning(setting, SEARCH_BAND, [round(vc, 4)])
-        cpu["search_ring"] += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        cpu["search_ring"] += ngspice_cpu() - before
         deck = search_bias_deck(setting, ratio, band, vbn, vc_lock, sweep)
         log, seconds = timed_ngspice(setting, "search_bias", deck)
         cpu["search_bias"] += seconds
@@ -1472,9 +1537,9 @@ def ir_from_gate(ir_map, gate):
 
 
 def start_bench(setting, ratio, cycles):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = ngspice_cpu()
     band, margin, vc_lock, points, _ = start_point(setting, ratio)
-    tuning_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    tuning_cpu = ngspice_cpu() - before
     setting.figure("band", band)
     setting.figure("band_margin_pct", 100 * margin)
     setting.figure("vc_lock_v", vc_lock)

@@ -380,7 +380,7 @@ Review of the model, the controller and the drawn pumps as built
 ----------------------------------------------------------------
 
 The loop as it stood after the pumps were drawn was reviewed from its netlists, benches and RTL, with short block
-runs at tt, ss and ff. DR-21 to DR-23 belong to parts not built yet and stay pending.
+runs at tt, ss and ff. DR-22 and DR-23 belong to the logic bench, not built yet, and stay pending.
 
 .. list-table::
    :header-rows: 1
@@ -420,9 +420,13 @@ runs at tt, ss and ff. DR-21 to DR-23 belong to parts not built yet and stay pen
      - serious
      - The self-test run costs about 2,500 CPU s at N = 24, so the self-test rows cannot run in CI as a bench of
        their own within the run budget.
-     - The self-test run goes into the loop benches beside the settling run, with a lean monitor, the ring started
-       running and the coarsest time control that still counts every edge.
-     - pending (``pll:spec:selftest_300``, ``pll:spec:selftest_600``).
+     - The self-test run goes into the loop benches, in a second ngspice process beside the settling run, with
+       the monitor redrawn from 563 to 385 transistors (static wherever a node can rest), the ring started from the
+       tuning's running snapshot, and 83 ps steps with looser tolerances, the coarsest that still ran and counted
+       every edge against the run's own expected count. Each ngspice run's CPU comes from its own process. Its caps
+       were set from one whole N = 24 window measured at ff (927 CPU s).
+     - rows selftest_300 and selftest_600 (``loop_n12``, ``loop_n24``) at tt, ss and ff; the self-test run's CPU
+       against its cap in the README's run-cost table; the monitor's deck, ``fmon_top`` and its crossings.
    * - DR-22
      - moderate
      - ``pll_pfd`` holds ``near`` high while its reset is held, so after a loss of reference 13 of the 64 cycles

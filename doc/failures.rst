@@ -547,13 +547,20 @@ Self-test run too costly for the loop benches
 ---------------------------------------------
 
 The monitor's whole window on transistors (converter, ring, buffer, prescaler load and monitor, 1.45 us) took 1609
-CPU seconds at N = 12 and tt and 2198 at N = 24 and ss, against the 100 to 150 that the loop benches' budget leaves
-it. The monitor was redrawn from 788 to 563 transistors, and 25 steps a VCO cycle in place of 50 saved about 10 %.
-On the first 300 ns of the run at 25 steps (N = 12, tt, run by hand), ``reltol=3e-3`` saved 27 %, ``trtol=20``
-28 % and 12 steps a cycle 36 %, far from the factor of ten needed, because the run takes 5 to 7 Newton iterations a
-point while the ring starts and the counter toggles. The run is now a bench of its own (``make selftest``) and the self-test rows stay
-open.
+CPU seconds at N = 12 and tt and 2198 at N = 24 and ss, against the 100 to 150 that the loop benches' budget then
+left it. The monitor was redrawn from 788 to 563 transistors, and 25 steps a VCO cycle in place of 50 saved about
+10 %. On the first 300 ns of the run at 25 steps (N = 12, tt, run by hand), ``reltol=3e-3`` saved 27 %,
+``trtol=20`` 28 % and 12 steps a cycle 36 %, far from the factor of ten needed, because the run takes 5 to 7 Newton
+iterations a point while the ring starts and the counter toggles. For a while the run was a bench of its own
+(``make selftest``) and the self-test rows stayed open.
 
+Every device is evaluated at every time point, so the monitor's 563 transistors were about 60 % of the run (424
+against 160 CPU s over the first 200 ns at ff and N = 24, with and without it). The run now starts the ring from the
+tuning's running snapshot, takes 83 ps steps with ``reltol=3e-3`` and ``trtol=20`` (the Newton iterations over its
+first 100 ns fell from 17866 to 8160), and uses the monitor of 385 transistors. The whole window then took 928 CPU
+s at N = 24 and 682 at N = 12 (ff, by hand), and the run goes beside the settling run in its own process.
+Steps of 111 ps stopped with "Timestep too small" at ff at both ratios, and so did 20 steps of a 300 MHz cycle
+(167 ps) at N = 12 and tt, because the monitor's edges, not the ring's period, set the step.
 
 Settling run's offset set by a stand-in's fb edge
 -------------------------------------------------

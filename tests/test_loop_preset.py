@@ -74,14 +74,13 @@ def test_first_fb_search_spans_twelve_clock_cycles(monkeypatch, ratio, search):
 
 def run_with_log(monkeypatch, folder, text):
     """pll_bench.ngspice on a deck whose run writes the given log."""
-    class Done:
-        returncode, stdout = 0, ""
+    popen = pll_bench.subprocess.Popen
 
     def fake_ngspice(command, cwd, **options):
         (cwd / command[-1]).write_text(text)
-        return Done()
+        return popen(["true"], **options)
 
-    monkeypatch.setattr(pll_bench.subprocess, "run", fake_ngspice)
+    monkeypatch.setattr(pll_bench.subprocess, "Popen", fake_ngspice)
     setting = Deck()
     setting.folder = folder
     return pll_bench.ngspice(setting, "transistor", "* deck\n.end\n")

@@ -64,3 +64,51 @@ def test_failed_simulation_raises(tmp_path):
 def test_clean_simulation_passes(tmp_path):
     deck = "* fine\nv1 a 0 1\nr1 a 0 1k\n.tran 1n 10n\n.control\nrun\n.endc\n.end\n"
     assert "fine" in pll_bench.ngspice(Folder(tmp_path), "fine", deck).lower()
+
+
+def busy_ngspice(folder):
+    """A stand-in for ngspice on PATH that spins for the seconds its deck names and writes its log."""
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(f"""#!{sys.executable}
+import sys, time
+deck, log = sys.argv[2], sys.argv[4]
+seconds = float(open(deck).read().split()[1])
+end = time.process_time() + seconds
+while time.process_time() < end:
+    pass
+open(log, "w").write("done\\n")
+""")
+    script.chmod(0o755)
+    return f"{script.parent}{os.pathsep}{os.environ['PATH']}"
+
+
+def test_each_run_is_charged_its_own_cpu(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", busy_ngspice(tmp_path))
+    before = pll_bench.ngspice_cpu()
+    background = pll_bench.Background(Folder(tmp_path), "long", "* 0.6\n")
+    _, short = pll_bench.timed_ngspice(Folder(tmp_path), "short", "* 0.15\n")
+    _, long = background.finish()
+    # the short run ended while the long one ran beside it, and is charged only its own 0.15 s
+    assert 0.1 < short < 0.35
+    assert 0.5 < long < 0.9
+    assert pll_bench.ngspice_cpu() - before == pytest.approx(short + long)
+
+
+def test_a_stopped_background_run_is_reaped(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", busy_ngspice(tmp_path))
+    background = pll_bench.Background(Folder(tmp_path), "long", "* 30\n")
+    background.stop()
+    assert background.process.returncode not in (None, 0)
+
+
+def test_the_script_is_the_module_its_helpers_import():
+    # model_bench and step_model charge their runs to the script's own CPU ledger
+    code = (f"import runpy, sys\nsys.path.insert(0, {str(BENCH)!r})\nsys.argv = ['pll_bench.py']\n"
+            f"try:\n    found = runpy.run_path({str(BENCH / 'pll_bench.py')!r}, run_name='__main__')\n"
+            "except SystemExit:\n    pass\n"
+            "import model_bench\n"
+            "print(model_bench.pll_bench.__name__)\n")
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=BENCH.parent)
+    # a second import of the file would be named pll_bench
+    assert done.stdout.split() == ["__main__"], done.stderr

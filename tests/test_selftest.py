@@ -135,16 +135,21 @@ def test_garbled_run_fails():
 
 # the run's deck
 
-def test_deck_starts_the_ring_at_rest_and_stops_on_done():
+def test_deck_starts_the_ring_running_and_stops_on_done():
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
     import pll_bench
     setting = object.__new__(pll_bench.Setting)
     setting.vdd, setting.corner, setting.stand_ins = 1.2, "tt", []
     setting.header = setting.netlist = setting.cells = Path("none.spice")
-    deck = pll_bench.selftest_deck(setting, 12, 2, 0.586, 25)
-    assert ".ic" not in deck
+    ring = {node: 0.5 + 0.01 * index for index, node in enumerate(pll_bench.RING_NODES)}
+    deck = pll_bench.selftest_deck(setting, 12, 2, 0.586, ring)
+    start = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    assert "v(xvco.p1)=0.5000" in start and "v(xvco.n3)=0.5500" in start
+    assert "v(outp)=0.5600" in start and "v(outn)=0.5700" in start
     assert "stop when v(done) > 0.6" in deck
-    # 25 steps a cycle of 300 MHz
-    assert ".tran 1.33e-10 " in deck
+    # 83 ps steps at either ratio, over the gate and done and two periods more
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran")).split()
+    assert float(tran[1]) == pytest.approx(83.3e-12, rel=1e-2)
+    assert float(tran[2]) == pytest.approx(10e-9 + 37 * 40e-9)
     assert "xvco vctrl high low en outp outn vbn vdd 0 pll_vco" in deck
     assert "xref2 ref refb drive 0 sg13g2_inv_4" in deck

@@ -16,8 +16,8 @@ N = 24 in the two-run form described under Run cost, and the loop model (`model/
 jitter, temperature ramp and the time from LOCKING to lock after a cold start at every corner from block runs at
 that corner. The loop benches compare the model with
 the transistor run on the same phase step, and print the static phase error with the pumps' fixed-seed mismatch and
-the reference spur. The self-test run is built but costs more than the loop benches' share of the run budget, so it
-is a bench of its own (`make selftest`) and its rows are open. The controller's self-checking bench and its
+the reference spur. They also run the self-test on transistors (converter, ring, buffer and monitor over the
+monitor's whole window) in a second process beside the settling run. The controller's self-checking bench and its
 OpenROAD flow are not built.
 
 The one-run loop with every block on transistors is too slow for CI (about two CPU hours for 120 reference cycles
@@ -492,7 +492,7 @@ SG13G2 PDK under `PDK_ROOT` and `signoff`:
 | `make tables` | regenerates the gm/ID and delay tables |
 | `make layout`, `make layout-plot` | draws the pumps into `build/gds/pll_cp.gds` and extracts them, and `doc/pll_cp_layout.png` |
 | `make crossings` | every block testbench, `div` and `vco` at the four crossings, into `build/crossings/table.md` |
-| `make selftest` | the self-test run at N = 12 and 24 at tt, ss and ff |
+| `make selftest` | the self-test run alone after the tuning, as the loop benches run it, at N = 12 and 24 at tt, ss and ff |
 | `make start` | the settling run from the product's own start (middle tap after the band search) at N = 12 and ff |
 
 Every target that simulates a bench holding `pll_cp` builds the drawn pumps' extraction first, unless it is
@@ -545,21 +545,33 @@ threads unless told otherwise, and the spinning second thread cost 12 to 40 % mo
 hand both ways), so every deck sets `num_threads=1`.
 
 The loop benches also run the pump mismatch decks (eleven short runs of one extracted `pll_cp`, about 25 CPU
-seconds) and read the spur from the transistor run's waveforms. The monitor's whole window on transistors
-(converter, ring, buffer, prescaler load and monitor, about 1.45 µs) took 1609 CPU seconds at N = 12 and tt and
-2198 at N = 24 and ss, with the monitor redrawn from 788 to 563 transistors, so the six runs alone would cost
-about three CPU hours. It is therefore a bench of its own (`selftest_n12`, `selftest_n24`, `make selftest`), the
-self-test rows stay open, and the attempts to cut its cost are recorded in `signoff/pending` and
-`doc/failures.rst`. `make selftest` runs it at the vc and band that the tuning runs give for the ratio. Its runs on
-commit 70adc59 (schematics, by hand, up to eight runs at once on eight cores) are below. The reading is the count
-× 2 × 25 MHz / 32, and the error compares it with clk_loc's frequency between the monitor's own gate edges in the
-same run.
+seconds) and read the spur from the transistor run's waveforms.
 
-| Self-test run | tt | ss | ff |
-|---|---|---|---|
-| N = 12: count, clk_loc (MHz), error (%) | 192, 299.926, 0.025 | 192, 299.941, 0.020 | 192, 299.948, 0.017 |
-| N = 24: count, clk_loc (MHz), error (%) | 384, 599.924, 0.013 | 384, 599.803, 0.033 | 384, 599.883, 0.020 |
-| CPU at N = 12 / 24 (s) | 1516 / 2524 | 1412 / 2273 | 1672 / 2718 |
+The self-test rows need a transistor run of converter, ring, buffer (with the prescaler as its load) and monitor
+over the monitor's whole window. Every device is evaluated at every time point, so the run's cost follows its
+transistor count and its time points. Three changes made it affordable. The monitor was redrawn from 563 to 385
+transistors, with static stages wherever a node can rest. The ring starts from the tuning's running snapshot at the
+tuned vc, as it runs in lock when the product tests itself, and the monitor is started at once, so the run lasts
+1.39 µs. The run takes the coarsest time control that still runs and counts every edge, 83 ps steps with
+`reltol=3e-3` and `trtol=20` at both ratios, judged by the run's own expected count (clk/2 cycles of its own
+clk_loc between the monitor's gate edges), because the row compares the count with the frequency of the same run.
+The coarser step runs the ring about 0.9 % slower than 50 steps a cycle would, which the row does not see. Steps of
+111 ps stopped with "Timestep too small" at ff at both ratios. The loop benches start the run in a second ngspice
+process right after the tuning, beside the settling run, so a bench's wall time stays that of its longer branch,
+and each ngspice run's CPU is taken from its own process (`os.wait4`), so neither branch is charged the other's.
+
+Before the caps were set, one whole N = 24 window at ff was measured with these settings and the lean monitor
+(`make selftest`, on the schematics, by hand, six runs and two other ngspice runs at once on eight cores). The same
+run inside `loop_n24` at ff then took 1057 s, so the CPU of one run moves by about 15 % with the machine's load. The
+cap of the N = 24 run is that window's CPU plus about 30 %, and the N = 12 run's cap is scaled by its measured share
+of the N = 24 run (0.76, the same steps over the same window with a slower ring).
+
+| Self-test run (`make selftest`, by hand) | tt | ss | ff | Cap a run |
+|---|---|---|---|---|
+| N = 24: count, expected count, error (%) | 380, 380.2, 0.061 | 380, 380.2, 0.066 | 380, 380.4, 0.097 | |
+| N = 24: CPU (s) | 880 | 782 | 927 | 1200 s (20 min) |
+| N = 12: count, expected count, error (%) | 192, 191.7, 0.147 | 192, 191.7, 0.141 | 192, 191.7, 0.165 | |
+| N = 12: CPU (s) | 683 | 642 | 709 | 900 s (15 min) |
 
 Each bench prints its own CPU time, the CPU of the ngspice runs it starts. The table below is from the CI run
 named under Results, with up to eight benches at once on eight cores, which lengthens each run's CPU time.

@@ -15,10 +15,11 @@ vss vss 0 0
 vref ref_src 0 pulse({vdd} 0 10n 200p 200p {0.5/fref-200p} {1/fref})
 xref ref ref_src vdd vss sg13g2_inv_1
 
-* reset until 3 ns, start from 6 ns
-vrst rst_src 0 pulse(0 {vdd} 3n 200p 200p 1 2)
+* rst and start as the controller drives them, just after rising reference edges: rst falls at 10 ns and start
+* rises one cycle later, so the gate opens at 90 ns and done rises at 1450 ns
+vrst rst_src 0 pulse(0 {vdd} 10.3n 200p 200p 1 2)
 xrst rst rst_src vdd vss sg13g2_inv_1
-vstart start_src 0 pulse({vdd} 0 6n 200p 200p 1 2)
+vstart start_src 0 pulse({vdd} 0 50.3n 200p 200p 1 2)
 xstart start start_src vdd vss sg13g2_inv_1
 
 * counted clock, driven as the output buffer drives clk_loc, with its wire
@@ -42,7 +43,8 @@ xl1 n1 c1 vdd vss sg13g2_inv_1
 xl0 n0 c0 vdd vss sg13g2_inv_1
 xld nd done vdd vss sg13g2_inv_1
 
-.option method=trap
+* damped trap and a tighter charge tolerance
+.option method=trap xmu=0.49 chgtol=3e-15
 .save v(vdd) v(done) v(xmon.gate) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xmon.ripple0) v(xmon.ripple1) v(xmon.ripple2) v(xmon.ripple3) v(xmon.ripple4) v(xmon.ripple5) v(xmon.ripple6) v(xmon.ripple7)
 + v(xmon.ripple8) v(xmon.ripple9) v(xmon.ripple10)

@@ -259,10 +259,9 @@ quoted are in the README's results, each with its run.
        cores can give in 120 minutes.
      - Each bench records its CPU time, and the whole run stays under about 180 CPU minutes: no separate first-fb
        search, fewer tuning runs, faults aimed at the short benches.
-     - the run-cost table in the README, from the CI run of 4746c11: 135 CPU minutes and 27.6 minutes of wall
-       time on eight cores, every bench within its cap except the model-row fault (``fault_cpu_budget``). The
-       self-test run costs 1400 to 2700 CPU seconds a corner, so it still runs as a bench of its own and the
-       self-test rows stay open (DR-21).
+     - the run-cost table in the README. The plan for two cores was replaced by the plan for the eight that CI
+       has (DR-21): the CI run of 2f12af1, with the self-test runs in the loop benches, took 187 CPU minutes and
+       33.9 minutes of wall time on eight cores, every bench and self-test run within its cap.
 
 Review of the plan for the model, the layout and the flow
 ---------------------------------------------------------

@@ -562,6 +562,13 @@ s at N = 24 and 682 at N = 12 (ff, by hand), and the run goes beside the settlin
 Steps of 111 ps stopped with "Timestep too small" at ff at both ratios, and so did 20 steps of a 300 MHz cycle
 (167 ps) at N = 12 and tt, because the monitor's edges, not the ring's period, set the step.
 
+Monitor testbench stopped under the trapezoidal rule
+----------------------------------------------------
+
+The lean monitor's testbench, with its three counts and the reference stopped for 5 us, twice stopped with
+"Timestep too small" at tt under trap, which rang on the flops' small nodes after clock edges. The testbench now
+uses gear. The self-test run keeps trap at 83 ps steps, which ran at every corner and ratio.
+
 Settling run's offset set by a stand-in's fb edge
 -------------------------------------------------
 

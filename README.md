@@ -47,12 +47,12 @@ areas from the model's own defaults and estimated wire loads (`cparasitic`), or 
 parameters measured on them.
 
 The rows below are from one `signoff run signoff/pll.toml`, through `.ci/run` on a clean clone at commit
-4746c11, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
+2f12af1, which printed them with each bench's figures. The model rows come from bench `model` (the loop model
 with its blocks measured at that corner), the lock rows from the loop benches' settling runs, the in-lock rows,
 fit error and power from their transistor runs, the static phase error from the settling run's mean offset
 and the pump mismatch runs, the spur from the transistor run and the settled ripple with the mismatch kick, and
-the model agreement from the model run against the settling run. The rows from fit_error_300 down are the
-project's own.
+the model agreement from the model run against the settling run, and the self-test rows from the loop benches'
+self-test runs. The rows from fit_error_300 down are the project's own.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -86,7 +86,8 @@ project's own.
 | model_agreement_300 | ≤ 20 % | 4.471 | 5.08 | 7.046 | `loop_n12` |
 | model_agreement_600 | ≤ 20 % | 4.366 | 5.201 | 4.429 | `loop_n24` |
 | logic_reset | ≤ 0 outputs | 0 (no corner) | – | – | `logic` |
-| selftest_300, selftest_600 | ≤ 1 % | not measured | | | open, see Run cost |
+| selftest_300 | ≤ 1 % | 0.1469 | 0.1414 | 0.1647 | `loop_n12` |
+| selftest_600 | ≤ 1 % | 0.06091 | 0.06627 | 0.09659 | `loop_n24` |
 | logic_bench, flow rows | | not built | | | open |
 | fit_error_300 | ≤ 0.2 % | 0.02321 | 0.02851 | 0.0148 | `loop_n12` |
 | fit_error_600 | ≤ 0.2 % | 0.02062 | 0.03237 | 0.026 | `loop_n24` |
@@ -102,8 +103,7 @@ The same run signed off the drawn pumps (`signoff run signoff/pll_cp.toml`, `SIG
 the extracted netlist. The model-row fault (`tests/faults/icp_band_leg.patch`, a band leg of the pump current
 switched by the wrong band decode) is caught by bandwidth_tracking (22.98 to 23.87 % over the three corners), and the
 layout fault (`tests/faults/dump_plate_short.patch`, the CP1 dump capacitor's top plate joined to a CP2 capacitor)
-by LVS. The rows still open are listed in `signoff/pending`: the self-test rows, whose run the loop benches can't
-hold yet (see Run cost), the logic bench and the flow.
+by LVS. The rows still open are listed in `signoff/pending`: the logic bench and the flow.
 
 The loop benches print more than their rows. These figures are from the same run.
 
@@ -129,6 +129,8 @@ The loop benches print more than their rows. These figures are from the same run
 | settled ripple with the mismatch kick (dBc) | −46.1 | −47.1 | −51.0 | −54.3 | −54.8 | −60.7 | settling |
 | spur figure, the larger of the first and the last of these four (dBc) | −46.1 | −47.1 | −50.7 | −53.7 | −54.6 | −55.5 | both |
 | power (mW) | 9.56 | 9.56 | 9.58 | 4.89 | 4.50 | 5.31 | transistor |
+| monitor count / clk/2 cycles over its gate | 380 / 380.2 | 380 / 380.2 | 380 / 380.4 | 192 / 191.7 | 192 / 191.7 | 192 / 191.7 | self-test |
+| clk_loc over the gate (MHz) | 594.11 | 594.14 | 594.32 | 299.56 | 299.58 | 299.51 | self-test |
 
 The mean offset is the loop's own static offset in the settling run. The static phase error adds to its magnitude
 the largest magnitude of ten pump mismatch terms. Each term comes from one extracted `pll_cp` at the bench's corner
@@ -156,7 +158,7 @@ is left between them is mostly the detector's skew at the real edge: the settlin
 above the model's at every corner and ratio, near the pfd deck's skew for an 80 ps edge (9.3, 15.1 and 5.2 ps at
 tt, ss and ff), which the model does not carry. The detector's drives were not retuned. The lock transient
 below is the N = 24 settling run at tt, from a 2 ns phase step, plotted by `bench/plot_lock.py` from the CI run
-above. `make lock` replaces it with the plot of the one-run deck.
+of 4746c11, whose settling runs printed the same figures as the run above. `make lock` replaces it with the plot of the one-run deck.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -240,7 +242,7 @@ benches. It was not run at ss, and only one fb phase at LOCKING was tried.
 | `pll_obuf` | differential-to-CMOS, retimed fabric gate into 1 pF | `bench/pll_obuf.sp` (`obuf`) | duty 49.9 %, 1.9 mW, no pulse under 0.83 ns on disable |
 | `pll_prescaler` | TSPC ÷2/3 | `bench/pll_prescaler.sp` (`prescaler`) | ÷2 and ÷3 at 1.15 GHz, 114 ps hold margin at 300 MHz |
 | `pll_counter` | 4-bit TSPC down counter (108 MOS), one ÷3 cycle for odd N | `bench/pll_counter.sp` (`counter`) | N = 12 and 13, and N = 13 on a 6.7 ns clock phase |
-| `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles (563 MOS), reads 1023 above 1023 | `bench/pll_fmon.sp` (`fmon`), `bench/pll_fmon_top.sp` (`fmon_top`) | 384 and 192 counts at 600 and 300 MHz (also at ss and ff); 1068 inner counts at 1.67 GHz (also at ff) |
+| `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles, gated by bit 5 of a static 7-bit reference counter (385 MOS), reads 1023 above 1023 | `bench/pll_fmon.sp` (`fmon`), `bench/pll_fmon_top.sp` (`fmon_top`) | 384, 192 and 96 counts at 600, 300 and 150 MHz, gate 1279.95 ns; count, done and gate held within 0.8 mV of the rails for 5 µs with the reference stopped (also at ff, 1.26 V, 125 °C); 1068 inner counts and 1023 on the pins at 1.67 GHz |
 
 `spice/pll_div.spice` (prescaler and counter) and `spice/pll_core.spice` (everything) are the levels above. Each
 testbench runs by `signoff sim signoff/pll.toml BENCH --corner tt` (or `ss`, `ff`). The block figures above are from
@@ -404,8 +406,8 @@ point of the closed loop.
 Phase noise by source uses the ring's impulse sensitivity, from 24 small charge kicks at phases spread over a cycle in one
 transient run, with `.noise` of the ring's devices at the cycle's bias points. The converter and replica, pumps, MR
 and I_R, bias, detector and divider each get their own `.noise` run at the lock point. The jitter is integrated
-from 10 kHz to 12.5 MHz. The plot below is from the model bench at tt in the CI run named under Results
-(`make phase-noise` makes it afresh).
+from 10 kHz to 12.5 MHz. The plot below is from the model bench at tt in the CI run of 4746c11, which printed the
+same figures as the run named under Results (`make phase-noise` makes it afresh).
 
 ![Phase noise by source](doc/phase_noise.png)
 
@@ -475,7 +477,7 @@ there, while the bias cell gives 9 to 14 µA at those crossings. The pump's char
 own configuration at the fast hot low-supply crossing (cp_charge_hot_low). The converter's gain ratio misses
 where the hand-over between its two paths, set by two stacked thresholds, leaves a gap (slow and cold) or an
 overlap (fast); three resizings were tried and each was worse at the sign-off corners. The monitor was redrawn
-after these runs, and its crossings are still to be run.
+after these runs (now 385 transistors), and its crossings are still to be run.
 
 ## Running
 
@@ -573,29 +575,33 @@ of the N = 24 run (0.76, the same steps over the same window with a slower ring)
 | N = 12: count, expected count, error (%) | 192, 191.7, 0.147 | 192, 191.7, 0.141 | 192, 191.7, 0.165 | |
 | N = 12: CPU (s) | 683 | 642 | 709 | 900 s (15 min) |
 
-Each bench prints its own CPU time, the CPU of the ngspice runs it starts. The table below is from the CI run
-named under Results, with up to eight benches at once on eight cores, which lengthens each run's CPU time.
+Each bench prints its own CPU time, the CPU of the ngspice runs it starts, each taken from its own process. The
+table below is from the CI run named under Results (commit 2f12af1), with up to eight benches at once on eight
+cores and two more ngspice runs of the monitor's testbench beside them, which lengthens each run's CPU time. A loop
+bench's two branches run at once after the tuning, so its wall time is about the tuning's plus the longer branch's.
 
 | Bench | tt | ss | ff | Cap a run |
 |---|---|---|---|---|
-| `loop_n12` (tuning, settling, step comparison, transistor, pump mismatch) | 719 s (38, 322, 15, 321, 23) | 683 s (32, 318, 14, 297, 23) | 692 s (58, 292, 13, 307, 22) | 14 min |
-| `loop_n24` (the same) | 947 s (33, 314, 18, 559, 23) | 865 s (31, 308, 16, 488, 22) | 993 s (48, 345, 15, 554, 30) | 18 min |
-| `model` (blocks and noise, ramp, cold starts) | 319 s (257, 60, 2) | 329 s (255, 72, 2) | 350 s (285, 63, 2) | 7 min |
-| `div` | 80 s | 78 s | 75 s | 1.5 min |
-| `vco` | 63 s | 56 s | 78 s | 2 min |
-| `logic` (no corner) | 2 s | | | 3 min |
-| fault `icp_band_leg` (bench `model` at each corner) | 478 s | 446 s | 473 s | 7 min |
-| `signoff/pll_cp.toml` whole (layout checks, `cp` at four points, fault `dump_plate_short`) | about 90 s by its checks' own times | | | 6 min |
+| `loop_n12` without the self-test run (tuning, settling, step comparison, transistor, pump mismatch) | 675 s (32, 284, 13, 321, 25) | 639 s (25, 271, 11, 306, 25) | 679 s (41, 287, 15, 313, 23) | 14 min |
+| self-test run inside `loop_n12` | 655 s | 620 s | 660 s | 15 min |
+| `loop_n24` without the self-test run (the same) | 888 s (31, 274, 12, 549, 22) | 826 s (29, 264, 11, 497, 25) | 931 s (43, 288, 14, 563, 23) | 18 min |
+| self-test run inside `loop_n24` | 808 s | 748 s | 893 s | 20 min |
+| `model` (blocks and noise, ramp, cold starts) | 276 s (232, 43, 2) | 273 s (230, 41, 2) | 290 s (244, 44, 2) | 7 min |
+| `div` | 61 s | 57 s | 65 s | 1.5 min |
+| `vco` | 61 s | 54 s | 71 s | 2 min |
+| `logic` (no corner) | 1.4 s | | | 3 min |
+| fault `icp_band_leg` (bench `model` at each corner) | 275 s | 264 s | 279 s | 7 min |
+| `signoff/pll_cp.toml` whole (layout checks, `cp` at four points, fault `dump_plate_short`) | about 51 s by its checks' own times | | | 6 min |
 
-The whole run took 135 CPU minutes and 27.6 minutes of wall time on eight cores (`time` around `.ci/run`), pytest
+The whole run took 187 CPU minutes and 33.9 minutes of wall time on eight cores (`time` around `.ci/run`), pytest
 and the layout build included, within the 60 minutes that CI allows and the 45 it aims at. The specification's aim
-of 30 minutes is met by this run, but only because the self-test rows are not in it: with the self-test run in the
-loop benches, as planned, the run will pass 30 minutes. A machine with two cores would not finish within CI's 120
-minutes once the self-test is in, which is a known risk. Every bench met its cap in this run except the model-row
-fault, whose model bench runs took 446 to 478 s against 420 (`fault_cpu_budget`), while the same bench took 319 to
-350 s unpatched in the same run. The settling run carries the transistor converter and the copy of the counter's
-output stage (about 29 more devices) and took 292 to 345 s, against 269 to 318 s in the run before. The
-one-run deck is kept for `make lock`. It was run once at tt (N = 24, 120 reference cycles, an earlier set of
+of 30 minutes is missed, because the six self-test runs alone take about 73 CPU minutes and each loop bench now
+lasts about as long as its longer branch (about 15 minutes at N = 24), after which only the faults and the pump
+configuration remain. A machine with two cores would need about 94 minutes for this CPU alone, close to CI's 120,
+which is a known risk. Every bench and every self-test run met its cap in
+this run. The model-row fault's runs took 264 to 279 s, within the model bench's 7 minutes (420 s); in the CI run
+of 4746c11 they had taken 446 to 478 s, with the model bench's CPU then counted from the children's totals.
+The one-run deck is kept for `make lock`. It was run once at tt (N = 24, 120 reference cycles, an earlier set of
 cells) and was stopped by the bench's time limit of 120 minutes, after about two CPU hours, before it finished. Its
 limit is now 360 minutes, and a finished run is an open item (`lock_one_run`).
 

@@ -43,8 +43,8 @@ xl1 n1 c1 vdd vss sg13g2_inv_1
 xl0 n0 c0 vdd vss sg13g2_inv_1
 xld nd done vdd vss sg13g2_inv_1
 
-* damped trap and a tighter charge tolerance
-.option method=trap xmu=0.49 chgtol=3e-15
+* gear, as in the monitor's own testbench
+.option method=gear
 .save v(vdd) v(done) v(xmon.gate) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xmon.ripple0) v(xmon.ripple1) v(xmon.ripple2) v(xmon.ripple3) v(xmon.ripple4) v(xmon.ripple5) v(xmon.ripple6) v(xmon.ripple7)
 + v(xmon.ripple8) v(xmon.ripple9) v(xmon.ripple10)

@@ -242,7 +242,7 @@ benches. It was not run at ss, and only one fb phase at LOCKING was tried.
 | `pll_obuf` | differential-to-CMOS, retimed fabric gate into 1 pF | `bench/pll_obuf.sp` (`obuf`) | duty 49.9 %, 1.9 mW, no pulse under 0.83 ns on disable |
 | `pll_prescaler` | TSPC ÷2/3 | `bench/pll_prescaler.sp` (`prescaler`) | ÷2 and ÷3 at 1.15 GHz, 114 ps hold margin at 300 MHz |
 | `pll_counter` | 4-bit TSPC down counter (108 MOS), one ÷3 cycle for odd N | `bench/pll_counter.sp` (`counter`) | N = 12 and 13, and N = 13 on a 6.7 ns clock phase |
-| `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles, gated by bit 5 of a static 7-bit reference counter (385 MOS), reads 1023 above 1023 | `bench/pll_fmon.sp` (`fmon`), `bench/pll_fmon_top.sp` (`fmon_top`) | 384, 192 and 96 counts at 600, 300 and 150 MHz, gate 1279.95 ns; count, done and gate held within 0.8 mV of the rails for 5 µs with the reference stopped (also at ff, 1.26 V, 125 °C); 1068 inner counts and 1023 on the pins at 1.67 GHz |
+| `pll_fmon` | ÷2 and 10-bit ripple counter over 32 reference cycles, gated by bit 5 of a static 7-bit reference counter (385 MOS), reads 1023 above 1023 | `bench/pll_fmon.sp` (`fmon`), `bench/pll_fmon_top.sp` (`fmon_top`) | 384, 192 and 96 counts at 600, 300 and 150 MHz, gate 1279.95 ns; count, done and gate held within 0.8 mV of the rails for 5 µs with the reference stopped (also at ss, ff, and ff at 1.26 V and 125 °C); 1068 inner counts and 1023 on the pins at 1.67 GHz |
 
 `spice/pll_div.spice` (prescaler and counter) and `spice/pll_core.spice` (everything) are the levels above. Each
 testbench runs by `signoff sim signoff/pll.toml BENCH --corner tt` (or `ss`, `ff`). The block figures above are from

@@ -33,6 +33,15 @@ RING_CYCLES = 7
 # clocks before the first fb edge (1.7 to 2.5 from the preset count) and after the last counted one
 LEAD_CLOCKS = 3.5
 SOURCE_POINTS = 32
+# f2 of the prescaler, whose x must stay high until its y has fallen at every clock edge that drops q1 with mc high
+RACE_NODES = ("xdiv.xpre.xf2.x", "xdiv.xpre.xf2.y")
+# The TSPC nodes hold a few fC, under ngspice's default charge tolerance of 10 fC, so at 325 MHz and ff the step
+# control crossed f2's race in one 123 ps step and read a margin of 32 ps, where 200 steps a clock read 82 ps. With
+# 1 fC the same 25 steps a clock read 81 to 83 ps, at 75 % more time points. Only runs with a divide-by-3 cycle
+# (odd N) and a longest step over half that margin use it; at the ring's top the 24 to 36 ps steps already do.
+RACE_CHARGE_TOLERANCE = 1e-15
+DEFAULT_CHARGE_TOLERANCE = 1e-14
+RACE_STEP_LIMIT = 40e-12
 HARMONICS = 5
 RPPD_OHM_PER_SQUARE = 260.0
 
@@ -170,6 +179,39 @@ def fb_periods(fb_edges, clock_hz, ratio, periods=PERIODS, tolerance=TOLERANCE):
     counts = np.diff(fb_edges)[:periods] * clock_hz
     wrong = int(np.sum(np.abs(counts - ratio) > tolerance)) + periods - counts.size
     return counts, wrong
+
+
+def hold_races(time, x, y, vdd, clock_hz):
+    """Hold margin of each race in the prescaler's f2, and the largest solver step across it.
+
+    A race is a falling edge of y with a falling edge of x within half a clock of it, and its margin is x's
+    crossing less y's. The step is the longest interval between time points that overlaps the span from the
+    earlier crossing to the later, so a race the run did not resolve shows a step as long as its margin or longer.
+    """
+    time, x, y = (np.asarray(wave, float) for wave in (time, x, y))
+    if not clock_hz > 0:
+        raise pllmeas.MeasureError(f"the clock frequency must be positive, not {clock_hz!r}")
+    y_falls = pllmeas.crossings(time, y, vdd / 2, rising=False)
+    x_falls = pllmeas.crossings(time, x, vdd / 2, rising=False)
+    margins, steps = [], []
+    for y_fall in y_falls:
+        near = x_falls[np.abs(x_falls - y_fall) < 0.5 / clock_hz]
+        if near.size == 0:
+            continue
+        x_fall = near[np.argmin(np.abs(near - y_fall))]
+        low, high = min(x_fall, y_fall), max(x_fall, y_fall)
+        spans = (time[1:] > low) & (time[:-1] < high)
+        margins.append(x_fall - y_fall)
+        steps.append(float(np.max(np.diff(time)[spans])) if np.any(spans) else 0.0)
+    return np.array(margins), np.array(steps)
+
+
+def unresolved_races(margins, steps):
+    """Races whose solver step was not under half the size of their margin."""
+    margins, steps = np.asarray(margins, float), np.asarray(steps, float)
+    if margins.shape != steps.shape or not np.all(np.isfinite(margins)) or not np.all(np.isfinite(steps)):
+        raise pllmeas.MeasureError("each race needs one finite margin and one finite step")
+    return int(np.sum(~(steps < np.abs(margins) / 2)))
 
 
 # fb load
@@ -326,7 +368,7 @@ def ring_deck(setting, band, vc, vctrl, frequency_guess, cycles, name):
              f"vc vcs 0 {vc:.4f}", "xrc vcs vc 0 rppd w=1u l=2u",
              "xvv vc vctrl vdd vdd 0 pll_vv",
              f"xvco vctrl {b1} {b0} vdd outp outn vbn vdd_ring 0 pll_vco",
-             "xinp 0 outp 0 0 sg13_lv_nmos w=1u l=0.13u", "xinn 0 outn 0 0 sg13_lv_nmos w=1u l=0.13u",
+             "xinp 0 outp 0 0 sg13_lv_nmos w=4u l=0.26u ng=2", "xinn 0 outn 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
              "xw_outp outp 0 cparasitic c=3f", "xw_outn outn 0 cparasitic c=3f",
              ".ic " + " ".join(start),
              f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
@@ -363,6 +405,7 @@ def case_deck(setting, cases, drive, fb_load, name):
     # from an operating point with these nodes held, because with uic the dynamic nodes moved by up to 0.7 V at
     # the first step and the first fb edge came 14 clocks late.
     start = divider_preset(vdd) | {"fb": 0}
+    race_vectors = " ".join(f"v({node})" for node in RACE_NODES)
     lines = [
         f"* divider at N = {', '.join(str(ratio) for _, ratio, _ in cases)} clocked at "
         f"{', '.join(f'{clock_hz / 1e6:.1f}' for clock_hz in sorted({clock_hz for _, _, clock_hz in cases}))} MHz, "
@@ -376,7 +419,7 @@ def case_deck(setting, cases, drive, fb_load, name):
         "xw_outp outp 0 cparasitic c=3f", "xw_outn outn 0 cparasitic c=3f",
         "* buffer with the fabric's 1 pF. Its gate is held closed, as during calibration and the first lock, so the",
         "* driver does not switch. clk_loc's load is unchanged, and a case ran in about 28 % less CPU.",
-        "xobuf outp outn 0 clk_out clk_loc vdd 0 pll_obuf",
+        "xobuf outp outn 0 vdd clk_out clk_loc vdd 0 pll_obuf",
         "xload clk_out 0 cap_cmim w=25.8u l=25.8u",
         "xw_loc clk_loc 0 cparasitic c=15f",
         "* clock gate of pll_fmon (its Xm63 to Xm66), closed as while the monitor is held in reset",
@@ -393,16 +436,20 @@ def case_deck(setting, cases, drive, fb_load, name):
         "* flop detector used before (148 transistors), with ref held low, took 45 % of a case's CPU (N = 12, tt).",
         *fb_load,
         ".ic " + " ".join(f"v({node})={volts}" for node, volts in start.items()),
-        ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames", "save v(clk_loc) v(fb)",
+        ".control", ONE_THREAD, "set wr_singlescale", "set wr_vecnames", f"save v(clk_loc) v(fb) {race_vectors}",
     ]
     for case, ratio, clock_hz in cases:
         period = 1 / clock_hz
         step = period / STEPS_PER_CLOCK
         stop = (PERIODS * ratio + LEAD_CLOCKS) * period
+        tight = ratio % 2 and step > RACE_STEP_LIMIT
+        tolerance = RACE_CHARGE_TOLERANCE if tight else DEFAULT_CHARGE_TOLERANCE
         lines += [f"* N = {ratio} at {clock_hz / 1e6:.1f} MHz",
                   *sine_alters("p", drive["outp"], clock_hz), *sine_alters("n", drive["outn"], clock_hz),
                   *(f"alter v{pin} dc = {level:g}" for pin, level in ratio_pins(ratio, vdd)),
-                  f"tran {step:.3g} {stop:.4g} 0 {step:.3g}", f"wrdata {case}.dat v(clk_loc) v(fb)", "destroy all"]
+                  f"option chgtol={tolerance:g}",
+                  f"tran {step:.3g} {stop:.4g} 0 {step:.3g}", f"wrdata {case}.dat v(clk_loc) v(fb) {race_vectors}",
+                  "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -428,10 +475,17 @@ def count_case(path, vdd, ratio, clock_hz):
     return counts, wrong, (counted.size - 1) / (counted[-1] - counted[0])
 
 
+def race_case(path, vdd, clock_hz):
+    """Hold margins and solver steps of the races in one case's run."""
+    table = pllmeas.read_table(path, ["time", *(f"v({node})" for node in RACE_NODES)])
+    return hold_races(table["time"], *(table[f"v({node})"] for node in RACE_NODES), vdd, clock_hz)
+
+
 def run_cases(setting, cases, drive, fb_load, name):
-    """Counts, wrong periods and clk_loc's frequency of each case, from one deck."""
+    """Counts, wrong periods and clk_loc's frequency of each case, and its races, from one deck."""
     setting.run(name, case_deck(setting, cases, drive, fb_load, name))
-    return [count_case(setting.folder / f"{case}.dat", setting.vdd, ratio, clock_hz) for case, ratio, clock_hz in cases]
+    return [count_case(setting.folder / f"{case}.dat", setting.vdd, ratio, clock_hz)
+            + race_case(setting.folder / f"{case}.dat", setting.vdd, clock_hz) for case, ratio, clock_hz in cases]
 
 
 def main():
@@ -459,16 +513,33 @@ def main():
 
         # Each N at its own frequency with the smallest swing, then at the top frequency with the top's swing.
         errors = 0
+        margins, steps = [], []
         for group, label, drive in (("own", "", bottom), ("top", "_top", top)):
             cases = [(f"n{ratio}_{group}", ratio, fast if label else ratio * REFERENCE_HZ) for ratio in RATIOS]
             results = run_cases(setting, cases, drive, fb_load, f"cases_{group}")
-            for (_, ratio, _), (counts, wrong, loc_hz) in zip(cases, results):
+            for (case, ratio, _), (counts, wrong, loc_hz, case_margins, case_steps) in zip(cases, results):
                 errors += wrong
                 figure(f"count_n{ratio}{label}", float(np.mean(counts)) if counts.size else 0.0)
                 figure(f"periods_n{ratio}{label}", counts.size)
                 figure(f"fclk_n{ratio}{label}_mhz", loc_hz / 1e6)
+                # an odd N has a divide-by-3 cycle in its counted period, so its run must show a race
+                if ratio % 2:
+                    if case_margins.size == 0:
+                        raise pllmeas.MeasureError(f"{case}: no race in the prescaler's f2, so the probe is wrong")
+                    figure(f"hold_margin_n{ratio}{label}_ps", case_margins.min() * 1e12, 4)
+                    figure(f"race_step_n{ratio}{label}_ps", case_steps.max() * 1e12, 4)
+                margins += list(case_margins)
+                steps += list(case_steps)
+        figure("races", len(margins))
+        figure("hold_margin_min_ps", min(margins) * 1e12, 4)
+        figure("race_step_max_ps", max(steps) * 1e12, 4)
+        unresolved = unresolved_races(margins, steps)
+        figure("races_unresolved", unresolved)
         figure("div_errors", errors)
         figure("cpu_s", setting.cpu, 4)
+        if unresolved:
+            raise BenchError(f"{unresolved} races in the prescaler's f2 were crossed in solver steps of half their "
+                             "margin or more, so the count is not trusted")
     except (BenchError, pllmeas.MeasureError) as error:
         print(f"div_bench: {error}", file=sys.stderr)
         return 1

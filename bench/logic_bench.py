@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Controller checks: Verilator lint, Yosys synthesis with its latch count, and the Icarus reset test."""
+"""Controller checks: lint, synthesis, the reset test and the cocotb cases around the loop model."""
 
 import json
+import math
 import os
 import re
 import resource
@@ -11,8 +12,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 RTL = ROOT / "rtl"
 RESET_TEST = ROOT / "tests/logic/pll_ctrl_reset_tb.sv"
+# The loop model's parameters: the committed characterisation at tt, else the model bench's own latest run
+PARAMETERS = (ROOT / "tests/cases/model_parameters_tt.json", ROOT / "build/signoff/pll.sim.model/model_parameters.json")
+CASES = ("cold_starts", "ratio_change", "cal_fail", "ref_lost_locked", "ref_lost_in_phase", "ref_lost_cal",
+         "lock_loss", "bist", "bist_divider", "bist_no_lock", "bist_cold", "bist_cal_fail", "registers", "override")
+LOCK_TIME_RATIOS = (12, 13, 23, 24)
+SEED = 20261
 TOP = "pll_ctrl"
 TOOLS = ("verilator", "yosys", "iverilog", "vvp")
 TOOL_SECONDS = 300
@@ -160,6 +168,99 @@ def reset_test(folder):
     return reset_figures(run(["vvp", "-n", "reset.vvp"], folder, "reset.log"))
 
 
+def parameter_file(candidates=PARAMETERS):
+    for path in candidates:
+        if path.is_file():
+            return path
+    raise BenchError(f"no loop model parameters: none of {', '.join(str(path) for path in candidates)} exists")
+
+
+def case_figures(results, names=CASES, ratios=LOCK_TIME_RATIOS):
+    """failures (failed checks, a case that gave no result counting one), the lock times, and a line for each
+    check. A result that is not of the testbench's form raises."""
+    if not isinstance(results, list):
+        raise BenchError("the case results are not a list")
+    found = {}
+    for result in results:
+        if not isinstance(result, dict) or not isinstance(result.get("name"), str):
+            raise BenchError(f"a case result has no name: {result!r:.80}")
+        if result["name"] in found:
+            raise BenchError(f"case {result['name']} appears twice in the results")
+        found[result["name"]] = result
+    unknown = set(found) - set(names)
+    if unknown:
+        raise BenchError(f"the results hold cases that were not asked for: {', '.join(sorted(unknown))}")
+    failures, lines, figures = 0, [], {}
+    for name in names:
+        result = found.get(name)
+        if result is None:
+            failures += 1
+            lines.append(f"note: case {name}: MISS gave no result")
+            continue
+        checks = result.get("checks")
+        if not isinstance(checks, list) or not checks:
+            raise BenchError(f"case {name} made no check")
+        for check in checks:
+            if (not isinstance(check, dict) or not isinstance(check.get("what"), str)
+                    or not isinstance(check.get("passed"), bool)):
+                raise BenchError(f"case {name} has a check of the wrong form: {check!r:.80}")
+            detail = f" ({check['detail']})" if check.get("detail") else ""
+            lines.append(f"note: case {name}: {'pass' if check['passed'] else 'MISS'} {check['what']}{detail}")
+            failures += not check["passed"]
+        for text in result.get("notes", []):
+            lines.append(f"note: case {name}: {text}")
+        for key, value in (result.get("figures") or {}).items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BenchError(f"case {name} gave {key} = {value!r}, not a number")
+            figures[key] = value
+    for ratio in ratios:
+        key = f"lock_time_n{ratio}_us"
+        if key not in figures and "cold_starts" in found:
+            failures += 1
+            lines.append(f"note: case cold_starts: MISS no lock time at N = {ratio}")
+    return failures, figures, lines
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cocotb_cases(folder, parameters, names=CASES, seed=SEED):
+    """The cases in one Icarus session under cocotb; returns their results."""
+    try:
+        from cocotb_tools.runner import get_runner, get_results
+        import ramp
+    except ImportError as error:
+        raise BenchError(f"the cocotb bench cannot start ({error})") from None
+    folder = folder / "cocotb"
+    folder.mkdir(parents=True, exist_ok=True)
+    results_file = folder / "logic_results.json"
+    results_file.unlink(missing_ok=True)
+    wrapper = folder / f"{ramp.TOP}.sv"
+    wrapper.write_text(ramp.WRAPPER)
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[*sorted(RTL.glob("*.sv")), wrapper], hdl_toplevel=ramp.TOP,
+                     build_dir=folder / "sim_build", timescale=("1ns", "1ps"), always=True,
+                     log_file=folder / "build.log")
+        xml = runner.test(test_module="logic_tb", hdl_toplevel=ramp.TOP, build_dir=folder / "sim_build",
+                          test_dir=folder, seed=seed, results_xml=str(folder / "results.xml"),
+                          log_file=folder / "cases.log",
+                          extra_env={"LOGIC_PARAMETERS": str(parameters), "LOGIC_CASES": json.dumps(list(names)),
+                                     "LOGIC_RESULTS": str(results_file), "LOGIC_SEED": str(seed)})
+        tests, failed = get_results(Path(xml))
+    except (SystemExit, RuntimeError, OSError) as error:
+        raise BenchError(f"the cocotb run failed ({error}); see {folder / 'build.log'} and "
+                         f"{folder / 'cases.log'}") from None
+    if tests != 1 or failed:
+        raise BenchError(f"the cocotb test stopped; see {folder / 'cases.log'}")
+    try:
+        return json.loads(results_file.read_text())
+    except (OSError, json.JSONDecodeError):
+        raise BenchError(f"the testbench left no readable {results_file.name}; see {folder / 'cases.log'}") from None
+
+
 def main():
     try:
         missing = [tool for tool in TOOLS if shutil.which(tool) is None]
@@ -167,18 +268,28 @@ def main():
             raise BenchError(f"{', '.join(missing)} not installed")
         folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
         folder.mkdir(parents=True, exist_ok=True)
+        parameters = parameter_file()
 
         warnings = lint(folder)
         latches = synthesis(folder)
         figures = reset_test(folder)
+        before = children_cpu()
+        failures, case_values, lines = case_figures(cocotb_cases(folder, parameters))
+        cases_cpu = children_cpu() - before
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
 
+    print(f"note: the cases run pll_ctrl in Icarus with the loop model from {parameters.relative_to(ROOT)}")
+    print("\n".join(lines))
     print(f"unknown_outputs = {figures['unknown_outputs']}")
     print(f"lint_warnings = {warnings}")
     print(f"latches = {latches}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.2f}")
+    for name, value in case_values.items():
+        print(f"{name} = {value:.4g}")
+    print(f"failures = {failures}")
+    print(f"cpu_cases_s = {cases_cpu:.2f}")
+    print(f"cpu_s = {children_cpu():.2f}")
     if figures["off_state_errors"]:
         print(f"logic_bench: the PLL is not off after reset ({figures['off_state_errors']} failed checks); "
               f"see {folder / 'reset.log'}", file=sys.stderr)

@@ -18,7 +18,11 @@ from model import jitter, linear, params as model_params  # noqa: E402
 from model.params import BANDS, RATIOS  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
+END_TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 PARAMETER_FILE = "model_parameters.json"
+# The committed parameters at tt, which the benches that run without ngspice take (model/freeze_params.py)
+FROZEN_FILE = Path(__file__).resolve().parent.parent / "tests/cases/model_parameters_tt.json"
+FROZEN_CORNER = "tt"
 VC_EDGE = 0.25                # tuning tables run from VC_EDGE to VDD - VC_EDGE, past the preset taps
 VC_STEP = 0.02
 RING_LEVELS = 5               # vctrl levels a band and temperature
@@ -158,9 +162,11 @@ def converter_table(setting):
 
 
 def ring_load(index):
-    """Buffer inputs and the wires to them in pll_core."""
-    return [f"xinp{index} 0 outp{index} 0 0 sg13_lv_nmos w=1u l=0.13u",
-            f"xinn{index} 0 outn{index} 0 0 sg13_lv_nmos w=1u l=0.13u",
+    """Plain gates of the buffer's input devices and the wires to them in pll_core. They load the ring by the
+    whole channel, so the model's rings run about 0.15 % slower than the loop benches' fitted ring, which carries
+    a copy of the buffer's bias, pair and mirrors; with that copy here the band 0 rings at -40 C did not settle."""
+    return [f"xinp{index} 0 outp{index} 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
+            f"xinn{index} 0 outn{index} 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
             f"xwp{index} outp{index} 0 cparasitic c=3f", f"xwn{index} outn{index} 0 cparasitic c=3f"]
 
 
@@ -505,12 +511,12 @@ def filter_tables(setting):
     runs += [f"option temp={setting_temperature()}", "dc vca 0.1 1.1 0.05", "wrdata leak.dat i(vca)"]
     for code, share in zip(codes, TAP_SHARES):
         runs += [f"dc vcp{code} {share * vdd - 0.04:.4f} {share * vdd + 0.04:.4f} 0.08", f"wrdata preset{code}.dat i(vcp{code})"]
-    runs += [f"dc vxp2 {CLAMP_SHARE * vdd - 0.04:.4f} {CLAMP_SHARE * vdd + 0.04:.4f} 0.08", "wrdata clamp.dat i(vxp2)"]
+    runs += [f"dc vxp3 {CLAMP_SHARE * vdd - 0.04:.4f} {CLAMP_SHARE * vdd + 0.04:.4f} 0.08", "wrdata clamp.dat i(vxp3)"]
     runs += ["ac lin 1 1meg 1meg", "let c_vc = -imag(i(vcc)) / (2 * pi * 1e6)", "let c_vx_from_vc = imag(i(vxc)) / (2 * pi * 1e6)",
              "let c_vx = -imag(i(vxd)) / (2 * pi * 1e6)", "echo \"model_c_vc = $&c_vc\"", "echo \"model_c_vxvc = $&c_vx_from_vc\"",
              "echo \"model_c_vx = $&c_vx\""]
     outputs = {f"mr{i}.dat": ["v-sweep", "i(vxa)"] for i in range(3)}
-    outputs |= {"leak.dat": ["v-sweep", "i(vca)"], "clamp.dat": ["v-sweep", "i(vxp2)"]}
+    outputs |= {"leak.dat": ["v-sweep", "i(vca)"], "clamp.dat": ["v-sweep", "i(vxp3)"]}
     outputs |= {f"preset{code}.dat": ["v-sweep", f"i(vcp{code})"] for code in codes}
     deck = "\n".join([f"* model_filter at {setting.corner}", setting.includes(), *body, *control(runs), ".end"]) + "\n"
     log = pll_bench.ngspice(setting, "model_filter", deck)
@@ -535,7 +541,7 @@ def filter_tables(setting):
     sweep = clamp_table["v-sweep"]
     # current into vx from the clamp is what reaches the source plus what MR takes at the same vx
     mr_at = np.interp(sweep, mr_vx, -tables["mr" + str(TEMPERATURES.index(setting_temperature())) + ".dat"]["i(vxa)"])
-    clamp_current = clamp_table["i(vxp2)"] + mr_at
+    clamp_current = clamp_table["i(vxp3)"] + mr_at
     if clamp_current[1] >= clamp_current[0]:
         raise CharacterisationError("the vx clamp does not pull vx toward its tap")
     clamp_resistance = (sweep[0] - sweep[1]) / (clamp_current[1] - clamp_current[0])
@@ -632,29 +638,255 @@ def ir_poles(setting, points, icp_hold, ir_hold):
 
 # Detector and divider
 
-def detector(setting):
-    """Reset pulse of pll_pfd at zero offset, UP and DN widths, inputs through kit inverters, outputs loaded like
-    the pump's switch gates and the wire to them."""
-    vdd, period = setting.vdd, 10e-9
+# The detector is measured on the edges it sees in pll_core: fb from pll_div's own counter stage into the fb wire,
+# clocked for N = 12 at 25 MHz, and ref through the loop benches' kit inverters into the ref wire and the monitor's
+# gates on it
+DETECTOR_RATIO = 12
+# Against 5 ps steps, 10 ps moved UP less DN by 0.14 ps and 20 ps by 0.38 ps (tt, by hand, with cap_cmim loads
+# on the outputs in place of the pump's gates)
+DETECTOR_STEP = 10e-12
+DETECTOR_CLOCK_START = 0.1e-9
+# The first run puts a reference edge here, ahead of fb's first edge from the preset count, and stops at that fb
+# edge. Each later run places the reference on fb and runs two comparisons.
+DETECTOR_PROBE = 2e-9
+DETECTOR_SEARCH = 30e-9
+# Each ps of fb - ref at the detector's inputs widens one pulse by a ps, so the widths are taken only where both
+# cross VDD/2 this close together
+DETECTOR_LAG = 0.3e-12
+DETECTOR_RUNS = 3
+DETECTOR_COLUMNS = ("time", "v(ref)", "v(fb)", "v(up)", "v(dn)")
+# reference placement that put fb on ref in the last detector() run, for detector_charge()
+DETECTOR_PLACED = {}
+GATE_RAILS = {"sg13_lv_nmos": "0", "sg13_lv_pmos": "vdd"}
+
+
+def port_loads(netlist, cell, nets, prefix):
+    """Deck lines that copy the load a cell puts on some of its ports, where they reach only MOS gates and
+    capacitors: each gate with its drain, source and bulk on its own rail (its Miller part left out), each capacitor
+    between two of the ports as it is, and each one to any other node as one to ground. Any other use of a port
+    fails, because a copy of it would need its own stage."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not found:
+        raise CharacterisationError(f"{netlist} has no subcircuit {cell}")
+    missing = [net for net in nets if net not in found[1].split()]
+    if missing:
+        raise CharacterisationError(f"{cell} has no port {', '.join(missing)}")
+    lines = []
+    for line in found[2].splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*") or not set(words[1:]) & set(nets):
+            continue
+        name = f"{prefix}{words[0]}"
+        kind = words[0][0].lower()
+        end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        nodes, model = words[1:end - 1], words[end - 1]
+        if kind == "c" and len(words) == 4:
+            nodes, model, end = words[1:3], "cparasitic", len(words)
+            words = words + [f"c={words[3]}"]
+        sizes = " ".join(words[end:])
+        if (kind == "x" and model in GATE_RAILS and len(nodes) == 4 and nodes[1] in nets
+                and not set(nodes[:1] + nodes[2:]) & set(nets)):
+            rail = GATE_RAILS[model]
+            lines.append(f"{name} {rail} {nodes[1]} {rail} {rail} {model} {sizes}")
+        elif model == "cparasitic" and len(nodes) == 2:
+            lines.append(f"{name} {' '.join(node if node in nets else '0' for node in nodes)} cparasitic {sizes}")
+        else:
+            raise CharacterisationError(f"{words[0]} of {cell} takes {'/'.join(set(nodes) & set(nets))} other "
+                                        "than at a MOS gate or a capacitor")
+    if not lines:
+        raise CharacterisationError(f"{cell} puts no load on {', '.join(nets)}")
+    return lines
+
+
+def detector_deck(setting, reference_rise, stop, hold=None):
+    """pll_pfd between pll_div, preset at a count of 2, and the reference, whose rising edges leave their source at
+    reference_rise and every 40 ns after it. Each output carries the pump's switch gates and wiring on it, copied
+    from the netlist, and its wire in pll_core. With hold = (vc, vx, icp) the outputs drive one pll_cp instead, fed
+    icp through a kit rhigh, its vc and vx held there through kit rppd."""
+    vdd = setting.vdd
+    clock = 1 / (DETECTOR_RATIO * pll_bench.REFERENCE_HZ)
+    period = 1 / pll_bench.REFERENCE_HZ
+    bits = [level(DETECTOR_RATIO & (1 << k)) for k in (4, 3, 2, 1, 0)]
+    preset = pll_bench.divider_preset(vdd) | {"fb": 0.0}
     body = [f"vdd vdd 0 {vdd}", ".option method=trap", *logic_nets(),
-            f"vref refs 0 pulse({vdd} 0 2n 50p 50p {period / 2:.4g} {period:.4g})",
-            f"vfb fbs 0 pulse({vdd} 0 2n 50p 50p {period / 2:.4g} {period:.4g})",
-            "xir ref refs vdd 0 sg13g2_inv_1", "xif fb fbs vdd 0 sg13g2_inv_1",
+            f"vclk clks 0 pulse(0 {vdd} {DETECTOR_CLOCK_START:.4g} 30p 30p {clock / 2 - 30e-12:.4g} {clock:.6g})",
+            "xca clka clks vdd 0 sg13g2_inv_1", "xcb clk clka vdd 0 sg13g2_inv_4",
+            f"xdiv clk {' '.join(bits)} lo fb vdd 0 pll_div", "xwfb fb 0 cparasitic c=23f",
+            f"vref refs 0 pulse(0 {vdd} {reference_rise - 25e-12:.9g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
+            "xra refb refs vdd 0 sg13g2_inv_1", "xrb ref refb vdd 0 sg13g2_inv_4", "xwref ref 0 cparasitic c=23f",
+            *port_loads(setting.netlist, "pll_fmon", ["ref"], "xmon_"),
             "xpfd ref fb lo up upb dn dnb near vdd 0 pll_pfd"]
-    for node in ("up", "upb", "dn", "dnb"):
-        body += [f"xc{node} {node} 0 cap_cmim w=1.8u l=1.8u", f"xw{node} {node} 0 cparasitic c=3f"]
-    body += [f".tran 10p {2e-9 + 1.3 * period:.4g}"]
-    table = run_deck(setting, "model_pfd", body + control(["run", "wrdata pfd.dat v(up) v(dn)"]),
-                     {"pfd.dat": ["time", "v(up)", "v(dn)"]})["pfd.dat"]
-    widths = {}
-    for name in ("up", "dn"):
-        rises = pllmeas.crossings(table["time"], table[f"v({name})"], vdd / 2)
-        falls = pllmeas.crossings(table["time"], table[f"v({name})"], vdd / 2, rising=False)
-        pulses = [fall - rise for rise in rises for fall in falls[falls > rise][:1]]
-        if len(pulses) < 2:
-            raise CharacterisationError(f"the detector gave {len(pulses)} {name} pulses at zero offset, not 2 or more")
-        widths[name] = float(pulses[-1])
-    return {"reset_up_s": widths["up"], "reset_dn_s": widths["dn"], "near_window_s": NEAR_WINDOW}
+    if hold is None:
+        body += port_loads(setting.netlist, "pll_cp", ["up", "upb", "dn", "dnb"], "xcp_")
+    else:
+        vc, vx, icp = hold
+        squares = (vdd - pll_bench.PUMP_INPUT_V) / icp / pll_bench.RHIGH_SHEET
+        body += [f"xri vdd icpr 0 rhigh w=1u l={squares:.3f}u", "vmi icpr icp 0", "xwi icp 0 cparasitic c=9f",
+                 f"vqc qcs 0 {vc:.4f}", "xrqc qcs qcr 0 rppd w=2u l=1.4u", "vmq1 qcr qc 0",
+                 f"vqx qxs 0 {vx:.4f}", "xrqx qxs qxr 0 rppd w=2u l=1.4u", "vmq2 qxr qx 0",
+                 "xcp up upb dn dnb qc qx icp hi vdd 0 pll_cp"]
+    body += [f"xw{node} {node} 0 cparasitic c=3f" for node in ("up", "upb", "dn", "dnb")]
+    body += [".ic " + " ".join(f"v({node})={volts:.4g}" for node, volts in preset.items()),
+             f".tran {DETECTOR_STEP:.3g} {stop:.6g}"]
+    return body
+
+
+def detector_widths(time, ref, fb, up, dn, vdd):
+    """UP and DN widths at the last reference edge, and there fb - ref at the detector's inputs and the skew (DN's
+    delay from fb less UP's from ref), all at VDD/2. The first comparison follows the operating point, so there
+    must be two, each with its fb edge."""
+    level = vdd / 2
+    try:
+        references = pllmeas.crossings(time, ref, level)
+        feedback = pllmeas.crossings(time, fb, level)
+        pulses = {name: (pllmeas.crossings(time, wave, level), pllmeas.crossings(time, wave, level, rising=False))
+                  for name, wave in (("up", up), ("dn", dn))}
+    except pllmeas.MeasureError as error:
+        raise CharacterisationError(f"the detector run: {error}") from None
+    if references.size < 2:
+        raise CharacterisationError(f"the detector run has {references.size} rising reference edges, not 2 or more")
+    last = references[-1]
+    half = 0.5 * (last - references[-2])
+    if not all(np.sum(np.abs(feedback - edge) < half) == 1 for edge in references[-2:]):
+        raise CharacterisationError("the detector run lacks an fb edge at one of its last two reference edges")
+    edge = feedback[np.argmin(np.abs(feedback - last))]
+    found = {}
+    for name, (rises, falls) in pulses.items():
+        rise = rises[np.abs(rises - last) < half]
+        if rise.size != 1 or not np.any(falls > rise[0]):
+            raise CharacterisationError(f"the detector gave no whole {name} pulse at its last reference edge")
+        found[name] = (float(rise[0]), float(falls[falls > rise[0]][0] - rise[0]))
+    return {"reset_up_s": found["up"][1], "reset_dn_s": found["dn"][1], "lag_s": float(edge - last),
+            "skew_s": (found["dn"][0] - edge) - (found["up"][0] - last)}
+
+
+def detector(setting):
+    """Reset pulse of pll_pfd at zero offset, UP and DN widths, with fb and ref as the detector sees them in
+    pll_core."""
+    vdd = setting.vdd
+    outputs = {"pfd.dat": list(DETECTOR_COLUMNS)}
+    write = f"wrdata pfd.dat {' '.join(DETECTOR_COLUMNS[1:])}"
+
+    # the reference path's delay and fb's first edge
+    deck = detector_deck(setting, DETECTOR_PROBE, DETECTOR_SEARCH)
+    deck += control([f"stop when v(fb) > {vdd / 2:.4g}", "run", write])
+    table = run_deck(setting, "model_pfd_probe", deck, outputs, levels=("pll_div",))["pfd.dat"]
+    cpu = DECK_CPU["model_pfd_probe"]
+    references = pllmeas.crossings(table["time"], table["v(ref)"], vdd / 2)
+    feedback = pllmeas.crossings(table["time"], table["v(fb)"], vdd / 2)
+    if references.size != 1 or feedback.size != 1 or feedback[0] <= references[0]:
+        raise CharacterisationError(f"the detector's first run found no fb edge after its reference edge within "
+                                    f"{DETECTOR_SEARCH * 1e9:g} ns")
+    rise = DETECTOR_PROBE + feedback[0] - references[0]
+
+    for run in range(1, DETECTOR_RUNS + 1):
+        name = f"model_pfd_{run}"
+        stop = rise + 1 / pll_bench.REFERENCE_HZ + 2e-9
+        deck = detector_deck(setting, rise, stop) + control(["run", write])
+        table = run_deck(setting, name, deck, outputs, levels=("pll_div",))["pfd.dat"]
+        cpu += DECK_CPU[name]
+        found = detector_widths(*(table[column] for column in DETECTOR_COLUMNS), vdd)
+        if abs(found["lag_s"]) <= DETECTOR_LAG:
+            break
+        rise += found["lag_s"]
+    else:
+        raise CharacterisationError(f"fb and ref still cross {found['lag_s'] * 1e12:.2f} ps apart at the detector "
+                                    f"after {DETECTOR_RUNS} runs")
+    DECK_CPU["model_pfd"] = cpu
+    DETECTOR_PLACED["rise_s"] = rise
+    edge, _ = pllmeas.rise_time(table["time"], table["v(fb)"], 0.1 * vdd, 0.9 * vdd, stop - 3e-9)
+    setting.figure("detector_fb_rise_ps", edge * 1e12)
+    setting.figure("detector_lag_ps", found["lag_s"] * 1e12)
+    setting.figure("detector_skew_ps", found["skew_s"] * 1e12)
+    setting.figure("detector_runs", run + 1)
+    return {"reset_up_s": found["reset_up_s"], "reset_dn_s": found["reset_dn_s"], "near_window_s": NEAR_WINDOW}
+
+
+# Pump charge under the detector's own edges
+
+# Zero lag and a lag past the balance (9 to 15 ps at tt and ss). Over -10 to +10 ps the charge kept to a line
+# within 3 % of its slope, and a third run costs 35 s.
+CHARGE_LAGS = (0.0, 20e-12)
+# About the last reference edge. At tt CP1's charge 4 ns after the edge was within 0.001 fC of its value at 8 ns.
+CHARGE_WINDOW = (-1e-9, 4e-9)
+CHARGE_QUIET = 9e-9                # span ahead of the window that gives the idle current
+CHARGE_COLUMNS = (*DETECTOR_COLUMNS, "i(vmq1)", "i(vmi)")
+
+
+def pump_charge(time, into_vc, edge):
+    """Net charge into vc over CHARGE_WINDOW about edge, less the idle current ahead of it over the same span."""
+    start, stop = edge + CHARGE_WINDOW[0], edge + CHARGE_WINDOW[1]
+    if time.size < 2 or time[0] > start - CHARGE_QUIET or time[-1] < stop or not np.all(np.isfinite(into_vc)):
+        raise CharacterisationError(f"the pump current does not cover {(start - CHARGE_QUIET) * 1e9:.3g} to "
+                                    f"{stop * 1e9:.3g} ns")
+
+    def area(low, high):
+        inside = (time > low) & (time < high)
+        points = np.concatenate([[low], time[inside], [high]])
+        return float(np.trapezoid(np.interp(points, time, into_vc), points))
+
+    idle = area(start - CHARGE_QUIET, start) / CHARGE_QUIET
+    return area(start, stop) - idle * (stop - start)
+
+
+def charge_skew(lags, charges, icp, reset_up, reset_dn, up_share, dn_share):
+    """The extra pulse width (s) the model needs so that its net charge per comparison balances at the same fb - ref
+    as the pumps' measured charge. Positive widens UP, negative widens DN.
+
+    We match the balance point rather than the charge at zero lag, because the measured charge grows faster with
+    lag than the DC tables' Icp (the figure detector_charge_gain), and the settled offset sits where the charge
+    balances. With a gain of exactly 1 the two agree. The model's own charge at lag L is
+    Icp (up_share (reset_up + L) - dn_share reset_dn) for L >= 0, with DN widened by -L below zero."""
+    lags, charges = np.asarray(lags, float), np.asarray(charges, float)
+    if lags.size < 2 or lags.size != charges.size or np.unique(lags).size != lags.size:
+        raise CharacterisationError(f"the pump charge needs two or more distinct lags, not {lags.size}")
+    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(charges)) and icp > 0 and up_share > 0 and dn_share > 0):
+        raise CharacterisationError("the pump charge, Icp or a pump share is missing or not positive")
+    slope, zero = np.polyfit(lags, charges, 1)
+    if slope <= 0:
+        raise CharacterisationError(f"the pump charge falls as fb lags ({slope * 1e3:.3g} fC/ps)")
+    balance = -zero / slope
+    own = up_share * reset_up - dn_share * reset_dn + (up_share if balance >= 0 else dn_share) * balance
+    extra = -own
+    return {"charge_zero_c": float(zero), "gain": float(slope / (icp * up_share)), "balance_s": float(balance),
+            "charge_skew_s": float(extra / (up_share if extra >= 0 else dn_share))}
+
+
+def detector_charge(setting, hold, reset_up, reset_dn, shares):
+    """One extracted pll_cp driven by the detector with the product's edges at each of CHARGE_LAGS, held at
+    hold = (vc, vx, icp). Returns pfd.charge_skew_s, from CP1's net charge into vc over the second comparison; shares
+    are CP1's UP and DN currents over Icp from the DC tables at that vc."""
+    if "rise_s" not in DETECTOR_PLACED:
+        raise CharacterisationError("the pump charge runs need the detector's zero-lag placement first")
+    vdd, rise = setting.vdd, DETECTOR_PLACED["rise_s"]
+    outputs = {"charge.dat": list(CHARGE_COLUMNS)}
+    write = f"wrdata charge.dat {' '.join(CHARGE_COLUMNS[1:])}"
+    lags, charges, currents, cpu = [], [], [], 0.0
+    for index, lag in enumerate(CHARGE_LAGS):
+        name = f"model_pfd_charge_{index}"
+        stop = rise - lag + 1 / pll_bench.REFERENCE_HZ + CHARGE_WINDOW[1] + 0.5e-9
+        deck = detector_deck(setting, rise - lag, stop, hold) + control(["run", write])
+        table = run_deck(setting, name, deck, outputs, levels=("pll_div",))["charge.dat"]
+        cpu += DECK_CPU[name]
+        found = detector_widths(*(table[column] for column in DETECTOR_COLUMNS), vdd)
+        edge = pllmeas.crossings(table["time"], table["v(ref)"], vdd / 2)[-1]
+        lags.append(found["lag_s"])
+        charges.append(pump_charge(table["time"], -table["i(vmq1)"], edge))
+        start = edge + CHARGE_WINDOW[0]
+        quiet = (table["time"] > start - CHARGE_QUIET) & (table["time"] < start)
+        currents.append(float(np.mean(table["i(vmi)"][quiet])))
+    DECK_CPU["model_pfd_charge"] = cpu
+    icp = float(np.mean(currents))
+    result = charge_skew(lags, charges, icp, reset_up, reset_dn, *shares)
+    for lag, charge in zip(lags, charges):
+        setting.figure(f"detector_charge_{round(lag * 1e12):+d}ps_fc", charge * 1e15)
+    setting.figure("detector_charge_icp_ua", icp * 1e6)
+    setting.figure("detector_charge_gain", result["gain"])
+    setting.figure("detector_balance_ps", result["balance_s"] * 1e12)
+    setting.figure("charge_skew_ps", result["charge_skew_s"] * 1e12)
+    setting.figure("detector_charge_cpu_s", cpu)
+    return result["charge_skew_s"]
 
 
 def divider(setting):
@@ -722,18 +954,20 @@ def characterise(setting, costs):
     vx_hold = next(v for v in np.arange(0.2, 0.9, 0.001) if mr_corner.value(v) >= 45e-6)
     pumps, icp_hold = costs.measure("pumps", pump_tables, setting, vx_hold)
     pumps["leak_vc_a"] = list(np.array(pumps["leak_vc_a"]) + np.interp(pumps["vc_v"], *leak))
-    best = best_bands(setting, tuning, corner_temperature)
-    # Every ratio in its best band, and each band that is no ratio's best at the nearer end of the range. The model
-    # scales any other (ratio, band) from the nearest measured ratio of its band.
-    combinations = set(best.items())
-    for band in set(BANDS) - set(best.values()):
-        combinations.add((12 if band < min(best.values()) else 24, band))
+    # Every ratio in its best band at each temperature, where a cold start's search ends there, and every band at
+    # N = 12 and 24, which the searches of the ramps and the cold starts pass through. The model interpolates any
+    # other pair between the measured ratios of its band.
+    combinations = {pair for temperature in TEMPERATURES for pair in best_bands(setting, tuning, temperature).items()}
+    combinations |= {(ratio, band) for ratio in (12, 24) for band in BANDS}
     bias = costs.measure("bias", bias_tables, setting, combinations, vbn_range, icp_hold, vx_hold)
     data = {
         "format": model_params.FORMAT,
-        "about": (f"loop model parameters from the block schematics at {setting.corner}, written by bench/model_bench.py; "
+        "about": (f"loop model parameters from the block schematics (the pumps from their extracted layout) at "
+                  f"{setting.corner}, written by bench/model_bench.py; "
                   "tuning from rings against vctrl composed with the converter's DC curve; Icp and I_R of the ratios "
-                  "not listed under bias scale from the nearest listed ratio of the band as 1/N and 1/N^2; c2_f is the "
+                  "not listed under bias are interpolated between the listed ratios of the band, Icp by the bias "
+                  "cell's units over N and I_R as 1/N^2; pfd.charge_skew_s comes from one pll_cp driven by the "
+                  "detector at N = 12's lock point; c2_f is the "
                   "filter's own, and filter.converter gives what the converter's input adds to it against vc at the "
                   "corner's temperature"),
         "corner": {"name": setting.corner, "process": setting.process, "vdd_v": setting.vdd, "temperature_c": corner_temperature},
@@ -747,14 +981,26 @@ def characterise(setting, costs):
         "divider": costs.measure("divider", divider, setting),
         "monitor": {"open_edges": 3, "gate_cycles": 32, "done_edges": 2},
     }
+    data["pfd"]["charge_skew_s"] = 0.0
     draft = model_params.Parameters(data)
     points = []
     for ratio in (12, 24):
         point = linear.operating_point(draft, ratio)
         points.append((ratio, point.band, draft.bias_vbn(point.vc, point.band, corner_temperature)))
+        if ratio == DETECTOR_RATIO:
+            data["pfd"]["charge_skew_s"] = costs.measure("detector_charge", lock_point_charge, setting, draft, ratio,
+                                                         point, corner_temperature)
     data["bias"]["ir_pole_hz"], data["bias"]["ir_fast_pole_hz"] = costs.measure("ir_pole", ir_poles, setting, points,
                                                                                 icp_hold, vx_hold)
     return data, summary
+
+
+def lock_point_charge(setting, parameters, ratio, point, temperature):
+    """detector_charge() at a ratio's lock point, with Icp, I_R and the pump shares from the draft parameters."""
+    icp, ir, _ = parameters.bias_terms(point.vc, ratio, point.band, temperature)
+    vx = parameters.mr_voltage(ir, temperature)
+    shares = tuple(parameters.pump(name, point.vc, icp) / icp for name in ("cp1_up", "cp1_dn"))
+    return detector_charge(setting, (point.vc, vx, icp), parameters.reset_up, parameters.reset_dn, shares)
 
 
 def run(setting):
@@ -775,6 +1021,7 @@ def bench(setting):
     model_params.save(data, path)
     parameters = model_params.load(path)
     characterise_cpu = cpu_children() - start_children + cpu_self() - start_self
+    frozen_ok = setting.corner != FROZEN_CORNER or compare_frozen(setting, path)
 
     start_model = cpu_self()
     print("note: model figures from the loop model's linear form, with parameters from the block schematics at this "
@@ -805,6 +1052,7 @@ def bench(setting):
     for ratio in RATIOS:
         setting.figure(f"bandwidth_n{ratio}_mhz", rows[ratio]["bandwidth_hz"] / 1e6)
         setting.figure(f"damping_n{ratio}", rows[ratio]["damping"])
+    temperature_ends(setting, parameters)
     model_cpu = cpu_self() - start_model
 
     # jitter at N = 24 from the noise sources at the model's own lock point
@@ -849,4 +1097,46 @@ def bench(setting):
 
     # temperature ramp, the controller's RTL in Icarus around the model
     import ramp
-    return ramp.report(setting, path)
+    code = ramp.report(setting, path)
+    return code if frozen_ok else 1
+
+
+def temperature_ends(setting, parameters):
+    """The linear form at -40 and 125 C, from the tuning, bias and MR tables at that temperature."""
+    print("note: *_cold_* and *_hot_* figures are the linear form at -40 and 125 C, with tuning, bias and MR "
+          "tables at that temperature and the pumps and the converter's capacitance at the corner's. The spreads "
+          "take every N in the band with most margin at that temperature. The max and min figures also take each "
+          "band that a band search at -40, 27 or 125 C picks and a drift to that temperature keeps")
+    for name, temperature in END_TEMPERATURES.items():
+        rows = linear.loop_figures(parameters, temperature=temperature)
+        held, outside = linear.held_band_figures(parameters, temperature, TEMPERATURES)
+        for line in outside:
+            print(f"note: at {temperature:g} C, {line}")
+        every = list(rows.values()) + held
+        for ratio in (12, 24):
+            setting.figure(f"peaking_{name}_n{ratio}_db", rows[ratio]["peaking_db"])
+            setting.figure(f"band_{name}_n{ratio}", rows[ratio]["point"].band)
+        setting.figure(f"peaking_{name}_max_db", max(row["peaking_db"] for row in every))
+        setting.figure(f"bandwidth_{name}_max_mhz", max(row["bandwidth_hz"] for row in every) / 1e6)
+        setting.figure(f"damping_{name}_min", min(row["damping"] for row in every))
+        setting.figure(f"damping_{name}_max", max(row["damping"] for row in every))
+        setting.figure(f"bandwidth_{name}_spread_pct", linear.spread_pct([row["bandwidth_hz"] for row in rows.values()]))
+        setting.figure(f"damping_{name}_spread_pct", linear.spread_pct([row["damping"] for row in rows.values()]))
+        setting.figure(f"held_bands_{name}", len(held))
+
+
+def compare_frozen(setting, path, frozen=FROZEN_FILE):
+    """Print how far this run's parameters lie from the committed ones. A file that cannot be compared prints no
+    figure, and the bench fails."""
+    try:
+        change, table, skipped = model_params.largest_change(model_params.read(frozen), model_params.read(path))
+    except model_params.ParameterError as error:
+        print(f"model_bench: the parameters cannot be compared with the committed {frozen.name}: {error}",
+              file=sys.stderr)
+        return False
+    print(f"note: params_change_pct compares every numeric table of {path.name} with the committed "
+          f"{frozen.name}, each as its largest difference over its own full scale; text fields are skipped "
+          f"({', '.join(skipped)})")
+    print(f"note: the largest change is in {table}" if table else "note: no table has changed")
+    setting.figure("params_change_pct", change)
+    return True

@@ -253,8 +253,8 @@ def vco_phase_noise_dbc(sources_list, offset_hz):
 def ring_loads(band):
     """Buffer inputs, the bias cell's tail copies on vbn and the wires of pll_core."""
     return [
-        "xinp 0 outp 0 0 sg13_lv_nmos w=1u l=0.13u",
-        "xinn 0 outn 0 0 sg13_lv_nmos w=1u l=0.13u",
+        "xinp 0 outp 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
+        "xinn 0 outn 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
         "xwp outp 0 cparasitic c=3f",
         "xwn outn 0 cparasitic c=3f",
         "xwctrl vctrl 0 cparasitic c=9f",

@@ -3,6 +3,7 @@
 (start N)."""
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -257,8 +258,7 @@ def tuning_deck(setting, band, levels, name, snapshot=False, vctrls=None, estima
             f"xr{index} vcs{index} vc{index} 0 rppd w=1u l=2u",
             f"xvv{index} vc{index} vctrl{index} en vdd 0 pll_vv",
             f"xvco{index} vctrl{index} {b1} {b0} en outp{index} outn{index} vbn{index} vdd 0 pll_vco",
-            f"xinp{index} 0 outp{index} 0 0 sg13_lv_nmos w=1u l=0.13u",
-            f"xinn{index} 0 outn{index} 0 0 sg13_lv_nmos w=1u l=0.13u",
+            *buffer_inputs(str(index), f"outp{index}", f"outn{index}"),
             f"xwp{index} outp{index} 0 cparasitic c=3f",
             f"xwn{index} outn{index} 0 cparasitic c=3f",
         ]
@@ -314,17 +314,51 @@ def expected_frequency(setting, band, vc, measured, scale=None):
     return planned * (scale or 1.0)
 
 
-def tuning(setting, band, levels, near=False, known=(), scale=None):
+BUFFER_INPUT_DEVICES = ("Xrb", "Xmb", "Xmt", "Xm1", "Xm2", "Xm3", "Xm4", "Xm5", "Xm6", "Xm7", "Xm8", "Xm9", "Xm10",
+                        "Xm11", "Xm12")
+
+
+def buffer_inputs(suffix, inp, inn, vdd="vdd", cell=ROOT / "spice/pll_obuf.spice"):
+    """pll_obuf's bias, input pair and mirrors, copied from the cell with the buffer enabled, as the load the ring's
+    last stage drives. A plain gate in their place loads the ring by its whole channel, where the pair's gates sit
+    on the tail and see about two thirds of it, and the fitted ring then missed the transistor ring by 0.15 %."""
+    try:
+        text = cell.read_text()
+    except OSError as error:
+        raise BenchError(f"the output buffer's cell can't be read: {error}") from None
+    body = re.search(r"^\.subckt pll_obuf (.*?)^\.ends pll_obuf", text, re.M | re.S)
+    if not body:
+        raise BenchError(f"{cell} holds no pll_obuf subcircuit")
+    pins = {"inp": inp, "inn": inn, "vdd": vdd, "vss": "0", "rtop": vdd}
+    lines, found = [], set()
+    for line in body.group(1).splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0] not in BUFFER_INPUT_DEVICES:
+            continue
+        model = next((index for index, field in enumerate(fields) if field == "rhigh" or field.startswith("sg13_")), None)
+        if model is None:
+            raise BenchError(f"pll_obuf's {fields[0]} names no model this copy knows")
+        nodes = model - 1
+        nets = [pins.get(net, f"{net}_{suffix}") for net in fields[1:1 + nodes]]
+        lines.append(" ".join([f"{fields[0]}_{suffix}", *nets, *fields[1 + nodes:]]))
+        found.add(fields[0])
+    if found != set(BUFFER_INPUT_DEVICES):
+        raise BenchError(f"pll_obuf lacks {', '.join(sorted(set(BUFFER_INPUT_DEVICES) - found))}")
+    return lines
+
+
+def tuning(setting, band, levels, near=False, known=(), scale=None, label="tuning"):
     """Frequency and mean vbn at each vc level of one band, from the ring's differential output: (vc, f, vbn).
 
     With near, each point also gives the ring's node voltages at its last rising output crossing, so a loop run can
     start the ring already oscillating. Points of the band already measured (known), or another band's measured
-    share of the plan (scale), set the first level's run as narrowly as the later ones.
+    share of the plan (scale), set the first level's run as narrowly as the later ones. The runs are named from
+    label.
     """
     vctrls = converter_levels(setting, levels)
     curve, measured = [], list(known)
     for index, (vc, vctrl) in enumerate(zip(levels, vctrls)):
-        name = f"tuning{band}_{index}" + ("_near" if near else "")
+        name = f"{label}{band}_{index}" + ("_near" if near else "")
         expected = expected_frequency(setting, band, vc, measured, scale)
         try:
             span = FIRST_SPAN if not measured and scale is None else EXPECTED_SPAN
@@ -384,7 +418,120 @@ def vco_bench(setting):
         setting.figure(f"band{band}_slope_min_ghz_per_v", smallest / 1e9)
     for name, value in pllmeas.range_figures(edges, RATIOS, REFERENCE_HZ).items():
         setting.figure(name, value)
+    taps = search_taps(setting.vdd)
+    at_low_tap = {band: [point[:2] for point in tuning(setting, band, [taps[0]], known=curve, label="tap")]
+                  for band, curve in sorted(curves.items())}
+    for name, value in search_figures(curves, taps, RATIOS, REFERENCE_HZ, at_low_tap).items():
+        setting.figure(name, value)
     setting.figure("vco_cpu_s", ngspice_cpu() - before)
+
+
+# Band search as the controller runs it
+
+# pll_lf's low and high preset taps, as shares of VDD
+SEARCH_TAP_SHARES = (0.27, 0.69)
+# pll_fmon counts clk/2 over 32 reference cycles in a 10-bit ripple counter, so 16 N at lock
+MONITOR_GATE_CYCLES = 32
+MONITOR_BITS = 10
+
+
+def search_taps(vdd):
+    return tuple(round(share * vdd, 4) for share in SEARCH_TAP_SHARES)
+
+
+def monitor_counts(frequency, reference=REFERENCE_HZ):
+    """pll_fmon's two readings of a steady clock: the whole clk/2 cycles in its gate, or one more, as the gate's
+    phase falls, each wrapped by its counter."""
+    whole = math.floor(0.5 * frequency * MONITOR_GATE_CYCLES / reference)
+    return tuple(count % (1 << MONITOR_BITS) for count in (whole, whole + 1))
+
+
+def frequency_at(curve, vc):
+    """Frequency at vc on a measured curve [(vc, f), ...], from a parabola through the three points nearest vc, so
+    a measured point is read as it is. A vc outside the measured points is refused."""
+    points = sorted(curve)
+    if len(points) < 3 or not all(math.isfinite(value) for point in points for value in point):
+        raise pllmeas.MeasureError("a curve needs three or more finite points")
+    vcs, freqs = np.array(points).T
+    if np.any(np.diff(vcs) <= 0):
+        raise pllmeas.MeasureError("two tuning points share one vc")
+    if not vcs[0] <= vc <= vcs[-1]:
+        raise pllmeas.MeasureError(f"vc = {vc:.3f} V lies outside the measured {vcs[0]:.3f} to {vcs[-1]:.3f} V")
+    nearest = np.sort(np.argsort(np.abs(vcs - vc), kind="stable")[:3])
+    frequency = 0.0
+    for index in nearest:
+        others = [other for other in nearest if other != index]
+        frequency += freqs[index] * np.prod([(vc - vcs[other]) / (vcs[index] - vcs[other]) for other in others])
+    return float(frequency)
+
+
+def search_pick(counts, ratio):
+    """The band that pll_bandcal picks from one reading of the monitor's counts {band: (low tap, high tap)}, or None.
+
+    This is pll_bandcal's rule: the bands are closed from 0 to 3, a band holds the target 16 N when its low count
+    lies strictly below it and its high count strictly above, its margin is the smaller of the two distances in
+    counts, and a later band wins only with a strictly larger margin, so the lower band keeps a tie. With no band
+    holding the target the search ends with cal_fail."""
+    target = 16 * ratio
+    best, best_margin = None, 0
+    for band in sorted(counts):
+        low, high = counts[band]
+        if low < target < high:
+            margin = min(target - low, high - target)
+            if best is None or margin > best_margin:
+                best, best_margin = band, margin
+    return best
+
+
+def search_picks(readings, ratio):
+    """Every pick that the search can make when each count {band: ((low, low + 1), (high, high + 1))} may read
+    either way. Two bands within a count of a tie can go either way in the product."""
+    bands = sorted(readings)
+    picks = set()
+    for choice in itertools.product((0, 1), repeat=2 * len(bands)):
+        counts = {band: (readings[band][0][choice[2 * index]], readings[band][1][choice[2 * index + 1]])
+                  for index, band in enumerate(bands)}
+        picks.add(search_pick(counts, ratio))
+    return picks
+
+
+def search_figures(curves, taps, ratios, reference, extra=None):
+    """The band search's view of the tuning curves {band: [(vc, f), ...]}: each band's frequency at the two taps,
+    the band picked for each N with the lower readings (-1 where the search fails), the least margin over N and over
+    every pick the readings allow of the target inside the picked band's tap frequencies, and whether every such pick
+    equals the best band at the window's ends. Points measured at the taps (extra, {band: [(vc, f), ...]}) join
+    their band's curve.
+
+    The low tap needs its own ring run, because the curve bends near the window's bottom. Against rings run at both
+    taps by hand (this bench's tuning runs on the schematics at tt, ss and ff), the parabola through the window's
+    levels read up to 0.31 % off at the low tap and a chord 0.68 %, both at ff. At the high tap the parabola read
+    within 0.03 %."""
+    edges = pllmeas.band_edges(curves)
+    merged = {band: sorted(curve + list((extra or {}).get(band, []))) for band, curve in curves.items()}
+    pllmeas.band_edges(merged)
+    low_tap, high_tap = taps
+    at_taps = {band: (frequency_at(curve, low_tap), frequency_at(curve, high_tap)) for band, curve in merged.items()}
+    readings = {band: tuple(monitor_counts(f, reference) for f in pair) for band, pair in at_taps.items()}
+    lower = {band: (low[0], high[0]) for band, (low, high) in readings.items()}
+    figures, margins, agrees = {}, [], True
+    for band, (low, high) in sorted(at_taps.items()):
+        figures[f"band{band}_tap_low_mhz"] = low / 1e6
+        figures[f"band{band}_tap_high_mhz"] = high / 1e6
+    for ratio in ratios:
+        target = ratio * reference
+        picks = search_picks(readings, ratio)
+        if None in picks:
+            # The search can fail here, so the figure may read no better than zero
+            best = max(min(target - low, high - target) for low, high in at_taps.values())
+            margins.append(min(0.0, best / target))
+        else:
+            margins.append(min(min(target - at_taps[band][0], at_taps[band][1] - target) for band in picks) / target)
+        picked = search_pick(lower, ratio)
+        figures[f"band_taps_n{ratio}"] = -1 if picked is None else picked
+        agrees &= picks == {pllmeas.band_margin(edges, target)[0]}
+    figures["margin_taps_pct"] = 100 * min(margins)
+    figures["pick_agrees"] = int(agrees)
+    return figures
 
 
 # Closed loop
@@ -470,8 +617,8 @@ def settled_point(setting, band, vc, ring, expected):
     """One converter and ring at vc, loaded like the buffer's input and started from ring's node voltages, run until
     its frequency has settled: (vc, f, mean vbn, node voltages at its last rising output crossing).
 
-    The buffer itself, with its wires and loads as in pll_core, moved the ring by 0.01 % at 600 MHz and tt, and
-    costs more than the ring, so two gates stand in for it."""
+    The whole buffer, with its wires and loads as in pll_core, costs more than the ring, so its bias, input pair
+    and mirrors stand in for it."""
     vdd = setting.vdd
     b1, b0 = ("high" if bit else "low" for bit in bits(band, 2))
     step = 1 / (STEPS_PER_CYCLE * 1.1 * expected)
@@ -482,7 +629,7 @@ def settled_point(setting, band, vc, ring, expected):
              ".option method=trap", f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vhigh high 0 {vdd}", "vlow low 0 0",
              f"vc vcs 0 {vc:.4f}", "xr vcs vc 0 rppd w=1u l=2u", "xvv vc vctrl en vdd 0 pll_vv",
              f"xvco vctrl {b1} {b0} en outp outn vbn vdd 0 pll_vco",
-             "xinp 0 outp 0 0 sg13_lv_nmos w=1u l=0.13u", "xinn 0 outn 0 0 sg13_lv_nmos w=1u l=0.13u",
+             *buffer_inputs("0", "outp", "outn"),
              "xwp outp 0 cparasitic c=3f", "xwn outn 0 cparasitic c=3f", "xwv vctrl 0 cparasitic c=9f",
              "xwb vbn 0 cparasitic c=12f",
              ".ic " + " ".join(start), f".tran {step:.3g} {FIT_RUN:.3g} 0 {step:.3g}", ".control", ONE_THREAD, "set wr_singlescale",
@@ -608,7 +755,7 @@ bvbn vbn vss v=pwl(v(vctrl), {vbn})
 xgates vctrl vdd cap_cmim w={side:.1f}u l={side:.1f}u
 xc2 vctrl vdd cap_cmim w=10u l=20u
 .ends pll_vco
-.subckt pll_obuf inp inn out_en clk_out clk_loc vdd vss
+.subckt pll_obuf inp inn out_en en clk_out clk_loc vdd vss
 bphase clk_loc vss v=v(inp)-v(inn)
 bout clk_out vss v=0
 .ends pll_obuf
@@ -789,7 +936,7 @@ def selftest_deck(setting, ratio, band, vc, ring):
         "xstart mon_start startsrc drive 0 sg13g2_inv_1",
         "xvv vc vctrl en vdd 0 pll_vv",
         f"xvco vctrl {b1} {b0} en outp outn vbn vdd 0 pll_vco",
-        "xobuf outp outn out_en clk_out clk_loc vdd 0 pll_obuf",
+        "xobuf outp outn out_en en clk_out clk_loc vdd 0 pll_obuf",
         "xmon clk_loc ref mon_start mon_rst c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done vdd 0 pll_fmon",
         "* loads: the fabric, the prescaler (divide-by-2, its output on the counter's wire) and the controller",
         "xload clk_out 0 cap_cmim w=25.8u l=25.8u",
@@ -1350,7 +1497,8 @@ def detector_control(vdd, first, edges, source):
     """ngspice control lines that run to a quarter period ahead of the rising reference edge at first (edge -1,
     the one ahead of LOCKING's), then step from one rising reference edge to the next and emulate pll_lockdet's
     count and the sequencer's ir_fast rule on v(near) read at each crossing of v(ref), as the controller's first
-    synchroniser flop samples it, for up to edges edges. Where the rule drops ir_fast, the pulse of source (a kit
+    synchroniser flop samples it, for up to edges edges, counting only samples from compared cycles as pllmeas's
+    LockDetector does. Where the rule drops ir_fast, the pulse of source (a kit
     inverter's input) is set to rise LOCKING_DELAY after that edge, and the run goes on to its end. Each sample and
     the edge at which ir_fast falls are echoed for the bench to check."""
     half = f"{vdd / 2:.4g}"
@@ -1366,7 +1514,8 @@ def detector_control(vdd, first, edges, source):
         "let crosstime = time[last-1] + crossshare * (time[last] - time[last-1])",
         "let nearlevel = v(near)[last-1] + crossshare * (v(near)[last] - v(near)[last-1])",
         "let settledcount = hitcount",
-        "if refedge > 0", "if nearseen > 0.5", "let hitcount = hitcount + 1", "else", "let hitcount = 0", "end", "end",
+        "if refedge > 0", "if nearseen > 0.5", f"if refedge > {pllmeas.COMPARED_EDGE - 0.5}",
+        "let hitcount = hitcount + 1", "else", "let hitcount = 0", "end", "else", "let hitcount = 0", "end", "end",
         "let nearseen = nearmeta",
         f"if nearlevel > {half}", "let nearmeta = 1", "else", "let nearmeta = 0", "end",
         'echo "near_sample $&refedge $&nearmeta"',

@@ -39,16 +39,20 @@ Xifast ir_fast ir_fast_n vdd vss sg13g2_inv_1
 Xdut vbn ratio4 ratio3 ratio2 ratio1 ratio0 band1 band0 ir_fast icp ir en vddb vss pll_bias
 
 * icp into the pump itself, idle with up and dn low, and vc held at the middle of the control window
+* through about 200 ohm, which moves vc by 3 mV at 15 uA
 vmicp icp icp_load 0
 Xcp up upb dn dnb vc vx icp_load cp_en vdd vss pll_cp
 vhold vc_hold 0 {(0.30 + vdd - 0.35) / 2}
-Xrc vc_hold vc vss rppd w=1u l=3.5u
-vpump_lo pump_lo_n 0 {vdd}
-vpump_hi pump_hi_n 0 0
-Xiup up pump_lo_n vdd vss sg13g2_inv_1
-Xidn dn pump_lo_n vdd vss sg13g2_inv_1
-Xiupb upb pump_hi_n vdd vss sg13g2_inv_1
-Xidnb dnb pump_hi_n vdd vss sg13g2_inv_1
+Xrc vc_hold vc_meter vss rppd w=2u l=1.4u
+vmvc vc_meter vc 0
+vup up_n 0 {vdd}
+vupb upb_n 0 0
+vdn dn_n 0 {vdd}
+vdnb dnb_n 0 0
+Xiup up up_n vdd vss sg13g2_inv_1
+Xidn dn dn_n vdd vss sg13g2_inv_1
+Xiupb upb upb_n vdd vss sg13g2_inv_1
+Xidnb dnb dnb_n vdd vss sg13g2_inv_1
 Xicpen cp_en ben_n vdd vss sg13g2_inv_1
 
 * ir into a copy of the filter's MR and its wire strip, which also takes CP2's idle output
@@ -72,16 +76,24 @@ let fref = 25e6
 
 * Vectors made here stay in the constant plot, so they outlive each analysis.
 let vctrl_band0 = 0
+let vctrl_n12_band1 = 0
 let vctrl_from = 0
 let vctrl_n24 = 0
 let ir_pole_hz = 0
 let ir_bypassed = 0
+let icp_largest = 0
+let cases_found = 0
+let pump_case = -1
+let pump_vctrl = 0
+let pump_icp_ua = 0
+let pump_vtop = 0
 let t_step = 20e-9
 let t_release = 420e-9
 let t_stop = 450e-9
 
 * one pass per case: ratio and band bits, then a bounded secant search on vctrl
-let cases = 3
+* Cases 3 and 4 (N = 24 in bands 2 and 1) only look for the largest Icp that the loop can use.
+let cases = 5
 let case = 0
 while case < cases
   if case = 0
@@ -109,15 +121,29 @@ while case < cases
     alterparam ratio1_n = $&vsup
     alterparam ratio0_n = $&vsup
   end
+  if case = 3
+    alterparam band0_n = $&vsup
+  end
+  if case = 4
+    alterparam band1_n = $&vsup
+    alterparam band0_n = 0
+  end
   let target = nratio * fref
 
   let vnext = 0.5
+  if case = 1
+    let vnext = vctrl_n12_band1 - 0.05
+  end
   let vlast = 0
   let flast = 0
   let have_last = 0
+  let have_fast = 0
+  let have_slow = 0
+  let v_fast = 0
+  let v_slow = 0
   let step = 0
   let done = 0
-  while step < 7
+  while step < 12
     let vsim = vnext
     alterparam vctrl_set = $&vnext
     reset
@@ -139,39 +165,62 @@ while case < cases
     if count > 2.5
       let fnow = (count - 1) / (last - first)
     end
+    let f_trace = fnow / 1e6
+    echo "search case $&case step $&step: vctrl $&vsim V, $&f_trace MHz"
     if abs(fnow / target - 1) < 0.003
       let done = 1
       break
     end
 
-    * secant step, at most 50 mV, or a plain step when there is no usable last point
-    if fnow = 0
-      let vnew = vnext - 0.05
-      let have_last = 0
+    * bracket the target: a fast point below it in vctrl, a slow or stopped one above
+    if fnow > target
+      let have_fast = 1
+      let v_fast = vnext
     else
-      if have_last = 0
-        let vnew = vnext - 0.04
-        if fnow > target
-          let vnew = vnext + 0.04
-        end
-      else
-        let vnew = vnext + 0.02
-        if fnow > target
-          let vnew = vnext - 0.02
-        end
+      let have_slow = 1
+      let v_slow = vnext
+    end
+
+    * Secant step from the last running point. Without a bracket it moves at most 80 mV, or 50 mV down from a
+    * stopped ring. Once bracketed, a secant point outside the bracket, or no secant at all, halves it instead.
+    let secant_ok = 0
+    let vnew = vnext
+    if fnow > 0
+      if have_last = 1
         if abs(fnow - flast) > 1e6
+          let secant_ok = 1
           let vnew = vnext + (target - fnow) * (vnext - vlast) / (fnow - flast)
         end
       end
+    end
+    if have_fast * have_slow = 0
+      if secant_ok = 0
+        let vnew = vnext - 0.05
+        if fnow > target
+          let vnew = vnext + 0.04
+        end
+        if fnow > 0
+          if fnow < target
+            let vnew = vnext - 0.04
+          end
+        end
+      end
+      if vnew > vnext + 0.08
+        let vnew = vnext + 0.08
+      end
+      if vnew < vnext - 0.08
+        let vnew = vnext - 0.08
+      end
+    else
+      let inside = secant_ok * (vnew gt v_fast) * (vnew lt v_slow)
+      if inside = 0
+        let vnew = (v_fast + v_slow) / 2
+      end
+    end
+    if fnow > 0
       let have_last = 1
       let vlast = vnext
       let flast = fnow
-    end
-    if vnew > vnext + 0.05
-      let vnew = vnext + 0.05
-    end
-    if vnew < vnext - 0.05
-      let vnew = vnext - 0.05
     end
     let vnext = vnew
     let step = step + 1
@@ -186,6 +235,13 @@ while case < cases
   let ir_ua = ir_avg * 1e6
   let supply_ua = -supply_avg * 1e6
   let f_mhz = fnow / 1e6
+  let usable = done * (icp_ua gt icp_largest)
+  if usable = 1
+    let icp_largest = icp_ua
+    let pump_case = case
+    let pump_vctrl = vsim
+  end
+  let cases_found = cases_found + done
   if case = 0
     echo "f_n12_mhz = $&f_mhz"
     echo "vctrl_n12 = $&vsim"
@@ -195,6 +251,7 @@ while case < cases
     echo "vx_n12 = $&vx_avg"
     echo "supply_n12_ua = $&supply_ua"
     echo "search_n12_ok = $&done"
+    let vctrl_n12_band1 = vsim
   end
   if case = 1
     echo "f_n12_band0_mhz = $&f_mhz"
@@ -216,8 +273,25 @@ while case < cases
     echo "search_n24_ok = $&done"
     let vctrl_n24 = vsim
   end
+  if case = 3
+    echo "f_n24_band2_mhz = $&f_mhz"
+    echo "vctrl_n24_band2 = $&vsim"
+    echo "icp_n24_band2_ua = $&icp_ua"
+    echo "search_n24_band2_ok = $&done"
+  end
+  if case = 4
+    echo "f_n24_band1_mhz = $&f_mhz"
+    echo "vctrl_n24_band1 = $&vsim"
+    echo "icp_n24_band1_ua = $&icp_ua"
+    echo "search_n24_band1_ok = $&done"
+  end
   let case = case + 1
 end
+
+* back to N = 24 in band 3, where the pole runs below are taken
+alterparam band1_n = 0
+alterparam band0_n = 0
+alterparam vctrl_set = $&vctrl_n24
 
 * I_R low-pass, from vbn to the ir output at N = 24
 reset
@@ -336,6 +410,89 @@ let ir_leak_pct = (i(vmir) / ir_bypassed - 1) * 100
 let gate_leak_uv = (v(xdut.resistor_gate) - v(xdut.filtered_gate)) * 1e6
 echo "ir_leak_pct = $&ir_leak_pct"
 echo "gate_leak_uv = $&gate_leak_uv"
+
+* CP1 fed by the bias cell itself, at the case with the largest Icp that found its frequency
+* The kit resistor of the pump's own testbench gives 22 to 26 uA at the hot corners, above anything the
+* bias cell delivers there, so the pump's span and mismatch at the loop's own Icp are read here.
+echo "pump_cases_found = $&cases_found"
+if pump_case < 0
+  echo "pump_case = -1"
+else
+  alterparam step_time = 1
+  alterparam release_time = 1
+  alterparam vctrl_set = $&pump_vctrl
+  if pump_case < 2
+    alterparam band1_n = $&vsup
+    alterparam band0_n = 0
+    if pump_case = 1
+      alterparam band0_n = $&vsup
+    end
+    alterparam ratio4_n = $&vsup
+    alterparam ratio3_n = 0
+    alterparam ratio2_n = 0
+    alterparam ratio1_n = $&vsup
+    alterparam ratio0_n = $&vsup
+  else
+    alterparam band1_n = 0
+    alterparam band0_n = 0
+    if pump_case = 3
+      alterparam band0_n = $&vsup
+    end
+    if pump_case = 4
+      alterparam band1_n = $&vsup
+    end
+    alterparam ratio4_n = 0
+    alterparam ratio3_n = 0
+    alterparam ratio2_n = $&vsup
+    alterparam ratio1_n = $&vsup
+    alterparam ratio0_n = $&vsup
+  end
+  let pump_vtop = vsup - 0.35
+  reset
+  alter vup dc=0
+  alter vupb dc=$&vsup
+  op
+  let pump_icp_ua = -i(vmvc) * 1e6
+  dc vhold 0.30 $&pump_vtop 0.01
+  let iup = -i(vmvc)
+  set up_plot = $curplot
+  alter vup dc=$&vsup
+  alter vupb dc=0
+  alter vdn dc=0
+  alter vdnb dc=$&vsup
+  dc vhold 0.30 $&pump_vtop 0.01
+  alter vdn dc=$&vsup
+  alter vdnb dc=0
+  echo "pump_case = $&pump_case"
+  echo "pump_icp_ua = $&pump_icp_ua"
+
+  * A sweep that stopped early leaves a short vector or none, and then no figure is printed.
+  let points = (pump_vtop - 0.30) / 0.01
+  let up_points = length({$up_plot}.iup)
+  let dn_points = length(i(vmvc))
+  if up_points < points
+    echo "pump_sweep_ok = 0"
+  else
+    if dn_points < points
+      echo "pump_sweep_ok = 0"
+    else
+      let iup = {$up_plot}.iup
+      let idn = i(vmvc)
+      let avg = mean(iup)
+      let up_span = (vecmax(iup) - vecmin(iup)) / avg * 100
+      let dn_span = (vecmax(idn) - vecmin(idn)) / avg * 100
+      let mism = vecmax(abs(iup - idn)) / avg * 100
+      let vc_low = v(vc)[0]
+      let vc_high = v(vc)[dn_points - 1]
+      echo "pump_sweep_ok = 1"
+      echo "pump_vc_from = $&vc_low"
+      echo "pump_vc_to = $&vc_high"
+      echo "pump_up_span_pct = $&up_span"
+      echo "pump_dn_span_pct = $&dn_span"
+      echo "pump_mismatch_pct = $&mism"
+    end
+  end
+end
 
 * back to N = 24 in band 3 for the power-down
 alterparam band1_n = 0

@@ -36,6 +36,16 @@ Xir0 rp0 r0n vdd vss sg13g2_inv_1
 Xlf2 vc2 vx2 ir2 rp1 rp0 vdd vss pll_lf
 vc2 vc2 0 0.6
 
+* third filter for the end of the band search: high tap, then the middle tap for the 32 cycles
+* before LOCKING, then released with nothing on vc
+.param t_mid=100n t_release=1.38u
+vq1 q1n 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
+vq0 q0n 0 pwl(0 0 {t_mid} 0 {t_mid+100p} {vdd})
+Xq1 qp1 q1n vdd vss sg13g2_inv_1
+Xq0 qp0 q0n vdd vss sg13g2_inv_1
+Xrir3 vdd ir3 vss rppd w=1u l=61u
+Xlf3 vc3 vx3 ir3 qp1 qp0 vdd vss pll_lf
+
 .option method=trap
 
 .control
@@ -157,6 +167,30 @@ foreach start 0 1 2 3 4
   end
 end
 echo "preset_settle_ns = $worst"
+
+* release after the middle tap
+* vx must sit on MR's own bias when the preset goes, or it carries vc with it through C1 as it settles
+* after the release. The settled values are the mean of the run's last 200 ns, 2.4 us after the release.
+reset
+tran 1n 3.8u 0 1n
+let t_before = 1.36e-6
+let t_at = 1.38e-6
+meas tran vx_held avg v(vx3) from=$&t_before to=$&t_at
+meas tran vc_held avg v(vc3) from=$&t_before to=$&t_at
+meas tran vx_free avg v(vx3) from=3.6u to=3.8u
+meas tran vc_free avg v(vc3) from=3.6u to=3.8u
+let vx_step = (vx_free - vx_held) * 1e3
+let vc_step = (vc_free - vc_held) * 1e3
+let in_mid = (time gt 100e-9) * (time lt t_at)
+let vx_away = (abs(v(vx3) - vx_held) gt 2e-3) * in_mid
+let vc_away = (abs(v(vc3) - vc_held) gt 2e-3) * in_mid
+let vx_mid_settle = (vecmax(time * vx_away) - 100e-9) * 1e9
+let vc_mid_settle = (vecmax(time * vc_away) - 100e-9) * 1e9
+echo "vx_mid_settle_ns = $&vx_mid_settle"
+echo "vc_mid_settle_ns = $&vc_mid_settle"
+echo "vx_release_v = $&vx_held"
+echo "vx_release_step_mv = $&vx_step"
+echo "vc_release_step_mv = $&vc_step"
 .endc
 
 .end

@@ -494,6 +494,7 @@ def slope_at(table, point):
 LOCK_CYCLES = 64
 SETTLED_CYCLES = 16
 MISS_CYCLES = 4
+COMPARED_EDGE = 4
 
 
 def levels_at(time, signal, instants, threshold):
@@ -513,7 +514,9 @@ class LockDetector:
     ahead of LOCKING's (edge -1; LOCKING is entered at edge 0).
 
     Each edge takes near as the synchroniser's first flop samples it there, and the count sees that sample two edges
-    later. The count runs from edge 1, because the sequencer raises its run flag at edge 0. ir_fast falls at the
+    later. The count runs from edge 1, because the sequencer raises its run flag at edge 0, but a sample counts as a
+    comparison only from edge COMPARED_EDGE on, because the PFD holds near high while it is reset up to LOCKING's
+    edge and pll_lockdet's compared-cycle pipe lines up with the synchroniser. ir_fast falls at the
     first edge from 0 on that finds the count at SETTLED_CYCLES or more (or lock), and stays low after it. Lock rises
     on the LOCK_CYCLES-th high sample in a row, LOCKED follows one edge later, and MISS_CYCLES low samples in a row
     drop lock and, one edge later, LOCKED. LOCKING's own time-outs (1024 cycles, 256 on a relock) are not modelled.
@@ -537,7 +540,7 @@ class LockDetector:
         was_locked = self.lock
 
         if self.edge >= 1 and not self.lock:
-            if not self.seen:
+            if not self.seen or self.edge < COMPARED_EDGE:
                 self.hits = 0
             elif self.hits == LOCK_CYCLES - 1:
                 self.lock = True
@@ -546,7 +549,7 @@ class LockDetector:
             else:
                 self.hits += 1
         elif self.edge >= 1:
-            if self.seen:
+            if self.seen and self.edge >= COMPARED_EDGE:
                 self.misses = 0
             elif self.misses == MISS_CYCLES - 1:
                 self.lock, self.hits, self.misses = False, 0, 0

@@ -5,6 +5,7 @@ import json
 import os
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
@@ -42,6 +43,23 @@ class Temperature:
         return self.start + (self.stop - self.start) * share
 
 
+class RetimedLoop(loop.Loop):
+    """The loop model with pfd_rst moved at the falling reference edge, where the controller retimes it, so an fb
+    edge in the first half of the cycle that releases the detector finds it still held."""
+
+    def cycle(self, controls, reference=True, length=None):
+        whole = self.period if length is None else length
+        half = self.period / 2
+        held = self.controls.pfd_rst
+        if controls.pfd_rst == held:
+            return super().cycle(controls, reference, length)
+        if whole <= half:
+            return super().cycle(replace(controls, pfd_rst=held), reference, length)
+        first = super().cycle(replace(controls, pfd_rst=held), reference, half)
+        second = super().cycle(controls, False, whole - half)
+        return replace(second, start=first.start, fb_edges=first.fb_edges + second.fb_edges)
+
+
 class Bench:
     """The reference period by period: read the controller's pins, run the model over the period, drive its pins."""
 
@@ -68,8 +86,7 @@ class Bench:
         if levels != self.levels:
             self.levels = levels
 
-            # pfd_rst is retimed on the falling edge; the model holds a control for a whole period, so it takes
-            # the value that the detector will see over the second half
+            # pfd_rst is retimed on the falling edge; RetimedLoop applies it there
             self.last_controls = loop.Controls(
                 ratio=levels & 31, band=levels >> 5 & 3, preset=levels >> 7 & 3, en=levels >> 9 & 1,
                 cp_en=levels >> 10 & 1, out_en=levels >> 11 & 1, div_rst=levels >> 12 & 1, pfd_rst=levels >> 13 & 1,
@@ -102,7 +119,7 @@ class Bench:
         await Timer(edge + SAMPLE_PS - now, unit="ps")
         self.now_ps = edge + SAMPLE_PS
         controls = self.read()
-        self.model = loop.Loop(self.parameters, controls, vc=0.0, temperature=self.temperature, start=edge * 1e-12)
+        self.model = RetimedLoop(self.parameters, controls, vc=0.0, temperature=self.temperature, start=edge * 1e-12)
 
     async def step(self, write=None):
         """One reference period from just after its edge. write = (addr, data) is presented for the next edge."""

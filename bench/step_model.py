@@ -5,7 +5,8 @@ import re
 import numpy as np
 
 import pllmeas
-from model_bench import converter_capacitance_lines, converter_capacitances, cpu_children, logic_nets
+from model_bench import (CharacterisationError, converter_capacitance_lines, converter_capacitances, cpu_children,
+                         detector_charge, logic_nets)
 from pll_bench import ONE_THREAD
 from model import params as model_params
 
@@ -170,7 +171,7 @@ def block_tables(setting, run, ratio, band, vc, vbn, vbn_range):
             "filter": lf, "converter": converter,
             "ir_pole_hz": pllmeas.corner_frequency(gain["frequency"], gain["ir_gain"]),
             "ir_fast_pole_hz": pllmeas.corner_frequency(fast_gain["frequency"], fast_gain["ir_fast_gain"]),
-            "vx_v": at["v(vx)"], "cpu": cpu}
+            "vx_v": at["v(vx)"], "hold": (vc, at["v(vx)"], at["i(vmi)"]), "cpu": cpu}
 
 
 def parameters(setting, temperature, ratio, band, points, blocks, pfd):
@@ -201,7 +202,8 @@ def parameters(setting, temperature, ratio, band, points, blocks, pfd):
         "about": (f"loop model parameters for N = {ratio} in band {band} at {setting.corner}, from the loop bench's own "
                   "runs: tuning from its fitted table, bias, pumps and filter from one DC and AC deck, the converter's "
                   "input capacitance about the lock point from an AC deck with the ring on vctrl, the reset pulse "
-                  "from the model bench's detector run; one temperature and one band measured, repeated where the format asks for "
+                  "from the model bench's detector run and charge_skew_s from one pll_cp under that detector at the "
+                  "lock point; one temperature and one band measured, repeated where the format asks for "
                   "more; preset and clamp are params.ideal()'s and unused with the preset off"),
         "corner": {"name": setting.corner, "process": setting.process, "vdd_v": setting.vdd, "temperature_c": temperature},
         "reference_hz": 25e6,
@@ -216,10 +218,19 @@ def parameters(setting, temperature, ratio, band, points, blocks, pfd):
         "pumps": pumps,
         "filter": lf | {"mr_a": twice(lf["mr_a"]), "preset": ideal["filter"]["preset"],
                         "clamp": ideal["filter"]["clamp"], "converter": blocks["converter"]},
-        "pfd": pfd,
+        "pfd": pfd | {"charge_skew_s": 0.0},
         "divider": {"delay_s": 0.0, "first_edge_clocks": FIRST_EDGE_CLOCKS},
         "monitor": ideal["monitor"],
     }
+
+    # pump charge under the detector's edges at the lock point
+    draft = model_params.Parameters(data)
+    vc, _, icp = blocks["hold"]
+    shares = tuple(draft.pump(name, vc, icp) / icp for name in ("cp1_up", "cp1_dn"))
+    try:
+        data["pfd"]["charge_skew_s"] = detector_charge(setting, blocks["hold"], draft.reset_up, draft.reset_dn, shares)
+    except CharacterisationError as error:
+        raise pllmeas.MeasureError(f"the pump charge under the detector: {error}") from None
     return data
 
 

@@ -46,15 +46,17 @@ First review
      - serious
      - When the reference stops, ``near`` never updates, so ``locked`` stays high while vc falls.
      - ``pll_refmon``, clocked by fb, drops lock and the pumps' enable after four fb edges with no reference edge.
-     - ``rtl/pll_refmon.sv``, clocked by fb, and ``rtl/pll_seq.sv``. The logic bench's case (reference stopped
-       and restarted at random phase) is pending (``review_dr4``).
+     - ``rtl/pll_refmon.sv``, clocked by fb, and ``rtl/pll_seq.sv``. Logic bench case ``ref_lost_locked``: the
+       reference stopped in LOCKED and restarted at four random phases; the watch trips on the 7th fb edge, C1's
+       charge holds within 1 mV, ref_lost is set and the loop relocks in 118 to 129 cycles without CAL.
    * - DR-5
      - serious
      - Counting started as the preset switched, so band edges read 40 to 90 counts inward.
      - The controller waits 32 reference cycles after every preset, band change and BIAS. The preset source
        impedance is at most 2 kOhm.
      - ``bench/pll_lf.sp`` (bench ``lf``): vc settles within 2 mV in 240, 370 and 153 ns at tt, ss and ff,
-       against the 1280 ns wait. The logic bench's cold start is pending.
+       against the 1280 ns wait. Logic bench case ``cold_starts`` (N = 12, 13, 23 and 24) runs the waits through
+       the RTL and checks the band of most margin.
    * - DR-6
      - serious
      - A VCO at -92 dBc/Hz at 1 MHz alone used most of the 15 ps jitter budget.
@@ -75,7 +77,8 @@ First review
      - The gate is out_en and LOCKED together, retimed on the VCO clock, and the ring stops only after the gate
        has closed.
      - ``bench/pll_obuf.sp`` (bench ``obuf``): disable and enable at 600 MHz, shortest pulse 0.83 ns at tt, ss
-       and ff. The logic check that the gate is closed outside LOCKED is pending.
+       and ff, and no pulse while the gate is closed during the ring's start. Logic bench case ``ratio_change``:
+       clk_out through a change from N = 24 to 13, shortest high time 832.7 ps, half of its 1665.4 ps period.
    * - DR-9
      - moderate
      - At 1.14 V a 2.0x band left the worst target 18 % of margin, and the overlap row could not see it.
@@ -158,9 +161,10 @@ A second reading of the plan found five more cases. Each was checked against the
        LOCKING from an unfinished CAL in a band that cannot reach 300 MHz.
      - Outside LOCKED, ``pll_refmon`` trips only after eight fb edges, and a loss during CAL restarts CAL.
        The rule is in the controller's description in the README.
-     - ``rtl/pll_refmon.sv`` (eight fb edges outside LOCKED) and ``rtl/pll_seq.sv`` (CAL restarts). The logic
-       bench's case is pending (``review_refmon_cal``). The top band reaches about 1.4 GHz at ff (``vco`` bench),
-       so the case is real.
+     - ``rtl/pll_refmon.sv`` (eight fb edges outside LOCKED) and ``rtl/pll_seq.sv`` (CAL restarts). The top band
+       reaches about 1.4 GHz at ff (``vco`` bench), so the case is real. Logic bench case ``ref_lost_cal``: band 3
+       scaled to 1.37 GHz at the high tap (fb 114 MHz at N = 12) gives no trip with the reference running, and a
+       loss during CAL trips on the 11th fb edge and restarts CAL from band 0.
    * - R2-3
      - serious
      - No transistor run used an odd ratio, so a divider that misses its one divide-by-3 cycle at the slow corner
@@ -175,15 +179,16 @@ A second reading of the plan found five more cases. Each was checked against the
      - A negative static phase error passed its row at any size, because the row has only a maximum and the
        mean offset could cancel the mismatch term.
      - Static phase error is the magnitude of the mean offset plus the largest magnitude of the mismatch terms.
-     - ``bench/pllmeas.py`` ``static_phase_error`` and its tests, with offsets of both signs. The printed row waits
-       for the pump bench's mismatch term (pending).
+     - ``bench/pllmeas.py`` ``static_phase_error`` and its tests, with offsets of both signs; rows static_phase_300
+       and static_phase_600 with the pump mismatch terms.
    * - R2-5
      - serious
      - A pump that fails in the field stops the loop from locking, and the self-test, which starts only in lock,
        never reports it.
      - ``bist_start`` is accepted whenever the PLL is enabled, and if lock is not reached within 512 reference
        cycles the test sets ``lock_fault`` and ``bist_done``.
-     - ``rtl/pll_bist.sv``. The logic bench's case is pending (``review_bist_nolock``).
+     - ``rtl/pll_bist.sv``. Logic bench case ``bist_no_lock``: with ``near`` stuck low the test ends with
+       lock_fault and bist_done after exactly 512 LOCKING cycles.
 
 Review of the first loop
 ------------------------
@@ -289,18 +294,20 @@ Review of the plan for the model, the layout and the flow
      - serious
      - The controller, its logic bench, the model, the repairs and two faults were too much for one piece of work.
      - The logic bench and the logic fault move to the flow's part; the reset test and the ramp stay with the model.
-     - bench ``logic`` (reset test, lint, latches).
+     - bench ``logic`` (reset test, lint, latches, and the cases, row logic_bench); fault ``lock_count_short``.
    * - PR-4
      - serious
      - The crossings came after the corners were closed and the pumps drawn, so a crossing failure would force a
        redraw.
      - The crossings open the layout's part, before anything is drawn.
-     - pending (``crossings``).
+     - ``make crossings`` (the README's crossings table); the misses are pending (``crossing_vv_gain``,
+       ``crossing_cp_hot``).
    * - PR-5
      - moderate
      - The logic bench's committed parameter set would go stale after the pumps are drawn or the preset changes.
      - The tt model bench compares fresh parameters with the committed set, within 5 %.
-     - pending with the logic bench.
+     - row model_params_file (bench ``model`` at tt, ``params_change_pct`` against
+       ``tests/cases/model_parameters_tt.json``, made by ``model/freeze_params.py``).
 
 Review of the changed blocks and the model
 ------------------------------------------
@@ -341,8 +348,9 @@ found in the detector, the controller's sequences or the prescaler.
      - serious
      - Peaking and bandwidth at the temperature ends, which no row judges: 3.1 dB at N = 12 at ss and -40 C,
        2.0 dB at tt and -40 C, and 2.9 MHz at ff and 125 C.
-     - open
-     - pending (``review_cr4``); the model's linear figures at the temperature ends are not printed by the bench.
+     - open. Remeasured on the current cells (B-6 below): peaking 2.08 dB at tt and -40 C and 2.88 dB at ss and
+       -40 C, bandwidth 2.66 MHz at ff and 125 C, and the bandwidth and damping spreads over 20 % at several ends.
+     - pending (``review_cr4``); bench ``model`` now prints the linear form at -40 and 125 C of each corner.
    * - CR-5
      - moderate
      - The converter's gain ratio exceeds 1.3 at ff with 1.14 V (1.40, 1.36 and 1.49 at the three temperatures).
@@ -359,18 +367,23 @@ found in the detector, the controller's sequences or the prescaler.
    * - CR-7
      - minor
      - With band_override the loop closed while I_R's 4 us filter was still settling after a cold start.
-     - The settle state lasts 400 reference cycles (16 us) with band_override.
-     - ``rtl/pll_seq.sv``; the README's controller description.
+     - The settle state lasted 400 reference cycles (16 us) with band_override. Since DR-20's bypass settles I_R
+       within about 200 ns through CAL, the settle is back to 32 cycles.
+     - ``rtl/pll_seq.sv``; logic bench case ``override`` (a 32-cycle settle, lock 4.32 us after LOCKING in band 2).
    * - CR-8
      - minor
      - For a ratio and band pair that the model bench does not measure, the model scales Icp as 1/N from a
        measured pair, while the bias cell's legs follow the ratio's bits.
-     - open
-     - pending (``model_unmeasured_pairs``).
+     - The model bench measures every ratio in its best band at -40, 27 and 125 C and every band at N = 12 and 24,
+       and the rule for the other pairs follows the cell's legs for Icp and interpolates I_R N^2 in N. The old rule
+       was up to 74 % off in I_R at ff, the new one is within 3.7 % in Icp and 9.9 % in I_R (bias decks of all 52
+       pairs at tt, ss and ff, by hand).
+     - bench ``model``; ``tests/test_model_params.py``.
    * - CR-9
      - minor
      - The ring and converter draw 6.1 to 6.4 mW at 600 MHz against the 6 mW that the power budget of the plan gives the VCO.
-       The total of 30 mW is met with wide margin.
+       The total of 30 mW is met with wide margin. With the buffer's larger input pair (B-7) it is 6.56 mW at tt in
+       band 2 (ring deck, by hand).
      - open
      - pending (``vco_power_line``); row power.
 
@@ -379,7 +392,7 @@ Review of the model, the controller and the drawn pumps as built
 ----------------------------------------------------------------
 
 The loop as it stood after the pumps were drawn was reviewed from its netlists, benches and RTL, with short block
-runs at tt, ss and ff. DR-22 and DR-23 belong to the logic bench, not built yet, and stay pending.
+runs at tt, ss and ff. DR-22 and DR-23 were mended in the RTL once the logic bench could show them.
 
 .. list-table::
    :header-rows: 1
@@ -429,17 +442,136 @@ runs at tt, ss and ff. DR-22 and DR-23 belong to the logic bench, not built yet,
    * - DR-22
      - moderate
      - ``pll_pfd`` holds ``near`` high while its reset is held, so after a loss of reference 13 of the 64 cycles
-       that assert lock are counted with no comparison.
-     - open
-     - pending (``review_dr22``), with the logic bench.
+       that assert lock are counted with no comparison. In the logic bench, lock came after 49 compared cycles.
+     - ``pll_lockdet`` takes the sequencer's PFD hold (``pfd_hold``) through a three-flop pipe lined up with its
+       ``near`` synchroniser. Only a compared cycle with ``near`` high counts toward lock and ``settled``, and any
+       other cycle restarts the count, or counts as a miss in lock. The start run's emulated lock detector follows
+       the same rule.
+     - logic bench cases ``ref_lost_in_phase`` (the reference restored on fb's phase, so ``near`` is high from the
+       first comparison: lock after exactly 64 compared cycles) and ``cold_starts``, ``ratio_change``,
+       ``ref_lost_locked``, ``lock_loss`` and ``override``, each of which checks the 64 compared cycles and the
+       bypass after 16; ``tests/test_start_run.py``.
    * - DR-23
      - serious
      - ``pll_bist`` waits 512 cycles for LOCKED from the start, so a self-test started with the enabling write or
-       just after a ratio write ends with lock_fault on a healthy PLL.
-     - open
-     - pending (``review_dr23``), with the logic bench.
+       just after a ratio write ends with lock_fault on a healthy PLL (STATUS 0x28 in both logic bench cases before
+       the fix).
+     - Only cycles in LOCKING count toward the 512, and a band search that ends in cal_fail ends the test with
+       bist_done and a new sticky flag, cal_fault, in register TEST (address 6, bit 0, cleared by writing 1 and when
+       a test starts).
+     - logic bench cases ``bist_cold`` (bist_start in the enabling write and right after a ratio write, both
+       passing, the first 833 cycles from the write), ``bist_no_lock`` (lock_fault after exactly 512 LOCKING
+       cycles) and ``bist_cal_fail`` (cal_fault, cleared by writing 1).
 
 Smaller points of the same review: the pfd deck's pump loads now match ``pll_cp`` (12 um of PMOS gate on up and upb,
 6 um of NMOS on dn and dnb); the spur row now takes the larger of the transistor run's sideband and the settled
 ripple with the largest mismatch term's kick through CP2 added (``spur_kick_dbc``); band_margin is taken at the
-window's ends while the band search ranks bands at the preset taps, which is not changed.
+window's ends while the band search ranks bands at the preset taps, so the vco bench now also reads the margin at
+the taps for the band the search picks (row band_margin_search, at least 10 %).
+
+Found while building the logic bench, the flow and the duty bench
+-----------------------------------------------------------------
+
+These came up while the controller's logic bench, its flow and the duty bench were built and run, and while the
+open block items were worked off. Figures are from runs by hand on the schematics (the pumps extracted where a bench
+holds them) or from the loop model, as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B-4
+     - moderate
+     - The cocotb harness handed the loop model each control for a whole reference period, so a release of
+       pfd_rst took effect at the rising edge, half a period before the controller's falling-edge release. An fb
+       edge early in that cycle fired a DN pulse of about 20 ns, and with the reference restored in phase it pulled
+       vc from 0.663 to 0.391 V.
+     - ``ramp_tb.RetimedLoop`` applies pfd_rst at the falling edge, in the model bench and the logic bench alike.
+       The logic bench's cold starts moved from 3.32, 4.40, 4.32 and 4.44 us to 4.08, 4.04, 3.64 and 4.44 us from
+       LOCKING to lock (N = 12, 13, 23, 24).
+     - logic bench cases ``ref_lost_in_phase`` and ``cold_starts``; rows locking_time_300 and locking_time_600
+       (bench ``model``).
+   * - B-5
+     - moderate
+     - After a loss of reference in LOCKED the detector sees fb edges with no reference edge, so DN stays on for
+       the 7 fb edges (about 280 ns at N = 24) that the watch needs to trip. vc falls from 0.663 V to about
+       0.30 V before the pumps stop (loop model at tt).
+     - Not changed. C1's charge is held once the watch trips, and the relock from there takes 118 to 129 cycles
+       without CAL, inside the relock's 256.
+     - logic bench case ``ref_lost_locked`` (vc 0.304 to 0.308 V at the trip, four restart phases).
+   * - B-6
+     - serious
+     - The loop's linear form at -40 and 125 C of each corner, in the best band at each temperature (model bench,
+       by hand): peaking 2.08 dB at tt and -40 C (N = 15) and 2.88 dB at ss and -40 C (N = 16), bandwidth 2.66 MHz
+       at ff and 125 C, bandwidth spread 21.0 and 28.2 % at tt and -40 and 125 C, 73.9 % at ss and -40 C and
+       21.2 % at ff and 125 C, damping spread 39.2 % at ss and -40 C. MR's resistance follows its mobility (2.13,
+       2.67 and 3.70 kOhm at -40, 27 and 125 C, tt, N = 12), and at ss and -40 C the converter's gain dip (CR-1)
+       lowers Kvco in mid-window.
+     - open. Holding MR at its 27 C table in the model alone gives 1.58 dB at tt cold, 2.22 dB at ss cold and
+       1.86 MHz at ff hot, so MR's temperature is most of it but not all. No cell has been changed.
+     - pending (``review_cr4``); bench ``model`` prints the figures; ``tests/test_model_temperature_ends.py``.
+   * - B-7
+     - serious
+     - The duty bench's 30 mismatch samples (tt, each at -40, 27 and 125 C) read 46.00 to 52.92 %, three under
+       the 47 % of row duty_cycle. Of the worst sample's 3.45 % shift, about 1.8 % came from the buffer's input
+       pair (1 by 0.13 um) and 1.5 % from the minimum-length mirrors and inverters after it.
+     - The buffer is redrawn for matching: tail 8 times the reference (about 330 uA), input pair 4/0.26 um in two
+       fingers, PMOS mirrors 16/0.26 um and NMOS mirrors 8/0.26 um in four fingers, first inverters' NMOS 1.5 um to
+       centre the duty. The ring's dummy loads and the benches' stand-ins for the buffer's inputs follow. The
+       samples now read 48.48 to 51.39 %, at 2.48 mW against 1.88 and 586.7 ps of delay against 512.8.
+       band_margin at ss falls from 16.35 to 11.94 %.
+     - bench ``duty`` (row duty_cycle); bench ``obuf`` (duty 49.88 % at tt, 12.4 fF input); bench ``vco`` at ss
+       (band_margin, band_margin_search).
+   * - B-8
+     - moderate
+     - ``pll_obuf`` had no power-down and drew about 0.4 mW of bias with the ring stopped. With the tail off, o1
+       and o2 float and the inverters behind them drew 420 uA at tt.
+     - A pin ``en``, tied to ``pll_core``'s own: a 16 um PMOS in series with the reference resistor cuts the bias
+       and nbias is pulled low, two 0.3 um devices hold o1 low and o2 high, and both synchroniser flops are cleared
+       through their slave nodes, so clk_out, clk_loc and the gate are low.
+     - bench ``obuf``: 0.061, 0.282 and 0.042 uA with en low at tt, ss and ff, the clear in 59 to 116 ps, no pulse
+       on clk_out while the gate is closed during the ring's start, shortest pulse 0.83 ns after out_en opens it.
+   * - B-9
+     - moderate
+     - With en low the pump leaks 206 nA into vc through the DN switch at ff, 1.14 V and 125 C (schematic), so vc
+       drifts while the reference is lost.
+     - A fix of four minimum devices at the switches brings CP1 to 9.4 nA and CP2 to 24.9 nA (schematic). It is
+       not applied, because the pumps are drawn and would need their layout, LVS and extraction again.
+     - open (``crossing_cp_hot``).
+   * - B-10
+     - moderate
+     - The filter clamped vx to a 0.40 VDD tap while any preset was on. The tap misses MR's own bias by up to
+       60 mV at ss and ff, so releasing the preset at LOCKING stepped vc by 0.91, 28.5 and 33.3 mV at tt, ss and ff.
+     - The clamp acts only on the search codes 01 and 11. On code 10 (BIAS and CAL's 32-cycle settle) vx settles
+       on MR itself, and the release step is 0.24, 1.03 and 0.36 mV. The model at ss then gives 3.48 and 5.12 us
+       from LOCKING to lock.
+     - bench ``lf``; rows locking_time_300 and locking_time_600 (bench ``model``).
+   * - B-11
+     - minor
+     - The gate current of the I_R filter's MOS capacitor flowed through the filter's 530 kOhm, so with the filter
+       in I_R was 1.07 % low at tt and 2.64 % low at ff, 1.26 V and 125 C, and drifted by that much after the
+       bypass opened.
+     - The capacitor is a 6.8 pF cap_cmim (67.2 um square) and the off switch Xfoff is 0.3 by 2 um. I_R is now
+       0.018 % low at tt and 0.129 % low at ff, 1.26 V and 125 C.
+     - bench ``bias`` (``ir_leak_pct``).
+   * - B-12
+     - minor
+     - In the controller's flow the power ring's via stacks sat 0.2 um from pins on the die's edge with the
+       platform's 17.5 um core margin, and one Metal3 spacing violation survived 16 iterations of the detailed
+       router. The flow's final report also gives only the worst slack over both corners.
+     - A 25 um core margin, and the bench times each corner again with OpenSTA on the final database and
+       parasitics, one corner loaded at a time, and checks the worse against the flow's own figure.
+     - bench ``flow`` (rows flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: 0
+       violations and 5.186, 0.275, 6.261 and 0.117 ns by hand); ``tests/test_flow_reports.py``.
+
+The bias deck's own vctrl search now keeps a bracket and finds every case at tt, ss, ff and at ff, 1.26 V and
+125 C, where it used to end 2 % off. The bias deck also sweeps CP1 at the bias cell's largest Icp and reads mismatch
+1.13, 1.78 and 1.90 % and DN span 0.70, 1.21 and 1.41 % at tt, at ff with 1.14 V and 125 C, and at ss MOS with bcs
+passives. The div bench sets a tighter charge tolerance on odd-N runs with large steps, so the prescaler's race is
+no longer crossed in one step (hold margins 112.2, 165.4 and 81.4 ps at tt, ss and ff). The bypass's response has
+more than one pole, and a two-pole fit moves the LOCKING-to-lock times by at most 0.04 us.

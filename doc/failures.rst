@@ -607,3 +607,177 @@ lands on the reference edge it waited for and ends ngspice with an error otherwi
 vc at the end of the search to be the unloaded high tap, but with the preset on the filter's clamp ties vx to the
 ladder, and I_R lifts the tap by 39 mV at ff, so the band 3 ring and the bias cell's operating point are now run
 until their vc agree within 2 mV.
+
+Output buffer's power-down first cuts
+-------------------------------------
+
+The buffer's first power-down switched only its bias. With the reference and the tail off, o1 and o2 float and the
+output inverters drew 420 uA at tt with en low; two 0.3 um devices now hold o1 low and o2 high (0.06 uA at tt,
+0.28 uA at ss). The first series switch in the bias resistor's branch (8 um) lowered the 50 uA reference by 1.4 %
+at tt; at 16 um it is 0.7 % (operating point at tt, ss and ff). In the obuf deck, the first check of clk_out with
+the gate closed started at t = 0 and caught the flops' forced-set state before en cleared them; it now starts at
+1 ns, and the deck prints the time the clear takes (59 to 116 ps). An early measure that read the ports under the
+instance's name failed, and the lines that used it kept stale values; the deck now reads the ports by their full
+names and fails the figure when a measure fails.
+
+Detector released half a period early in the model
+--------------------------------------------------
+
+The controller retimes pfd_rst on the falling reference edge, but the cocotb harness handed the model each control
+for a whole reference period, so a release took effect at the rising edge. An fb edge in the first half of that
+cycle then fired a DN pulse of about 20 ns; in the logic bench's case with the reference restored in phase it
+pulled vc from 0.663 V to 0.391 V. The model now holds pfd_rst over the first half of the cycle in which it falls,
+in the model bench and the logic bench alike. The logic bench's cold starts moved from 3.32, 4.40, 4.32 and 4.44 us
+to 4.08, 4.04, 3.64 and 4.44 us from LOCKING to lock (N = 12, 13, 23, 24).
+
+Lock counted from cycles with no comparison
+-------------------------------------------
+
+The PFD holds near high while its reset is held, and after a loss of reference the lock detector ran through the
+warm-up with the detector reset, so lock came after 49 compared cycles in the logic bench's case against the 64 it
+must see. pll_lockdet now takes the sequencer's PFD hold through a three-flop pipe lined up with its near
+synchroniser, and only samples from compared cycles count toward lock, toward the settled flag and as misses. The
+start run's emulated lock detector and its ngspice control lines follow the same rule (the bypass drops three
+edges later, at edge 20 from LOCKING).
+
+Self-test ended with lock_fault on a healthy loop
+-------------------------------------------------
+
+pll_bist counted its 512-cycle wait from bist_start, so a start with the enabling write, or just after a ratio
+write, met a cold start of about 715 cycles and ended with lock_fault (STATUS 0x28 in both logic bench cases before
+the fix). Only cycles spent in LOCKING count now, and a CAL failure ends the test with its own flag, cal_fault
+(register TEST, address 6, bit 0).
+
+Model's scaling of unmeasured bias pairs
+----------------------------------------
+
+The model took Icp and I_R of a (ratio, band) pair the model bench had not measured from the nearest measured ratio
+of the band, as 1/N and 1/N^2. The ratio's bits switch legs of their own and I_R·N^2 moves about 25 % over N, so the
+rule was up to 29.8 % off in Icp and 61.8 % in I_R at tt (N = 12, band 3, the band search's last band), and 74.4 % in
+I_R at ff (bias decks of all 52 pairs at tt, ss and ff, by hand). The model bench now measures every ratio in its
+best band at -40, 27 and 125 C and every band at N = 12 and 24, so its own figures use no unmeasured pair, and the
+rule for the rest follows the cell's legs (Icp) and interpolates I_R·N^2 in N (within 3.7 % and 9.9 %).
+
+Loop limits missed at the temperature ends
+------------------------------------------
+
+With the loop's linear form at -40 and 125 C of each process corner (model bench, new figures), peaking reads
+2.88 dB at ss and -40 C and the bandwidth 2.66 MHz at ff and 125 C, and the bandwidth spread over N exceeds 20 %
+at both ends of tt. MR's resistance follows its mobility (2.13 kOhm at -40 C against 3.70 kOhm at 125 C, tt,
+N = 12), so damping and bandwidth move with temperature, and at ss and -40 C the converter's gain dip lowers Kvco to
+0.24 to 0.38 GHz/V in mid-window. Holding MR at its 27 C table in the model alone brings tt cold to 1.58 dB but
+leaves ss cold at 2.22 dB. Not mended; it is listed in the pending list.
+
+Controller's flow: a violation at the die edge and slow pin access
+------------------------------------------------------------------
+
+With the platform's 17.5 um core margin, the power ring's via stacks sat 0.2 um from pins on the die's edge, and
+one Metal3 spacing violation between ref_clk and VDD survived 16 iterations of the detailed router, which cost
+about three minutes. A 25 um core margin removed it. Pin access then took about 40 s in both global and detailed
+routing; one site of padding in detailed placement halved it and cut the router's CPU from 340 to 248 s. The first
+constraints left the asynchronous inputs without input delays, so check_setup listed the first flops of the near
+and done synchronisers as unconstrained; they now have a 0 ns input delay beside their false paths. The flow's
+final report gives only the worst slack over both corners, so the bench times each corner again on the final
+database and checks the worse of the two against the flow's own figure.
+
+Band search's margin read between tuning points
+-----------------------------------------------
+
+The first cut of the vco bench's search-side margin read the ring's frequency at the low tap on a straight line
+between the tuning levels, and printed 13.79 % at ff against 14.37 % from a ring run at the tap itself: the tuning
+curve bends near the bottom of the window (a straight line read up to 0.68 % high at ff, a parabola 0.31 %). Each
+band now gets its own ring run at the low tap, and the high tap is read from a parabola through the three nearest
+levels (within 0.03 % of a run there at tt, ss and ff).
+
+Duty cycle under mismatch
+-------------------------
+
+The duty bench's 30 samples (tt, each at -40, 27 and 125 C) read 46.00 % at worst (sample 13, 125 C), with three
+samples below the stretch row's 47 %. Switching mismatch off in parts of a copy of the netlist put about 0.2 % of
+sample 13's 3.45 % shift on the ring and converter, 1.8 % on the buffer's input pair (1 um by 0.13 um) and 1.5 % on
+the mirrors and inverters after it, all at minimum length. The first version of the bench also let the
+operating point leave the synchroniser's first flop holding a one, so the gate opened at t = 0; both flops now
+start cleared and the gate opens through them.
+
+The buffer was then redrawn for matching, one attempt a 30-sample run of the duty bench. Attempt A (input pair 4 um
+by 0.26 um, mirrors at L = 0.26 um, same current) put every sample within 47.62 to 50.85 % but moved the mean to
+49.3 %, and the mirrors then dominated (-1.50 points of sample 24 at 125 C against -0.55 from the pair). Attempt C2
+(mirrors at L = 0.39 and 0.5 um) cut the buffer's static offset from 9.5 to 6.7 mV but widened the duty spread
+(sigma 0.80 to 0.97 %), because the larger mirror gates slow the mirror poles and flatten the current's slope at
+the crossing. Attempt E1 (twice the current, mirrors twice as wide at L = 0.26 um, pair 8 um by 0.26 um) had the
+least spread but put 23 fF on each ring node, and band_margin fell to 9.57 % at ss. The buffer kept is E1 with the
+pair at 4 um by 0.26 um and the first inverters' NMOS at 1.5 um, which centres the duty: 48.48 to 51.39 % over the
+30 samples, at 0.6 mW more than before (2.48 mW at tt). It costs the ring 12 fF a node, and band_margin at ss fell
+from 16.35 to 11.94 %. Two smaller pairs were tried with the same mirrors: 2 um by 0.26 um kept band_margin at
+14.32 % at ss but let the duty fall to 47.23 %, and the first pair (1 um by 0.13 um) read 45.77 to 52.85 % with four
+samples outside, so the pair's own mismatch matters as much as the mirrors'. The ring's dummy loads and the benches' stand-ins for the
+buffer's inputs follow the new pair. Switching mismatch off one device with the kit's switch also moved the random
+draw of every device after it, so the first split of sample 13's shift between the pair and the mirrors may be off;
+the later splits used a copy of the model file in which the switch only scales the draw.
+
+Divider race crossed in one step
+--------------------------------
+
+The div bench steps 25 times a clock (123 ps at 325 MHz), and the prescaler's TSPC nodes hold a few fC, under
+ngspice's default charge tolerance, so the solver crossed f2's race in one step: at ff and 325 MHz it read a hold
+margin of 31.6 ps where 200 steps a clock read 81.6 to 83.5 ps. Odd-N runs whose largest step exceeds 40 ps now set
+chgtol to 1e-15 (81.4 to 83.5 ps at 25 steps a clock, 23 CPU s for the two runs against 42 s at 200 steps), and the
+bench prints each race's margin and the step in which it was crossed, and fails if a race was crossed in a step of
+half its margin or more.
+
+Bias deck's search at ff, 1.26 V, 125 C
+---------------------------------------
+
+The bias deck's own vctrl search started at 0.5 V and stepped at most 50 mV for seven runs, so at ff, 1.26 V and
+125 C, where the targets lie near 0.79 V, it ended 2 % off the frequency (search_ok = 0) at N = 12 in band 1 and
+N = 24 in band 3. It now keeps a bracket, takes secant steps of up to 80 mV, bisects once bracketed, and allows 12
+runs; it finds every case at tt, ss, ff and that crossing.
+
+Monitor's crossings stopped by the wall-clock limit
+---------------------------------------------------
+
+The first run of the monitor's deck at ss and -40 C was stopped by the 30-minute wall-clock limit after 1240 CPU
+seconds on a loaded machine. With three times the patience the four crossings ran (1166 to 1369 CPU s each) and
+counted 384, 192 and 96 with the gate at 1279.88 to 1279.98 ns.
+
+Preset released off MR's own operating point
+--------------------------------------------
+
+The filter's clamp held vx at a fixed 0.40 of VDD while a preset was on, but MR's own vx at the loop's I_R moves
+the other way with process (0.479 V at tt, 0.524 V at ss, 0.438 V at ff), so at release vc stepped by 28.5 mV at ss
+and -33.3 mV at ff (lf deck). No single place on the ladder suits both corners (ss would need 0.46 of VDD and ff
+0.35). The clamp now acts only on the search's codes 01 and 11; on code 10, the 32-cycle settle before LOCKING, vx
+settles on MR itself, and the step is 0.24, 1.03 and 0.36 mV at tt, ss and ff.
+
+I_R low by the filter capacitor's gate current
+-----------------------------------------------
+
+The I_R filter's MOS capacitor carried 2.22 nA of gate current at tt and 19.6 nA at ff, 1.26 V, 125 C through the
+filter's 530 kOhm, and its minimum-length off switch another 5.5 nA there, so I_R read 1.07 % and 2.64 % low with the
+filter in. Half the resistor with twice the gate area changed nothing, because the drop is R times a gate current
+that grows with area. The capacitor is now a 6.8 pF cap_cmim of 67.2 um square (about 4500 um^2 against 600 um^2 of
+gate) with the same pole, and the switch is 0.3 um by 2 um: -0.018 % at tt and -0.129 % at ff, 1.26 V, 125 C.
+
+Ring fitted on a plain gate for the buffer's input
+--------------------------------------------------
+
+The tuning runs loaded the ring's last stage with a plain gate of the buffer's input device size, tied to ground,
+which sees the whole channel where the pair's gates sit on the tail and see about two thirds of it. With the
+buffer's first pair (1 um by 0.13 um) the fitted ring missed the transistor ring by 0.02 %; with the redrawn pair
+(4 um by 0.26 um) by 0.15 % at N = 12, and the ten transistor cycles then showed a correction of the wrong sign in
+one cycle at tt and at ss (loop_n12 by hand). The loop benches' tuning runs (and the vco bench's) now copy the
+buffer's bias, pair and mirrors from its cell. The model bench's rings took the same copy first, and its band 0
+ring at -40 C and tt then jumped between a 0.89 ns period and an aliased 17.8 ns one from deck to deck and never
+settled, so they keep the plain gates and run about 0.15 % slower than the loop's fitted ring.
+
+Detector measured on edges and loads unlike the product's
+---------------------------------------------------------
+
+The model took the detector's reset widths from a deck with kit inverters on ref and fb and small capacitors on UP
+and DN. With the product's own edges (fb from the divider's output stage) and the extracted pump's switch gates as
+load, UP came out 10.2 ps wider than DN at tt, and the model's settled offset moved further from the settling
+run's, from -6.4 to -12.2 ps against +9.0 ps at N = 12. The widths times the pumps' DC currents miss how the pumps
+respond to the detector's own output edges: a deck with the detector driving one extracted pll_cp balances CP1's
+charge at fb - ref = +12.7 ps (tt) and +15.3 ps (ss), and the charge rises 1.23 to 1.43 times faster than Icp per
+ps of lag. The model now carries that charge as an equivalent width (pfd.charge_skew_s, -20.7 ps at tt and
+-30.8 ps at ss at N = 12), measured at each loop bench's own lock point.

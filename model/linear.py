@@ -215,16 +215,35 @@ def damping(point):
     return float(-(first + second).real / (2 * natural)), natural
 
 
-def loop_figures(parameters, ratios=RATIOS):
-    """Per ratio: the operating point, peaking, bandwidth, damping and natural frequency of the closed loop."""
-    rows = {}
+def point_figures(point):
+    peaking, bandwidth = peaking_and_bandwidth(point)
+    zeta, natural = damping(point)
+    return {"point": point, "peaking_db": peaking, "bandwidth_hz": bandwidth, "damping": zeta,
+            "natural_hz": natural / (2 * math.pi)}
+
+
+def loop_figures(parameters, ratios=RATIOS, temperature=None):
+    """Per ratio: the operating point, peaking, bandwidth, damping and natural frequency of the closed loop, in the
+    band with most margin at the temperature (the corner's unless given)."""
+    return {ratio: point_figures(operating_point(parameters, ratio, temperature=temperature)) for ratio in ratios}
+
+
+def held_band_figures(parameters, temperature, start_temperatures, ratios=RATIOS):
+    """The loop at one temperature in each band that a band search at another temperature picks and a drift to this
+    one keeps: [row], each row as loop_figures gives it. A band whose tuning table cannot reach N x fref at this
+    temperature gives no row but a line in the second list."""
+    rows, outside = [], []
     for ratio in ratios:
-        point = operating_point(parameters, ratio)
-        peaking, bandwidth = peaking_and_bandwidth(point)
-        zeta, natural = damping(point)
-        rows[ratio] = {"point": point, "peaking_db": peaking, "bandwidth_hz": bandwidth, "damping": zeta,
-                       "natural_hz": natural / (2 * math.pi)}
-    return rows
+        own = operating_point(parameters, ratio, temperature=temperature).band
+        bands = {operating_point(parameters, ratio, temperature=start).band for start in start_temperatures} - {own}
+        for band in sorted(bands):
+            try:
+                point = operating_point(parameters, ratio, band=band, temperature=temperature)
+            except ParameterError as error:
+                outside.append(f"N = {ratio} in band {band}: {error}")
+                continue
+            rows.append(point_figures(point))
+    return rows, outside
 
 
 def spread_pct(values):

@@ -15,6 +15,8 @@ LINEARISE_V = 5e-3
 # half the table lookups, and it moves the fb edges of a 2 ns step response by under 0.2 ps.
 REUSE_V = 5e-4
 REUSE_C = 1e-3
+# preset codes on which pll_lf ties vx to its clamp tap (the band search's 01 and 11)
+CLAMP_CODES = (1, 3)
 HALVINGS = 30
 NEWTON_STEPS = 20
 
@@ -329,6 +331,8 @@ class Loop:
         self.held_pfd = bool(self.controls.pfd_rst)
         self._carried = None
         self._last_blocks = None
+        # (time, theta) after every step while a list is set here, for benches that need the ring's own edges
+        self.phase_log = None
 
     # Blocks at the present state
 
@@ -367,6 +371,7 @@ class Loop:
         if c.preset:
             tap, resistance = p.preset[c.preset]
             kc, gc = kc + tap / resistance, gc - 1 / resistance
+        if c.preset in CLAMP_CODES:
             clamp, clamp_resistance = p.clamp
             kx, gx = kx + clamp / clamp_resistance, gx - 1 / clamp_resistance
 
@@ -416,9 +421,13 @@ class Loop:
                 self.state[3] = self.target
                 self.time += crossing
                 self._carried = flow
+                if self.phase_log is not None:
+                    self.phase_log.append((self.time, self.state[3]))
                 return self.time
             self.state = after
             self.time += dt
+            if self.phase_log is not None:
+                self.phase_log.append((self.time, self.state[3]))
         self.time = stop
         return None
 
@@ -449,9 +458,12 @@ class Loop:
         if which == "dn" and not self.dn:
             self.dn, self.dn_since = True, when
             self.wide_checks.append(("dn", when, when + self.p.near_window))
+        # The pumps' charge under the detector's own edges, beyond the DC tables, goes on as an extra width: a
+        # positive charge_skew holds UP longer, a negative one DN.
         if self.up and self.dn:
-            self.up_off = when + self.p.reset_up
-            self.dn_off = when + self.p.reset_dn
+            skew = self.p.charge_skew
+            self.up_off = when + self.p.reset_up + max(skew, 0.0)
+            self.dn_off = when + self.p.reset_dn + max(-skew, 0.0)
 
     def _clear_flops(self):
         self.up = self.dn = False
@@ -538,15 +550,15 @@ class Loop:
         if new.mon_rst:
             self.monitor.reset()
 
-    def cycle(self, controls, reference=True):
+    def cycle(self, controls, reference=True, length=None):
         """One reference cycle: the reference edge (if any) with the controls of the last cycle, then the new controls,
-        then the loop up to the next reference edge. Returns what the pins show over the cycle."""
+        then the loop up to the next reference edge, or for length seconds. Returns what the pins show over the cycle."""
         start = self.time
         self.fb_edges = []
         if reference:
             self._reference_edge(start)
         self._apply(controls)
-        self.run_until(start + self.period)
+        self.run_until(start + (self.period if length is None else length))
         if self.controls.mon_rst:
             count, done = 0, 0
         else:

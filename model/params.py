@@ -13,6 +13,13 @@ FORMAT = "pll-loop-model-parameters/2"
 OLDER_FORMATS = {"pll-loop-model-parameters/1": "the converter's capacitance on vc and the I_R bypass pole"}
 BANDS = (0, 1, 2, 3)
 RATIOS = tuple(range(12, 25))
+# pll_bias's Icp legs in units: a weight for each band, and 3, 2 and 1 more for the ratio's bits 4, 3 and 2
+BAND_UNITS = (27, 22, 20, 15)
+RATIO_BIT_UNITS = ((16, 3), (8, 2), (4, 1))
+
+
+def icp_units(ratio, band):
+    return BAND_UNITS[band] + sum(units for bit, units in RATIO_BIT_UNITS if ratio & bit)
 
 
 class ParameterError(Exception):
@@ -198,7 +205,7 @@ class Parameters:
 
     def __init__(self, data):
         self.data = data
-        self._nearest, self._poles = {}, {}
+        self._stand_ins, self._poles = {}, {}
         found = data.get("format") if isinstance(data, dict) else None
         if found in OLDER_FORMATS:
             raise ParameterError(f"the file is of format {found}, which lacks {OLDER_FORMATS[found]}; "
@@ -299,6 +306,7 @@ class Parameters:
         self.reset_up = _number(_get(pfd, "reset_up_s", "pfd"), "pfd.reset_up_s")
         self.reset_dn = _number(_get(pfd, "reset_dn_s", "pfd"), "pfd.reset_dn_s")
         self.near_window = _number(_get(pfd, "near_window_s", "pfd"), "pfd.near_window_s")
+        self.charge_skew = _number(_get(pfd, "charge_skew_s", "pfd"), "pfd.charge_skew_s")
         divider = _get(data, "divider", "the file")
         self.divider_delay = _number(_get(divider, "delay_s", "divider"), "divider.delay_s")
         self.first_edge_clocks = _number(_get(divider, "first_edge_clocks", "divider"), "divider.first_edge_clocks")
@@ -339,43 +347,57 @@ class Parameters:
     def bias_vbn(self, vc, band, temperature):
         return self.vbn[band](vc, temperature)
 
-    def _measured(self, ratio, band):
-        """The measured ratio nearest to the one asked for in the same band. Icp goes as 1/N and I_R as 1/N^2 by the
-        bias cell's design, which scales an unmeasured ratio from it."""
-        found = self._nearest.get((ratio, band))
+    def _terms(self, ratio, band):
+        """The measured ratios of the band that stand for an unmeasured one: ((measured, Icp factor, I_R factor), ...).
+
+        Between the nearest measured ratios below and above, Icp N/U(N) and I_R N^2 are interpolated linearly in N,
+        where U(N) counts the bias cell's Icp units at N (band and ratio bits). Beyond the measured ratios the nearest
+        one is scaled the same way. Plain 1/N scaling was up to 30 % off in Icp at tt, because the ratio's bits
+        switch legs of their own, and I_R N^2 moves by about 25 % over N within a band."""
+        found = self._stand_ins.get((ratio, band))
         if found is None:
             if (ratio, band) in self.icp_table:
-                found = ratio
+                found = ((ratio, 1.0, 1.0),)
             else:
-                found = min((key[0] for key in self.icp_table if key[1] == band),
-                            key=lambda measured: (abs(measured - ratio), measured))
-            self._nearest[ratio, band] = found
+                measured = sorted(key[0] for key in self.icp_table if key[1] == band)
+                below = [value for value in measured if value < ratio]
+                above = [value for value in measured if value > ratio]
+                if below and above:
+                    low, high = below[-1], above[0]
+                    share = (ratio - low) / (high - low)
+                    weights = ((low, 1 - share), (high, share))
+                else:
+                    weights = ((below[-1] if below else above[0], 1.0),)
+                units = icp_units(ratio, band) / ratio
+                found = tuple((value, weight * units * value / icp_units(value, band), weight * (value / ratio) ** 2)
+                              for value, weight in weights)
+            self._stand_ins[ratio, band] = found
         return found
 
     def icp(self, vc, ratio, band, temperature):
-        measured = self._measured(ratio, band)
         vbn = self.bias_vbn(vc, band, temperature)
-        return self.icp_table[measured, band](vbn, temperature) * measured / ratio
+        return sum(factor * self.icp_table[measured, band](vbn, temperature)
+                   for measured, factor, _ in self._terms(ratio, band))
 
     def ir(self, vc, ratio, band, temperature):
-        measured = self._measured(ratio, band)
         vbn = self.bias_vbn(vc, band, temperature)
-        return self.ir_table[measured, band](vbn, temperature) * (measured / ratio) ** 2
+        return sum(factor * self.ir_table[measured, band](vbn, temperature)
+                   for measured, _, factor in self._terms(ratio, band))
 
     def ir_slope(self, vc, ratio, band, temperature):
         """dI_R/dvc through vbn, the path that closes from vc through the I_R mirror and vx back onto vc."""
-        measured = self._measured(ratio, band)
-        vbn = self.bias_vbn(vc, band, temperature)
-        return (self.ir_table[measured, band].slope(vbn, temperature) * self.vbn[band].slope(vc, temperature)
-                * (measured / ratio) ** 2)
+        return self.bias_terms(vc, ratio, band, temperature)[2]
 
     def bias_terms(self, vc, ratio, band, temperature):
         """icp(), ir() and ir_slope() together, with vbn found once."""
-        measured = self._measured(ratio, band)
         vbn, vbn_slope = self.vbn[band].value_and_slope(vc, temperature)
-        ir, ir_slope = self.ir_table[measured, band].value_and_slope(vbn, temperature)
-        return (self.icp_table[measured, band](vbn, temperature) * measured / ratio, ir * (measured / ratio) ** 2,
-                ir_slope * vbn_slope * (measured / ratio) ** 2)
+        icp = ir = ir_slope = 0.0
+        for measured, icp_factor, ir_factor in self._terms(ratio, band):
+            value, slope = self.ir_table[measured, band].value_and_slope(vbn, temperature)
+            icp += icp_factor * self.icp_table[measured, band](vbn, temperature)
+            ir += ir_factor * value
+            ir_slope += ir_factor * slope * vbn_slope
+        return icp, ir, ir_slope
 
     def ir_pole(self, ratio, fast=False):
         """The I_R mirror's low-pass (Hz) through its filter, or with the filter bypassed (ir_fast high)."""
@@ -441,7 +463,8 @@ def _poles(bias, key):
     return sorted(points)
 
 
-def load(path):
+def read(path):
+    """The file's JSON, checked as the model will read it."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -450,7 +473,90 @@ def load(path):
         data = json.loads(text)
     except json.JSONDecodeError as error:
         raise ParameterError(f"{path} is not JSON: {error.msg} at line {error.lineno}") from None
-    return Parameters(data)
+    Parameters(data)
+    return data
+
+
+def load(path):
+    return Parameters(read(path))
+
+
+# Comparison of two parameter files
+
+# Grids that the bench sets rather than measures. Two files on other grids cannot be compared point by point.
+AXES = ("temperatures_c", "tuning.vc_v", "pumps.vc_v", "pumps.vx_v", "filter.mr_vx_v", "filter.converter.vc_v")
+AXIS_TOLERANCE = 1e-9
+
+
+def _leaves(value, where, found):
+    """Every table of the file by its dotted name: an array for a number or a list of numbers, None for text."""
+    if isinstance(value, dict):
+        if not value:
+            raise ParameterError(f"{where} is an empty table")
+        for key, item in value.items():
+            _leaves(item, f"{where}.{key}" if where else str(key), found)
+    elif isinstance(value, str):
+        found[where] = None
+    elif isinstance(value, list):
+        found[where] = _numbers(value, where)
+    else:
+        found[where] = np.array(_number(value, where))
+    return found
+
+
+def _numbers(value, where):
+    """A list of numbers or a rectangular list of such lists, as an array."""
+    if not value:
+        raise ParameterError(f"{where} is an empty list")
+    if all(isinstance(item, list) for item in value):
+        rows = [_numbers(item, f"{where}[{index}]") for index, item in enumerate(value)]
+        if any(row.shape != rows[0].shape for row in rows):
+            raise ParameterError(f"{where} has rows of unequal length")
+        return np.array(rows)
+    return np.array([_number(item, f"{where}[{index}]") for index, item in enumerate(value)])
+
+
+def largest_change(committed, fresh):
+    """The largest change from one parameter file to another, table by table.
+
+    Each table's change is its largest absolute difference over its full scale, the largest magnitude in the
+    committed table (or in the fresh one where the committed table is all zero). Returns the largest share in %,
+    the table that gave it (None where nothing changed), and the text fields that were skipped. Both files must be
+    of this format and hold the same tables of the same shapes on the same grids, or ParameterError says where
+    they part."""
+    for name, data in (("committed", committed), ("fresh", fresh)):
+        try:
+            Parameters(data)
+        except ParameterError as error:
+            raise ParameterError(f"the {name} file: {error}") from None
+    old, new = _leaves(committed, "", {}), _leaves(fresh, "", {})
+    missing, extra = sorted(set(old) - set(new)), sorted(set(new) - set(old))
+    if missing or extra:
+        parts = [f"{label} {', '.join(names[:4])}" + (f" and {len(names) - 4} more" if len(names) > 4 else "")
+                 for label, names in (("lacks", missing), ("adds", extra)) if names]
+        raise ParameterError(f"the fresh file {' and '.join(parts)}")
+    largest, where, skipped, compared = 0.0, None, [], 0
+    for name in old:
+        before, after = old[name], new[name]
+        if before is None or after is None:
+            if (before is None) != (after is None):
+                raise ParameterError(f"{name} is text in one file and numbers in the other")
+            if name != "format":
+                skipped.append(name)
+            continue
+        compared += 1
+        if before.shape != after.shape:
+            raise ParameterError(f"{name} has shape {before.shape} in the committed file and {after.shape} in the fresh one")
+        difference = float(np.max(np.abs(after - before)))
+        if name in AXES and difference > AXIS_TOLERANCE * max(1.0, float(np.max(np.abs(before)))):
+            raise ParameterError(f"the grid {name} differs between the files by up to {difference:.4g}")
+        scale = float(np.max(np.abs(before))) or float(np.max(np.abs(after)))
+        share = difference / scale if scale else 0.0
+        if share > largest:
+            largest, where = share, name
+    if not compared:
+        raise ParameterError("the files hold no numbers to compare")
+    return 100 * largest, where, skipped
 
 
 def save(data, path):
@@ -499,7 +605,7 @@ def ideal(vdd=1.2, kvco=0.9e9, icp=15e-6, gain=4.0, ir=45e-6, resistance=2700.0,
                    "preset": {"1": {"v": 0.27 * vdd, "ohm": 1500.0}, "2": {"v": 0.5 * vdd, "ohm": 1500.0},
                               "3": {"v": 0.69 * vdd, "ohm": 1500.0}},
                    "clamp": {"v": 0.4 * vdd, "ohm": 500.0}},
-        "pfd": {"reset_up_s": reset, "reset_dn_s": reset, "near_window_s": 1e-9},
+        "pfd": {"reset_up_s": reset, "reset_dn_s": reset, "near_window_s": 1e-9, "charge_skew_s": 0.0},
         "divider": {"delay_s": divider_delay, "first_edge_clocks": 32},
         "monitor": {"open_edges": 3, "gate_cycles": 32, "done_edges": 2},
     }

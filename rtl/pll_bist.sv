@@ -1,15 +1,18 @@
 `timescale 1ns/1ps
 
-// Built-in self-test. A start while enabled clears the test's flags and waits up to 512 reference cycles for
-// lock, then asks the sequencer for one monitor count. A count outside 16 N +/- 1 % (or no count at all) sets
-// freq_fault, and no lock in time or any loss of lock before the count arrives sets lock_fault. Every test that
-// starts ends with done, except one cut short by disabling the PLL.
+// Built-in self-test. A start while enabled clears the test's flags and waits for lock, then asks the sequencer for
+// one monitor count. Only cycles in LOCKING count toward the 512-cycle wait, so a start in the enabling write or
+// right after a ratio write lets BIAS and CAL run first. A count outside 16 N +/- 1 % (or no count at all) sets
+// freq_fault, no lock in time or any loss of lock before the count arrives sets lock_fault, and a band search that
+// ends in cal_fail sets cal_fault. Every test that starts ends with done, except one cut short by disabling the PLL.
 module pll_bist (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
   input  logic       start,
   input  logic       locked,
+  input  logic       in_locking,
+  input  logic       cal_held,
   input  logic [4:0] ratio,
 
   output logic       measure_request,
@@ -20,7 +23,8 @@ module pll_bist (
   output logic       begin_test,
   output logic       done,
   output logic       freq_fault,
-  output logic       lock_fault
+  output logic       lock_fault,
+  output logic       cal_fault
 );
 
   localparam int LOCK_WAIT_CYCLES = 512;
@@ -52,11 +56,13 @@ module pll_bist (
       done       <= 1'b0;
       freq_fault <= 1'b0;
       lock_fault <= 1'b0;
+      cal_fault  <= 1'b0;
     end else begin
       begin_test <= 1'b0;
       done       <= 1'b0;
       freq_fault <= 1'b0;
       lock_fault <= 1'b0;
+      cal_fault  <= 1'b0;
 
       if (!enable)
         phase <= IDLE;
@@ -73,12 +79,18 @@ module pll_bist (
           WAIT_LOCK: begin
             if (locked)
               phase <= MEASURE;
-            else if (wait_timer == 9'(LOCK_WAIT_CYCLES - 1)) begin
-              phase      <= IDLE;
-              done       <= 1'b1;
-              lock_fault <= 1'b1;
-            end else
-              wait_timer <= wait_timer + 9'd1;
+            else if (cal_held) begin
+              phase     <= IDLE;
+              done      <= 1'b1;
+              cal_fault <= 1'b1;
+            end else if (in_locking) begin
+              if (wait_timer == 9'(LOCK_WAIT_CYCLES - 1)) begin
+                phase      <= IDLE;
+                done       <= 1'b1;
+                lock_fault <= 1'b1;
+              end else
+                wait_timer <= wait_timer + 9'd1;
+            end
           end
 
           MEASURE: begin

@@ -45,7 +45,7 @@ module pll_ctrl (
   logic       enable, band_override, out_en_request, cal_start, bist_start, ratio_changed;
   logic [1:0] override_band;
   logic       cal_begin, cal_done_set, cal_fail_set;
-  logic       bist_begin, bist_done_set, freq_fault_set, lock_fault_set;
+  logic       bist_begin, bist_done_set, freq_fault_set, lock_fault_set, cal_fault_set;
   logic [9:0] last_count;
   logic       locked_state, ref_lost;
 
@@ -74,11 +74,12 @@ module pll_ctrl (
     .bist_done_set  (bist_done_set),
     .freq_fault_set (freq_fault_set),
     .lock_fault_set (lock_fault_set),
+    .cal_fault_set  (cal_fault_set),
     .ref_lost       (ref_lost)
   );
 
   // sequencer
-  logic       lock, settled, lockdet_run, refmon_run;
+  logic       lock, settled, lockdet_run, refmon_run, pfd_hold, in_locking, cal_held;
   logic       cal_search_start, cal_search_stop, cal_finished, cal_failed;
   logic [1:0] cal_best_band, cal_band, cal_preset;
   logic       cal_measure_request, bist_measure_request;
@@ -104,6 +105,9 @@ module pll_ctrl (
     .lockdet_run      (lockdet_run),
     .refmon_run       (refmon_run),
     .locked_state     (locked_state),
+    .pfd_hold         (pfd_hold),
+    .in_locking       (in_locking),
+    .cal_held         (cal_held),
     .cal_search_start (cal_search_start),
     .cal_search_stop  (cal_search_stop),
     .cal_finished     (cal_finished),
@@ -148,12 +152,13 @@ module pll_ctrl (
 
   // lock detector
   pll_lockdet lockdet (
-    .clk     (ref_clk),
-    .rst_n   (ref_rst_n),
-    .run     (lockdet_run),
-    .near    (near),
-    .lock    (lock),
-    .settled (settled)
+    .clk      (ref_clk),
+    .rst_n    (ref_rst_n),
+    .run      (lockdet_run),
+    .pfd_hold (pfd_hold),
+    .near     (near),
+    .lock     (lock),
+    .settled  (settled)
   );
 
   // reference monitor
@@ -176,6 +181,8 @@ module pll_ctrl (
     .enable          (enable),
     .start           (bist_start),
     .locked          (locked_state),
+    .in_locking      (in_locking),
+    .cal_held        (cal_held),
     .ratio           (ratio),
     .measure_request (bist_measure_request),
     .measure_done    (measure_done),
@@ -184,7 +191,8 @@ module pll_ctrl (
     .begin_test      (bist_begin),
     .done            (bist_done_set),
     .freq_fault      (freq_fault_set),
-    .lock_fault      (lock_fault_set)
+    .lock_fault      (lock_fault_set),
+    .cal_fault       (cal_fault_set)
   );
 
   // pumps and lock flag, dropped by the fb side at once

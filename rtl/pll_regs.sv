@@ -2,8 +2,9 @@
 
 // Register block on the reference clock. Writes take effect at the rising edge with wr high, and rdata is a
 // plain multiplexer of the addressed register, so it can be read in the same cycle. cal_start and bist_start
-// are one-cycle strobes and read back as zero. STATUS bits 1 to 7 are sticky and cleared by writing 1, and a
-// new calibration or self-test also clears its own flags when it begins.
+// are one-cycle strobes and read back as zero. STATUS bits 1 to 7 and TEST bit 0 (cal_fault, a self-test ended by
+// a failed band search) are sticky and cleared by writing 1, and a new calibration or self-test also clears its own
+// flags when it begins.
 module pll_regs (
   input  logic       clk,
   input  logic       rst_n,
@@ -32,6 +33,7 @@ module pll_regs (
   input  logic       bist_done_set,
   input  logic       freq_fault_set,
   input  logic       lock_fault_set,
+  input  logic       cal_fault_set,
   input  logic       ref_lost
 );
 
@@ -41,19 +43,21 @@ module pll_regs (
   localparam logic [2:0] ADDR_STATUS = 3'd3;
   localparam logic [2:0] ADDR_COUNT  = 3'd4;
   localparam logic [2:0] ADDR_COUNT_HIGH = 3'd5;
+  localparam logic [2:0] ADDR_TEST   = 3'd6;
 
   localparam logic [7:0] RATIO_MIN = 8'd12;
   localparam logic [7:0] RATIO_MAX = 8'd24;
 
-  logic write_ctrl, write_ratio, write_band, write_status;
+  logic write_ctrl, write_ratio, write_band, write_status, write_test;
   logic ratio_valid;
-  logic cal_done, cal_fail, bist_done, freq_fault, lock_fault, ratio_error, ref_lost_flag;
-  logic [7:0] count_low, count_high, status;
+  logic cal_done, cal_fail, bist_done, freq_fault, lock_fault, ratio_error, ref_lost_flag, cal_fault;
+  logic [7:0] count_low, count_high, status, test;
 
   assign write_ctrl   = wr && addr == ADDR_CTRL;
   assign write_ratio  = wr && addr == ADDR_RATIO;
   assign write_band   = wr && addr == ADDR_BAND;
   assign write_status = wr && addr == ADDR_STATUS;
+  assign write_test   = wr && addr == ADDR_TEST;
 
   // the whole byte is the ratio, so 0x2c is refused and not read as 12
   assign ratio_valid = wdata >= RATIO_MIN && wdata <= RATIO_MAX;
@@ -102,6 +106,7 @@ module pll_regs (
       lock_fault    <= 1'b0;
       ratio_error   <= 1'b0;
       ref_lost_flag <= 1'b0;
+      cal_fault     <= 1'b0;
     end else begin
       cal_done      <= flag_next(cal_done, cal_done_set, cal_begin || (write_status && wdata[1]));
       cal_fail      <= flag_next(cal_fail, cal_fail_set, cal_begin || (write_status && wdata[2]));
@@ -110,6 +115,7 @@ module pll_regs (
       lock_fault    <= flag_next(lock_fault, lock_fault_set, bist_begin || (write_status && wdata[5]));
       ratio_error   <= flag_next(ratio_error, write_ratio && !ratio_valid, write_status && wdata[6]);
       ref_lost_flag <= flag_next(ref_lost_flag, ref_lost, write_status && wdata[7]);
+      cal_fault     <= flag_next(cal_fault, cal_fault_set, bist_begin || (write_test && wdata[0]));
     end
   end
 
@@ -117,6 +123,7 @@ module pll_regs (
   assign count_low  = last_count[7:0];
   assign count_high = {6'd0, last_count[9:8]};
   assign status     = {ref_lost_flag, ratio_error, lock_fault, freq_fault, bist_done, cal_fail, cal_done, locked};
+  assign test       = {7'd0, cal_fault};
 
   always_comb begin
     case (addr)
@@ -126,6 +133,7 @@ module pll_regs (
       ADDR_STATUS:     rdata = status;
       ADDR_COUNT:      rdata = count_low;
       ADDR_COUNT_HIGH: rdata = count_high;
+      ADDR_TEST:       rdata = test;
       default:         rdata = 8'd0;
     endcase
   end

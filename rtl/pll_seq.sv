@@ -27,6 +27,11 @@ module pll_seq (
   output logic       lockdet_run,
   output logic       refmon_run,
   output logic       locked_state,
+  output logic       pfd_hold,
+
+  // self-test
+  output logic       in_locking,
+  output logic       cal_held,
 
   // band search
   output logic       cal_search_start,
@@ -59,7 +64,6 @@ module pll_seq (
 
   localparam int BIAS_CYCLES     = 32;
   localparam int SETTLE_CYCLES   = 32;
-  localparam int OVERRIDE_SETTLE_CYCLES = 400;
   localparam int ACQUIRE_CYCLES  = 1024;
   localparam int RELOCK_CYCLES   = 256;
   localparam int EN_HOLD_CYCLES  = 4;
@@ -82,7 +86,6 @@ module pll_seq (
   logic       restart_request;
   logic       loop_closed_next;
   logic       pumps_on_next;
-  logic       long_settle, long_settle_next;
   logic [3:0] pump_warmup;
   logic       acquired;
 
@@ -93,7 +96,6 @@ module pll_seq (
     state_next       = state;
     relock_next      = relock;
     band_in_use_next = band_in_use;
-    long_settle_next = long_settle;
     cal_entry        = 1'b0;
     hold_timer       = 1'b0;
 
@@ -123,7 +125,7 @@ module pll_seq (
         CAL_SETTLE:
           if (ref_lost || restart_request)
             cal_entry = 1'b1;
-          else if (timer == (long_settle ? 10'(OVERRIDE_SETTLE_CYCLES - 1) : 10'(SETTLE_CYCLES - 1))) begin
+          else if (timer == 10'(SETTLE_CYCLES - 1)) begin
             state_next  = LOCKING;
             relock_next = 1'b0;
           end
@@ -156,16 +158,13 @@ module pll_seq (
       endcase
     end
 
-    // Without a band search, I_R's 4 us filter would still be settling when the loop closes, so an override
-    // settles for 16 us.
+    // The override skips the search. Its settle lasts the usual 32 cycles, because ir_fast bypasses the I_R
+    // filter through CAL and I_R reaches the override band's value within about 200 ns.
     if (cal_entry && band_override) begin
       state_next       = CAL_SETTLE;
       band_in_use_next = override_band;
-      long_settle_next = 1'b1;
-    end else if (cal_entry) begin
-      state_next       = CAL_SEARCH;
-      long_settle_next = 1'b0;
-    end
+    end else if (cal_entry)
+      state_next = CAL_SEARCH;
   end
 
   assign loop_closed_next = (state_next == LOCKING || state_next == LOCKED) && !ref_lost;
@@ -181,7 +180,6 @@ module pll_seq (
       state            <= OFF;
       timer            <= '0;
       relock           <= 1'b0;
-      long_settle      <= 1'b0;
       band_in_use      <= 2'd0;
       en_hold          <= '0;
       cal_begin        <= 1'b0;
@@ -205,7 +203,6 @@ module pll_seq (
     end else begin
       state       <= state_next;
       relock      <= relock_next;
-      long_settle <= long_settle_next;
       band_in_use <= band_in_use_next;
 
       if (state_next != state || cal_entry || hold_timer)
@@ -256,6 +253,10 @@ module pll_seq (
       out_en          <= state_next == LOCKED && out_en_request;
     end
   end
+
+  assign pfd_hold   = pfd_rst_request;
+  assign in_locking = state == LOCKING;
+  assign cal_held   = state == CAL_FAIL;
 
   // Retimed on the falling edge, so the detector leaves reset half a reference period after the pumps turn on,
   // far from both the reference edge and an fb edge that sits near it.

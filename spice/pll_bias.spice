@@ -149,14 +149,17 @@ Xnw2 resistor_gate band_on2 weight2 vss sg13_lv_nmos w=1u l=0.13u m=3 $ one swit
 Xnw3 resistor_gate band_on3 weight3 vss sg13_lv_nmos w=1u l=0.13u m=2 $ one switch a finger
 
 * I_R mirror
-* The output gate is low-passed at about 40 kHz (R near 530 kOhm, C near 7.5 pF), well below
+* The output gate is low-passed at about 40 kHz (R near 530 kOhm, C near 6.8 pF), well below
 * the loop's 1.3 MHz bandwidth. Without it I_R follows vc through the ring current, and C1
 * carries the change of vx back to vc, which raises the gain of both filter paths.
+* Every current into the filtered gate drops across the 530 kOhm, and 2.5 nA (1.3 mV) already
+* moves I_R by 1 %. So the capacitor is a MIM plate, because a 600 um^2 MOS gate leaked 2.2 nA at
+* tt and 20 nA at ff, 1.26 V and 125 C. Xfoff is long for the same reason.
 Xrd resistor_gate resistor_gate vdd vdd sg13_lv_pmos w=2u l=1u m=6  $ gm/ID = 8 at 2.25 uA/um, L = 1 um (tools/gmid table)
 Xroff resistor_gate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u          $ holds the line at vdd when off
 Xrf resistor_gate filtered_gate vss rhigh w=0.5u l=180u             $ about 530 kOhm, sets the pole with Xcf
-Xcf vdd filtered_gate vdd vdd sg13_lv_pmos w=10u l=10u m=6          $ gate cap, about 7.5 pF with the channel inverted
-Xfoff filtered_gate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u          $ holds the line at vdd when off
+Xcf filtered_gate vdd cap_cmim w=67.2u l=67.2u                      $ 6.8 pF and 4500 um^2, for the 39 kHz that the MOS gate gave
+Xfoff filtered_gate en vdd vdd sg13_lv_pmos w=0.3u l=2u             $ holds the line at vdd when off, 0.2 nA at ff and 125 C against 5.5 nA at L = 0.13 um
 Xir ir filtered_gate vdd vdd sg13_lv_pmos w=2u l=1u m=10            $ 10/6 of Xrd gives 45 uA, saturated with vx up to 0.7 V
 
 * I_R filter bypass

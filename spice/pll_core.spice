@@ -14,7 +14,7 @@ xlf vc vx ir preset1 preset0 vdd vss pll_lf
 * oscillator
 xvv vc vctrl en vdd vss pll_vv
 xvco vctrl band1 band0 en outp outn vbn vdd vss pll_vco
-xobuf outp outn out_en clk_out clk_loc vdd vss pll_obuf
+xobuf outp outn out_en en clk_out clk_loc vdd vss pll_obuf
 
 * divider and monitor
 xdiv clk_loc ratio4 ratio3 ratio2 ratio1 ratio0 div_rst fb vdd vss pll_div

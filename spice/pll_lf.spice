@@ -22,8 +22,8 @@ Xmr vx vx vss vss sg13_lv_nmos w=5u l=1u ng=2           $ 9 uA/um at 45 uA gives
 * preset decode
 Xi1p p1b preset1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u    $ minimum logic, static
 Xi1n p1b preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u    $ minimum logic, static
-Xi0p p0b preset0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u    $ minimum logic, static
-Xi0n p0b preset0 vss vss sg13_lv_nmos w=0.3u l=0.13u    $ minimum logic, static
+Xi0p p0b preset0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u    $ also drives the vx clamp
+Xi0n p0b preset0 vss vss sg13_lv_nmos w=1.2u l=0.13u    $ half of Xi0p
 
 * tap 1 select (01)
 Xs1pa s1b p1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u       $ minimum logic, static
@@ -52,7 +52,7 @@ Xoffpa offm preset1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ two in series, twice t
 Xoffpb off preset0 offm vdd sg13_lv_pmos w=1.2u l=0.13u $ two in series, twice the width
 Xoffna off preset1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic, static
 Xoffnb off preset0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum logic, static
-Xonp on off vdd vdd sg13_lv_pmos w=2.4u l=0.13u         $ also drives the vx clamp, the foot and Xun
+Xonp on off vdd vdd sg13_lv_pmos w=2.4u l=0.13u         $ also drives the foot and Xun
 Xonn on off vss vss sg13_lv_nmos w=1.2u l=0.13u         $ half of Xonp
 
 * ladder, 1.2 kOhm with its switches
@@ -86,12 +86,13 @@ Xkp m on vx vdd sg13_lv_pmos w=0.6u l=0.13u              $ minimum logic, static
 Xwa w on vdd vdd sg13_lv_pmos w=0.6u l=0.13u             $ minimum logic, static
 Xwb w off m vdd sg13_lv_pmos w=0.6u l=0.13u              $ minimum logic, static
 
-* vx clamp while presetting
-* C1 settles through MR alone otherwise, and MR cuts off on a down step, so vx is tied to a tap
-* near its own bias (0.40 VDD) while any preset is on. The tap misses the bias by up to 60 mV at ss
-* and ff, and vx moves by that much when the preset is released.
-Xtxn tapx on vx vss sg13_lv_nmos w=8u l=0.13u           $ about 150 ohm at 0.4 VDD
-Xtxp tapx off vx vdd sg13_lv_pmos w=16u l=0.13u         $ twice Xtxn for the PMOS mobility
+* vx clamp during the band search
+* The search steps vc by up to 0.5 V between the outer taps, and C1 carries each step to vx, where MR
+* cuts off on a down step. So vx is tied to a tap near its bias (0.40 VDD) on codes 01 and 11 only.
+* On code 10, which the controller holds for the last 32 cycles before LOCKING, vx settles on MR at
+* the I_R in use, because the tap misses MR's own bias by up to 60 mV at ss and ff.
+Xtxn tapx preset0 vx vss sg13_lv_nmos w=8u l=0.13u      $ about 150 ohm at 0.4 VDD
+Xtxp tapx p0b vx vdd sg13_lv_pmos w=16u l=0.13u         $ twice Xtxn for the PMOS mobility
 
 * wire load, estimated 80 um of Metal2 from the taps to m, 20 um from m to vc and 60 um to vx
 Xcw1 vc vss cparasitic c=15f

@@ -74,8 +74,8 @@ Xt1d tail1 vbn tail1_d vss sg13_lv_nmos w=1u l=0.26u m=13     $ group d, 13 unit
 Xu1d tail1_d on_d vss vss sg13_lv_nmos w=2u l=0.13u m=13      $ group d, 13 units
 Xk1p p1 vss cap_cmim w=7u l=7u                                $ 75 fF fixed load, so the bands step with the legs' beta
 Xk1n n1 vss cap_cmim w=7u l=7u                                $ same as Xk1p
-Xy1p vss p1 vss vss sg13_lv_nmos w=1u l=0.13u                 $ dummy for the pll_obuf input device on outp
-Xy1n vss n1 vss vss sg13_lv_nmos w=1u l=0.13u                 $ dummy for the pll_obuf input device on outn
+Xy1p vss p1 vss vss sg13_lv_nmos w=4u l=0.26u ng=2            $ dummy for the pll_obuf input device on outp
+Xy1n vss n1 vss vss sg13_lv_nmos w=4u l=0.26u ng=2            $ dummy for the pll_obuf input device on outn
 Xkick p1 vss cap_cmim w=2.5u l=2.5u                           $ 10 fF imbalance, so the ring leaves its balanced state at power-up
 Xw1p p1 vss cparasitic c=5f                                   $ wire load, estimated 40 um of Metal2
 Xw1n n1 vss cparasitic c=5f                                   $ wire load, estimated 40 um of Metal2
@@ -113,8 +113,8 @@ Xt2d tail2 vbn tail2_d vss sg13_lv_nmos w=1u l=0.26u m=13     $ group d, 13 unit
 Xu2d tail2_d on_d vss vss sg13_lv_nmos w=2u l=0.13u m=13      $ group d, 13 units
 Xk2p p2 vss cap_cmim w=7u l=7u                                $ same as stage 1
 Xk2n n2 vss cap_cmim w=7u l=7u                                $ same as stage 1
-Xy2p vss p2 vss vss sg13_lv_nmos w=1u l=0.13u                 $ same as stage 1
-Xy2n vss n2 vss vss sg13_lv_nmos w=1u l=0.13u                 $ same as stage 1
+Xy2p vss p2 vss vss sg13_lv_nmos w=4u l=0.26u ng=2            $ same as stage 1
+Xy2n vss n2 vss vss sg13_lv_nmos w=4u l=0.26u ng=2            $ same as stage 1
 Xw2p p2 vss cparasitic c=5f                                   $ wire load, estimated 40 um of Metal2
 Xw2n n2 vss cparasitic c=5f                                   $ wire load, estimated 40 um of Metal2
 
@@ -151,8 +151,8 @@ Xt3d tail3 vbn tail3_d vss sg13_lv_nmos w=1u l=0.26u m=13     $ group d, 13 unit
 Xu3d tail3_d on_d vss vss sg13_lv_nmos w=2u l=0.13u m=13      $ group d, 13 units
 Xk3p p3 vss cap_cmim w=7u l=7u                                $ same as stage 1
 Xk3n n3 vss cap_cmim w=7u l=7u                                $ same as stage 1
-Xy3p vss p3 vss vss sg13_lv_nmos w=1u l=0.13u                 $ same as stage 1
-Xy3n vss n3 vss vss sg13_lv_nmos w=1u l=0.13u                 $ same as stage 1
+Xy3p vss p3 vss vss sg13_lv_nmos w=4u l=0.26u ng=2            $ same as stage 1
+Xy3n vss n3 vss vss sg13_lv_nmos w=4u l=0.26u ng=2            $ same as stage 1
 Xw3p p3 vss cparasitic c=5f                                   $ wire load, estimated 40 um of Metal2
 Xw3n n3 vss cparasitic c=5f                                   $ wire load, estimated 40 um of Metal2
 

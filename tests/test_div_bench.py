@@ -177,6 +177,100 @@ def test_a_case_whose_fb_never_rose_fails(tmp_path):
         div_bench.count_case(path, 1.2, 12, CLOCK)
 
 
+
+# races in the prescaler's f2
+
+def race(x_after_y, step=1e-12, clocks=4, lead=0.3e-9):
+    """y falls lead into each clock, and x falls x_after_y later on every second clock, both as 20 ps ramps."""
+    time = np.arange(0, clocks * PERIOD, step)
+    x = np.full(time.size, 1.2)
+    y = np.full(time.size, 1.2)
+    for clock in range(clocks):
+        start = clock * PERIOD + lead
+        y_ramp = np.clip((time - start) / 20e-12, 0, 1)
+        y = np.where((time >= start) & (time < start + PERIOD / 2), 1.2 * (1 - y_ramp), y)
+        if clock % 2:
+            x_ramp = np.clip((time - start - x_after_y) / 20e-12, 0, 1)
+            x = np.where((time >= start - 0.2e-9) & (time < start + PERIOD / 2), 1.2 * (1 - x_ramp), x)
+    return time, x, y
+
+
+def test_hold_margin_of_each_race_by_hand():
+    margins, steps = div_bench.hold_races(*race(80e-12), 1.2, CLOCK)
+    assert margins == pytest.approx([80e-12, 80e-12], abs=1e-13)
+    assert steps == pytest.approx([1e-12, 1e-12], rel=1e-6)
+
+
+def test_x_falling_first_gives_a_negative_margin():
+    early, _ = div_bench.hold_races(*race(-30e-12), 1.2, CLOCK)
+    late, _ = div_bench.hold_races(*race(30e-12), 1.2, CLOCK)
+    assert early == pytest.approx([-30e-12, -30e-12], abs=1e-13)
+    assert late == pytest.approx([30e-12, 30e-12], abs=1e-13)
+
+
+def test_an_edge_where_x_stays_high_is_no_race():
+    time, x, y = race(80e-12)
+    margins, _ = div_bench.hold_races(time, np.full(time.size, 1.2), y, 1.2, CLOCK)
+    assert margins.size == 0
+    assert div_bench.hold_races(time, x, y, 1.2, CLOCK)[0].size == 2
+
+
+def test_a_coarse_run_shows_a_step_as_long_as_the_race():
+    time, x, y = race(80e-12)
+    # keep every tenth point, then drop all points between the two crossings of each race
+    keep = np.zeros(time.size, bool)
+    keep[::10] = True
+    for start in (PERIOD + 0.3e-9, 3 * PERIOD + 0.3e-9):
+        keep[(time > start + 5e-12) & (time < start + 95e-12)] = False
+    margins, steps = div_bench.hold_races(time[keep], x[keep], y[keep], 1.2, CLOCK)
+    assert steps.min() >= 90e-12 - 1e-13
+    assert np.all(steps >= margins)
+
+
+def test_a_race_is_resolved_only_in_steps_under_half_its_margin():
+    assert div_bench.unresolved_races([80e-12, 30e-12], [39e-12, 16e-12]) == 1
+    assert div_bench.unresolved_races([30e-12, 80e-12], [16e-12, 39e-12]) == 1
+    assert div_bench.unresolved_races([80e-12, -80e-12], [39e-12, 39e-12]) == 0
+    assert div_bench.unresolved_races([80e-12], [40e-12]) == 1
+    assert div_bench.unresolved_races([], []) == 0
+    with pytest.raises(pllmeas.MeasureError):
+        div_bench.unresolved_races([80e-12, 80e-12], [10e-12])
+    with pytest.raises(pllmeas.MeasureError):
+        div_bench.unresolved_races([np.nan], [10e-12])
+
+
+def test_races_of_a_missing_or_garbled_case_fail(tmp_path):
+    for path in (tmp_path / "absent.dat", CASES / "div_case_garbled.dat", CASES / "div_case_no_fb.dat"):
+        with pytest.raises(pllmeas.MeasureError):
+            div_bench.race_case(path, 1.2, CLOCK)
+    with pytest.raises(pllmeas.MeasureError):
+        div_bench.hold_races(*race(80e-12), 1.2, 0.0)
+
+
+def test_only_slow_runs_with_a_divide_by_three_cycle_tighten_the_charge_tolerance():
+    drive = div_bench.ring_drive(*ring())
+    cases = [("n12_own", 12, 300e6), ("n13_own", 13, 325e6), ("n24_own", 24, 600e6), ("n23_own", 23, 575e6)]
+    deck = div_bench.case_deck(Stub(), cases, drive, LOAD, "cases_own")
+    tolerances = [float(line.split("=")[1]) for line in deck.splitlines() if line.startswith("option chgtol")]
+    assert tolerances == [1e-14, 1e-15, 1e-14, 1e-15]
+    # at 1.67 GHz the longest step is 24 ps, under the limit, and at 0.77 GHz it is 52 ps, over it
+    top = [("n13_top", 13, 1.67e9), ("n23_top", 23, 0.77e9), ("n24_top", 24, 0.77e9)]
+    deck = div_bench.case_deck(Stub(), top, drive, LOAD, "cases_top")
+    tolerances = [float(line.split("=")[1]) for line in deck.splitlines() if line.startswith("option chgtol")]
+    assert tolerances == [1e-14, 1e-15, 1e-14]
+    lines = deck.splitlines()
+    # each setting comes before its own run
+    assert all(lines[lines.index(f"wrdata {name}.dat v(clk_loc) v(fb) v(xdiv.xpre.xf2.x) v(xdiv.xpre.xf2.y)") - 2]
+               .startswith("option chgtol") for name, _, _ in top)
+
+
+def test_case_deck_writes_the_race_nodes():
+    drive = div_bench.ring_drive(*ring())
+    deck = div_bench.case_deck(Stub(), [("n13_own", 13, 325e6)], drive, LOAD, "cases_own")
+    line = next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    assert line.split()[2:] == ["v(clk_loc)", "v(fb)", "v(xdiv.xpre.xf2.x)", "v(xdiv.xpre.xf2.y)"]
+
+
 # ring drive
 
 def ring(frequency=1.0e9, swing=0.6, common_mode=0.8, current=5e-3, cycles=12):

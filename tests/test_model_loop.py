@@ -155,13 +155,21 @@ def test_monitor_counts_half_the_clock_over_32_reference_cycles(ideal):
     assert seen[done_at + 2].count == seen[done_at].count
 
 
-def test_preset_pulls_vc_to_its_tap(ideal):
-    controls = loop.Controls(ratio=24, band=1, preset=2, pfd_rst=1)
+@pytest.mark.parametrize("code, share", [(2, 0.5), (3, 0.69)])
+def test_preset_pulls_vc_to_its_tap(ideal, code, share):
+    """vx on the clamp's tap on a search code, and on MR at the I_R in use on the middle tap, where vc and vx
+    settle together with C1 (R_preset + R_MR), about 200 ns here."""
+    controls = loop.Controls(ratio=24, band=1, preset=code, pfd_rst=1, ir_fast=1)
     model = loop.Loop(ideal, controls, vc=0.3)
-    for _ in range(25):
+    for _ in range(50):
         model.cycle(controls)
-    assert model.state[0] == pytest.approx(0.6, abs=1e-3)
-    assert model.state[1] == pytest.approx(0.48, abs=5e-3)
+    assert model.state[0] == pytest.approx(share * 1.2, abs=1e-3)
+    if code in loop.CLAMP_CODES:
+        assert model.state[1] == pytest.approx(0.48, abs=5e-3)
+    else:
+        own = ideal.mr_voltage(model.state[2], model.temperature(model.time))
+        assert abs(own - 0.48) > 5e-3
+        assert model.state[1] == pytest.approx(own, abs=1e-3)
 
 
 def test_disabled_ring_stops(ideal):
@@ -254,6 +262,33 @@ def test_unequal_reset_delays_release_each_flop_at_its_own_time():
     assert model.up and not model.dn
     model.run_until(40e-9)
     assert not model.up and not model.dn and model.up_off is None
+
+
+def settled_offset(charge_skew, reset_up=290e-12, reset_dn=290e-12):
+    data = params.ideal()
+    data["pfd"].update(reset_up_s=reset_up, reset_dn_s=reset_dn, charge_skew_s=charge_skew)
+    parameters = params.Parameters(data)
+    point = linear.operating_point(parameters, 24)
+    _, offsets = loop.step_response(parameters, 24, point.band, point.vc, 0.2e-9, 120)
+    return float(np.mean(offsets[-10:]))
+
+
+@pytest.mark.parametrize("charge_skew", [-23e-12, 8e-12])
+@pytest.mark.parametrize("reset_up, reset_dn", [(290e-12, 290e-12), (309e-12, 299e-12)])
+def test_charge_skew_moves_the_settled_offset_by_minus_its_size(charge_skew, reset_up, reset_dn):
+    shift = settled_offset(charge_skew, reset_up, reset_dn) - settled_offset(0.0, reset_up, reset_dn)
+    assert shift == pytest.approx(-charge_skew, abs=0.3e-12)
+
+
+def test_charge_skew_widens_up_when_positive_and_dn_when_negative():
+    for skew, up_off, dn_off in ((15e-12, 305e-12, 290e-12), (-15e-12, 290e-12, 305e-12)):
+        data = params.ideal()
+        data["pfd"]["charge_skew_s"] = skew
+        model = loop.Loop(params.Parameters(data), loop.Controls(ratio=24, band=1, cp_en=0), vc=0.55)
+        model.target = None
+        model._set_flop("up", 0.0)
+        model._set_flop("dn", 0.0)
+        assert (model.up_off, model.dn_off) == pytest.approx((up_off, dn_off), abs=1e-16)
 
 
 def test_width_checks_that_cannot_clear_near_end_no_step(ideal):

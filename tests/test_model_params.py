@@ -41,6 +41,9 @@ def test_garbled_file_fails(tmp_path):
     (lambda data: data["tuning"]["bands"]["2"]["vbn_v"][1].pop(), "values"),
     (lambda data: data["bias"]["ratios"].clear(), "band 0"),
     (lambda data: data["pfd"].update(reset_up_s="290p"), "reset_up_s"),
+    (lambda data: data["pfd"].pop("reset_dn_s"), "reset_dn_s"),
+    (lambda data: data["pfd"].pop("charge_skew_s"), "charge_skew_s"),
+    (lambda data: data["pfd"].update(charge_skew_s=None), "charge_skew_s"),
 ])
 def test_incomplete_or_wrong_parameters_fail(change, message):
     data = params.ideal()
@@ -72,16 +75,53 @@ def test_temperature_is_linear_between_tables():
     assert table(0.5, -60.0) == 1.0 and table(0.5, 150.0) == 4.0
 
 
-def test_unmeasured_ratio_scales_from_the_nearest_one():
+def bias_only(ratios, icp, ir):
+    """The ideal set with its bias tables at the given ratios only, icp(N, band) and ir(N, band) flat in vbn."""
     data = params.ideal()
-    for ratio in list(data["bias"]["ratios"]):
-        if ratio not in ("12", "24"):
-            del data["bias"]["ratios"][ratio]
-    parameters = params.Parameters(data)
-    full = params.Parameters(params.ideal())
-    # Icp of the ideal set is in proportion to N, so 1/N scaling from N = 24 gives 24/N of it at N = 20
-    assert parameters.icp(0.5, 20, 1, 27.0) == pytest.approx(full.icp(0.5, 24, 1, 27.0) * 24 / 20)
-    assert parameters.ir(0.5, 14, 1, 27.0) == pytest.approx(full.ir(0.5, 12, 1, 27.0) * (12 / 14) ** 2)
+    size = len(data["bias"]["vbn_v"])
+    data["bias"]["ratios"] = {str(ratio): {str(band): {"icp_a": [[icp(ratio, band)] * size] * 3,
+                                                       "ir_a": [[ir(ratio, band)] * size] * 3} for band in params.BANDS}
+                              for ratio in ratios}
+    return params.Parameters(data)
+
+
+def test_bias_cell_units_follow_band_and_ratio_bits():
+    assert params.icp_units(12, 0) == 27 + 2 + 1
+    assert params.icp_units(17, 1) == 22 + 3
+    assert params.icp_units(24, 3) == 15 + 3 + 2
+    assert params.icp_units(23, 2) == 20 + 3 + 1
+
+
+def test_unmeasured_ratio_follows_the_bias_cells_rule_exactly():
+    # a bias cell that meets its rule: Icp = k U(N) / N and I_R = c / N^2
+    parameters = bias_only((12, 24), lambda n, b: 1e-6 * params.icp_units(n, b) / n * 12, lambda n, b: 40e-6 * 144 / n ** 2)
+    for ratio in (13, 17, 20, 23):
+        assert parameters.icp(0.5, ratio, 1, 27.0) == pytest.approx(1e-6 * params.icp_units(ratio, 1) / ratio * 12)
+        assert parameters.ir(0.5, ratio, 1, 27.0) == pytest.approx(40e-6 * 144 / ratio ** 2)
+
+
+def test_unmeasured_ratio_interpolates_between_its_neighbours():
+    # I_R N^2 rising by half from N = 12 to N = 24 reads a quarter up at N = 15, not the value of either end
+    parameters = bias_only((12, 24), lambda n, b: 10e-6, lambda n, b: 40e-6 * (1 + (n - 12) / 24) * 144 / n ** 2)
+    assert parameters.ir(0.5, 15, 2, 27.0) == pytest.approx(40e-6 * 1.125 * 144 / 225)
+    units = params.icp_units
+    expected = 10e-6 * units(15, 2) / 15 * (0.75 * 12 / units(12, 2) + 0.25 * 24 / units(24, 2))
+    assert parameters.icp(0.5, 15, 2, 27.0) == pytest.approx(expected)
+
+
+def test_ratio_beyond_the_measured_ones_scales_from_the_nearest():
+    parameters = bias_only((12, 16), lambda n, b: 10e-6, lambda n, b: 40e-6)
+    assert parameters.icp(0.5, 20, 0, 27.0) == pytest.approx(10e-6 * params.icp_units(20, 0) / 20 * 16 / params.icp_units(16, 0))
+    assert parameters.ir(0.5, 20, 0, 27.0) == pytest.approx(40e-6 * (16 / 20) ** 2)
+    icp, ir, _ = parameters.bias_terms(0.5, 20, 0, 27.0)
+    assert icp == pytest.approx(parameters.icp(0.5, 20, 0, 27.0))
+    assert ir == pytest.approx(parameters.ir(0.5, 20, 0, 27.0))
+
+
+def test_measured_ratio_is_taken_as_it_is():
+    parameters = bias_only((12, 14, 24), lambda n, b: n * 1e-6, lambda n, b: n * 2e-6)
+    assert parameters.icp(0.5, 14, 3, 27.0) == pytest.approx(14e-6)
+    assert parameters.ir(0.5, 14, 3, 27.0) == pytest.approx(28e-6)
 
 
 def test_mr_voltage_inverts_its_current():

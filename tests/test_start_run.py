@@ -21,10 +21,10 @@ PERIOD = 40e-9
 
 def test_near_high_throughout():
     detector = pllmeas.lock_detector([1] * 100)
-    assert (detector.ir_fast_edge, detector.lock_edge, detector.locked_edge, detector.losses) == (17, 64, 65, 0)
+    assert (detector.ir_fast_edge, detector.lock_edge, detector.locked_edge, detector.losses) == (20, 67, 68, 0)
 
 
-@pytest.mark.parametrize("low, bypass, lock", [(-1, 18, 65), (5, 24, 71), (20, 17, 86)])
+@pytest.mark.parametrize("low, bypass, lock", [(-1, 20, 67), (2, 21, 68), (5, 24, 71), (20, 20, 86)])
 def test_a_low_sample_restarts_the_count_two_edges_later(low, bypass, lock):
     samples = [1] * 120
     samples[low + 1] = 0
@@ -33,8 +33,11 @@ def test_a_low_sample_restarts_the_count_two_edges_later(low, bypass, lock):
 
 
 def test_a_low_sample_ahead_of_locking_and_at_it_in_either_order():
-    assert pllmeas.lock_detector([0, 1] + [1] * 100).ir_fast_edge == 18
-    assert pllmeas.lock_detector([1, 0] + [1] * 100).ir_fast_edge == 19
+    # the samples of edges -1 to 1 reach the count ahead of the first compared cycle, so neither moves the bypass
+    assert pllmeas.lock_detector([0, 1] + [1] * 100).ir_fast_edge == 20
+    assert pllmeas.lock_detector([1, 0] + [1] * 100).ir_fast_edge == 20
+    assert pllmeas.lock_detector([1, 1, 1, 0] + [1] * 100).ir_fast_edge == 21
+    assert pllmeas.lock_detector([1, 1, 1, 1, 0] + [1] * 100).ir_fast_edge == 22
 
 
 def test_four_misses_drop_lock_and_three_do_not():
@@ -53,7 +56,7 @@ def test_never_settled():
 
 def test_a_run_too_short_for_lock():
     detector = pllmeas.lock_detector([1] * 40)
-    assert detector.ir_fast_edge == 17 and detector.locked_edge is None
+    assert detector.ir_fast_edge == 20 and detector.locked_edge is None
 
 
 @pytest.mark.parametrize("samples", [[], [1, 0.5, 1], [1, float("nan")], [1, 2], ["1"]])
@@ -195,7 +198,7 @@ class Setting:
     vdd = 1.2
 
 
-def start_wave(samples, preset_delay=0.3e-9, ir_fast_edge=17):
+def start_wave(samples, preset_delay=0.3e-9, ir_fast_edge=20):
     """A start run's logic waveforms at 10 ps: the reference rising at each multiple of the period, near as sampled,
     preset1 and ir_fast falling after LOCKING's and the given edge, pfd_rst after LOCKING's falling edge."""
     vdd, settle = 1.2, pll_bench.SETTLE_CYCLES
@@ -220,8 +223,8 @@ def emulation_log(samples, upto, fall):
 
 def test_a_start_run_as_the_controller_drives_it_passes():
     samples = [1] * 30
-    edges, sampled, detector = pll_bench.start_edges(Setting(), start_wave(samples), emulation_log(samples, 18, 17))
-    assert sampled == samples and detector.ir_fast_edge == 17
+    edges, sampled, detector = pll_bench.start_edges(Setting(), start_wave(samples), emulation_log(samples, 21, 20))
+    assert sampled == samples and detector.ir_fast_edge == 20
     assert edges[1] == pytest.approx(pll_bench.SETTLE_CYCLES * PERIOD, abs=20e-12)
 
 
@@ -229,10 +232,10 @@ def test_a_start_run_as_the_controller_drives_it_passes():
 def test_a_start_run_that_departs_from_the_controller_fails(change):
     samples = [1] * 30
     wave = start_wave(samples, preset_delay=3e-9 if change == "late preset" else 0.3e-9,
-                      ir_fast_edge=None if change == "no ir_fast fall" else 17)
+                      ir_fast_edge=None if change == "no ir_fast fall" else 20)
     echoed = list(samples)
     if change == "sample differs":
         echoed[4] = 0
-    log = emulation_log(echoed, 18, 18 if change == "edge differs" else 17)
+    log = emulation_log(echoed, 21, 21 if change == "edge differs" else 20)
     with pytest.raises(pll_bench.BenchError):
         pll_bench.start_edges(Setting(), wave, log)

@@ -136,13 +136,14 @@ def blocks_from_ideal(ratio):
     pumps = ideal["pumps"]
     lf = ideal["filter"]
     return {"bias": {"vbn_v": ideal["bias"]["vbn_v"], "icp_a": entry["icp_a"][0], "ir_a": entry["ir_a"][0]},
-            "pumps": pumps, "ir_pole_hz": 35e3, "ir_fast_pole_hz": 2e6,
+            "pumps": pumps, "ir_pole_hz": 35e3, "ir_fast_pole_hz": 2e6, "hold": (0.60, 0.50, 15e-6),
             "converter": {"vc_v": [0.55, 0.60, 0.65], "c_f": [0.40e-12, 0.42e-12, 0.45e-12]},
             "filter": {key: lf[key] for key in ("c1_f", "c2_f", "cx_f", "mr_vx_v")} | {"mr_a": lf["mr_a"][0]}}
 
 
-def test_parameters_follow_the_fitted_table_and_run():
+def test_parameters_follow_the_fitted_table_and_run(monkeypatch):
     ratio, band = 24, 2
+    monkeypatch.setattr(step_model, "detector_charge", lambda setting, hold, reset_up, reset_dn, shares: -20e-12)
     points = [(0.30, (420e6, None)), (0.58, (590e6, 0.58)), (0.60, (600e6, 0.59)), (0.62, (612e6, 0.60)),
               (0.85, (800e6, None))]
     pfd = {"reset_up_s": 300e-12, "reset_dn_s": 290e-12, "near_window_s": 1e-9}
@@ -152,6 +153,7 @@ def test_parameters_follow_the_fitted_table_and_run():
     assert parameters.kvco(0.59, band, 27.0) == pytest.approx(0.5e9, rel=0.02)
     assert parameters.bias_vbn(0.70, band, 27.0) == pytest.approx(0.60)
     assert parameters.divider_delay == 0.0
+    assert parameters.charge_skew == -20e-12
     assert parameters.converter_capacitance(0.60) == pytest.approx(0.42e-12)
     assert parameters.ir_pole(ratio, fast=True) == pytest.approx(2e6)
     _, offsets = loop.step_response(parameters, ratio, band, 0.60, -STEP, 80, 27.0)

@@ -92,7 +92,7 @@ module pll_ctrl_ir_fast_tb;
     if (ir_fast !== 1'b0)
       fail("bypass on after reset");
 
-    // cold start on the override band, which skips the search and settles for 400 cycles
+    // cold start on the override band, which skips the search and settles for 32 cycles
     write(3'd2, 8'd1);
     write(3'd0, 8'h09);
     wait_state(LOCKING, 500, "LOCKING");
@@ -131,6 +131,9 @@ module pll_ctrl_ir_fast_tb;
     wait_state(LOCKING, 500, "LOCKING after a new ratio");
     repeat (5) @(negedge ref_clk);
     acquire("the new ratio");
+
+    // a long spell in lock keeps the filter
+    repeat (600) @(negedge ref_clk);
 
     // disable
     write(3'd0, 8'h00);

@@ -110,8 +110,8 @@ module pll_ctrl_reset_tb;
     expect_register(3'd3, 8'h00, "STATUS");
     expect_register(3'd4, 8'h00, "COUNT[7:0]");
     expect_register(3'd5, 8'h00, "COUNT[9:8]");
-    for (int address = 6; address < 8; address++)
-      expect_register(3'(address), 8'h00, "an unused address");
+    expect_register(3'd6, 8'h00, "TEST");
+    expect_register(3'd7, 8'h00, "the unused address");
 
     // enable it with out_en and let it run through BIAS into the band search with the inputs moving
     @(negedge ref_clk);

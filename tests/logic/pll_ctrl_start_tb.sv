@@ -23,7 +23,7 @@ module pll_ctrl_start_tb;
   pll_ctrl dut (.*);
 
   localparam logic [2:0] CAL_SETTLE = 3'd3;
-  localparam int OVERRIDE_SETTLE_CYCLES = 400;
+  localparam int SETTLE_CYCLES = 32;
 
   // reference at 25 MHz, fb at the same rate between its edges, so the reference watch stays quiet
   always #20 ref_clk = ~ref_clk;
@@ -57,8 +57,8 @@ module pll_ctrl_start_tb;
     write(3'd2, 8'd1);
     write(3'd0, 8'h09);
 
-    // the settle timer reads 398 in the half period ahead of the edge before LOCKING's
-    while (!(dut.seq.state == CAL_SETTLE && dut.seq.timer == 10'(OVERRIDE_SETTLE_CYCLES - 2)))
+    // the settle timer reads 30 in the half period ahead of the edge before LOCKING's
+    while (!(dut.seq.state == CAL_SETTLE && dut.seq.timer == 10'(SETTLE_CYCLES - 2)))
       @(negedge ref_clk);
 
     for (int edge_index = -1; edge_index < total - 1; edge_index++) begin

@@ -781,3 +781,12 @@ respond to the detector's own output edges: a deck with the detector driving one
 charge at fb - ref = +12.7 ps (tt) and +15.3 ps (ss), and the charge rises 1.23 to 1.43 times faster than Icp per
 ps of lag. The model now carries that charge as an equivalent width (pfd.charge_skew_s, -20.7 ps at tt and
 -30.8 ps at ss at N = 12), measured at each loop bench's own lock point.
+
+The vco fault that the bench could not judge
+--------------------------------------------
+
+The first vco fault gave the replica's group-a tail the ring's unit count (9 of 36). It failed band_margin at tt
+and ss, but at ff its band 1 ring had not settled at the window's bottom, so the bench stopped with an error, that
+corner gave no figure, and signoff could not count the fault as caught (CI run of e0d2cc8). With half the count
+(18) the bench measures every corner and band_margin fails at ff (-22 %). A decode slip that makes band 2 equal
+band 3 was tried as well and passes every range row.

@@ -163,11 +163,18 @@ def status(row, items, notes):
 
 
 def cells(row, values):
-    found = {}
+    found, samples = {}, {}
     for where, (value, _) in values.get(row.name, {}).items():
+        if " sample " in f"{where} ":
+            samples.setdefault(where.split()[0], []).append(value)
+            continue
         corner, conditions = place(where)
         found[corner] = number(value) + (f" at {conditions}" if conditions else "")
-    return [found.get(corner, "not run" if corner in row.corners else "–") for corner in CORNERS]
+    for corner, drawn in samples.items():
+        found[corner] = f"{number(min(drawn))} to {number(max(drawn))} ({len(drawn)} samples)"
+    # a samples row is drawn at the typical corner only
+    expected = row.corners if not samples else list(samples)
+    return [found.get(corner, "not run" if corner in expected else "–") for corner in CORNERS]
 
 
 def netlist(row, values):

@@ -523,8 +523,8 @@ holds them) or from the loop model, as each row says.
      - The buffer is redrawn for matching: tail 8 times the reference (about 330 uA), input pair 4/0.26 um in two
        fingers, PMOS mirrors 16/0.26 um and NMOS mirrors 8/0.26 um in four fingers, first inverters' NMOS 1.5 um to
        centre the duty. The ring's dummy loads and the benches' stand-ins for the buffer's inputs follow. The
-       samples now read 48.48 to 51.39 %, at 2.48 mW against 1.88 and 586.7 ps of delay against 512.8.
-       band_margin at ss falls from 16.35 to 11.94 %.
+       samples now read 48.52 to 51.47 % (CI run of e0d2cc8), at 2.48 mW against 1.88 and 586.7 ps of delay
+       against 512.8 (obuf deck at tt, by hand). band_margin at ss falls from 16.35 to 12.18 % (CI run of e0d2cc8).
      - bench ``duty`` (row duty_cycle); bench ``obuf`` (duty 49.88 % at tt, 12.4 fF input); bench ``vco`` at ss
        (band_margin, band_margin_search).
    * - B-8
@@ -568,6 +568,25 @@ holds them) or from the loop model, as each row says.
        parasitics, one corner loaded at a time, and checks the worse against the flow's own figure.
      - bench ``flow`` (rows flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: 0
        violations and 5.186, 0.275, 6.261 and 0.117 ns by hand); ``tests/test_flow_reports.py``.
+   * - B-13
+     - moderate
+     - The model's settled offset lay 7 to 20 ps below the settling run's. Measuring the detector's widths on the
+       product's own edges with the pumps' switch gates as load widened the gap to 21 to 27 ps at N = 12, because
+       the pumps' charge under the detector's own output edges rises 1.2 to 1.4 times faster than Icp per ps of
+       lag, which widths times DC currents do not carry.
+     - The model bench and each loop bench drive one extracted ``pll_cp`` from the detector at the lock point, at
+       zero and 20 ps of lag, and the model carries the balance as an equivalent width (``charge_skew_ps``). In the
+       CI run of e0d2cc8 the offsets lie 2.8 to 6.4 ps apart and the step error reads 3.4 to 6.9 %.
+     - rows model_agreement_300 and model_agreement_600; ``tests/test_detector_skew.py``.
+   * - B-14
+     - moderate
+     - With the buffer's larger pair, the loop benches' tuning runs still loaded the ring with a plain gate tied to
+       ground, which sees the whole channel, so the fitted ring missed the transistor ring by 0.15 % and one of the
+       ten transistor cycles corrected with the wrong sign at N = 12 (tt and ss, by hand).
+     - The tuning runs copy the buffer's bias, pair and mirrors from its cell (fit error 0.025 % at tt). The model
+       bench keeps the plain gates, because its band 0 ring at -40 C did not settle with the copy, so the model's
+       rings run about 0.15 % slower than the loop's fitted ring.
+     - rows fit_error_300, fit_error_600, in_lock_sign_300 and in_lock_sign_600; ``tests/test_buffer_inputs.py``.
 
 The bias deck's own vctrl search now keeps a bracket and finds every case at tt, ss, ff and at ff, 1.26 V and
 125 C, where it used to end 2 % off. The bias deck also sweeps CP1 at the bias cell's largest Icp and reads mismatch

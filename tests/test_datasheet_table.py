@@ -84,3 +84,10 @@ def test_a_document_without_markers_fails(tmp_path):
     document = tmp_path / "datasheet.md"
     document.write_text("# Datasheet\n")
     assert datasheet_table.main([str(REPORT / "pll"), str(REPORT / "pll_cp"), "--run", "x", "--doc", str(document)]) == 1
+
+
+def test_a_samples_row_shows_its_spread_at_the_typical_corner():
+    row = next(row for row in datasheet_table.config_rows(datasheet_table.CONFIGS[0], "pll") if row.name == "duty_cycle")
+    values = {"duty_cycle": {"tt sample 1": (51.2, "schematic"), "tt sample 2": (48.5, "schematic"),
+                             "tt sample 3": (49.9, "schematic")}}
+    assert datasheet_table.cells(row, values) == ["48.5 to 51.2 (3 samples)", "–", "–"]

@@ -3,6 +3,8 @@
 import copy
 import math
 
+import pll_bench
+
 PRESET_LOW, PRESET_HIGH = 1, 3
 
 
@@ -32,22 +34,14 @@ def tap_counts(parameters, temperature=None):
 
 
 def best_band(counts, ratio):
-    """The band the search picks from its counts: 16 N strictly between the low and high count, with the largest
-    margin (the smaller of target minus low and high minus target), the lower band on a tie. None if none holds it."""
+    """The band the search picks from its counts, by pll_bandcal's rule as the vco bench applies it
+    (pll_bench.search_pick). None if no band holds the target."""
     if not counts:
         raise CheckError("no band counts given")
-    target = 16 * ratio
-    best, best_margin = None, None
-    for band in sorted(counts):
-        low, high = counts[band]
+    for band, (low, high) in counts.items():
         if not (math.isfinite(low) and math.isfinite(high)):
             raise CheckError(f"band {band} has no finite counts")
-        if not low < target < high:
-            continue
-        margin = min(target - low, high - target)
-        if best is None or margin > best_margin:
-            best, best_margin = band, margin
-    return best
+    return pll_bench.search_pick(counts, ratio)
 
 
 def scaled_plant(data, scales):

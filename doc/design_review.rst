@@ -48,7 +48,7 @@ First review
      - ``pll_refmon``, clocked by fb, drops lock and the pumps' enable after four fb edges with no reference edge.
      - ``rtl/pll_refmon.sv``, clocked by fb, and ``rtl/pll_seq.sv``. Logic bench case ``ref_lost_locked``: the
        reference stopped in LOCKED and restarted at four random phases; the watch trips on the 7th fb edge, C1's
-       charge holds within 1 mV, ref_lost is set and the loop relocks in 118 to 129 cycles without CAL.
+       charge holds within 1 mV, ref_lost is set and the loop relocks in 119 to 125 cycles without CAL (logic bench, CI run of 42ad046).
    * - DR-5
      - serious
      - Counting started as the preset switched, so band edges read 40 to 90 counts inward.
@@ -460,7 +460,7 @@ runs at tt, ss and ff. DR-22 and DR-23 were mended in the RTL once the logic ben
        bist_done and a new sticky flag, cal_fault, in register TEST (address 6, bit 0, cleared by writing 1 and when
        a test starts).
      - logic bench cases ``bist_cold`` (bist_start in the enabling write and right after a ratio write, both
-       passing, the first 833 cycles from the write), ``bist_no_lock`` (lock_fault after exactly 512 LOCKING
+       passing, the first 850 cycles from the write), ``bist_no_lock`` (lock_fault after exactly 512 LOCKING
        cycles) and ``bist_cal_fail`` (cal_fault, cleared by writing 1).
 
 Smaller points of the same review: the pfd deck's pump loads now match ``pll_cp`` (12 um of PMOS gate on up and upb,
@@ -501,7 +501,7 @@ holds them) or from the loop model, as each row says.
      - After a loss of reference in LOCKED the detector sees fb edges with no reference edge, so DN stays on for
        the 7 fb edges (about 280 ns at N = 24) that the watch needs to trip. vc falls from 0.663 V to about
        0.30 V before the pumps stop (loop model at tt).
-     - Not changed. C1's charge is held once the watch trips, and the relock from there takes 118 to 129 cycles
+     - Not changed. C1's charge is held once the watch trips, and the relock from there takes 119 to 125 cycles
        without CAL, inside the relock's 256.
      - logic bench case ``ref_lost_locked`` (vc 0.304 to 0.308 V at the trip, four restart phases).
    * - B-6

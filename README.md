@@ -271,8 +271,8 @@ vx to a ladder tap at 0.40·VDD, but only on the search codes 01 and 11. On code
 tap through BIAS and CAL's 32-cycle settle, vx settles on MR itself. The tap misses MR's own bias by up to 60 mV
 at ss and ff, so a clamp that stayed on until LOCKING moved vx by that much when the preset was released. Now the
 step on vc at the release is 0.24, 1.03 and 0.36 mV at tt, ss and ff, against 0.91, 28.5 and 33.3 mV with the clamp
-on every code (schematic, by hand). With this filter the model at ss gives 3.48 and 5.12 µs from LOCKING to lock
-(rows locking_time_300 and locking_time_600, by hand).
+on every code (schematic, by hand). With this filter and the other cells of this release the model at ss gives
+4.64 and 5.36 µs from LOCKING to lock (rows locking_time_300 and locking_time_600, CI run of 42ad046).
 
 `make start` runs the settling run from the product's own start at N = 12 and ff, the worst case: the filtered gate,
 vc and vx where the search leaves them in band 3 at the high tap (from a band 3 ring at that tap and an operating
@@ -340,8 +340,9 @@ are in Design failures, "Duty cycle under mismatch". One duty sample costs 15 to
 The vco bench also reads the margin that the band search itself sees (row band_margin_search, at least 10 %). It is
 the least margin over N = 12 to 24 of the target inside the frequencies at the 0.27 and 0.69·VDD taps of the band
 that the search picks, with the picks reproduced from `pll_bandcal`. Each band gets its own ring run at the low tap,
-because the tuning curve bends near the bottom of the window. Before the buffer's redraw it read 20.78, 15.96 and
-14.37 % at tt, ss and ff, and the bench's picks agreed with the RTL's (`pick_agrees = 1`, schematic, by hand). The
+because the tuning curve bends near the bottom of the window. It reads 20.91, 11.81 and 18.79 % at tt, ss and ff
+in the CI run of 42ad046 (20.78, 15.96 and 14.37 % by hand before the buffer's redraw), and the bench's picks agree
+with the RTL's (`pick_agrees = 1`). The
 ring with its replica and the converter draw 6.56 mW at 600 MHz at tt in band 2 with the new buffer's load, against
 the 6 mW that the plan gives the VCO (ring deck, by hand). The vco bench's fault
 (`tests/faults/vco_replica_tail_units.patch`) gives the replica's group-a tail half its count (18 in place of 36),
@@ -495,7 +496,7 @@ the reference returns, the pumps come back on and the detector is released twelv
 With the watch's synchroniser, the trip comes on the 7th fb edge after the last reference edge in LOCKED and on the
 11th outside it (logic bench). Note that until then the detector has seen fb edges with no reference edge, so DN
 stays on for those 7 fb edges (about 280 ns at N = 24) and vc falls from 0.663 V to about 0.30 V before the pumps
-stop. The relock from there takes 118 to 129 cycles without CAL (loop model at tt, four restart phases).
+stop. The relock from there takes 119 to 125 cycles without CAL (loop model at tt, four restart phases, logic bench in the CI run of 42ad046).
 
 bist_start is accepted whenever the PLL is enabled, and a start during a running test is ignored. The test waits
 for LOCKED and then takes one count. Only cycles spent in LOCKING count toward its limit of 512, so a start in the
@@ -510,22 +511,22 @@ Bench `logic` (`bench/logic_bench.py`) runs the reset test, Verilator lint and Y
 controller's cases. `bench/logic_tb.py` runs `pll_ctrl` in Icarus under cocotb with the loop model in place of
 `pll_core`, and `bench/logic_checks.py` turns each case's record into checks. The model takes its parameters from
 the committed `tests/cases/model_parameters_tt.json` (see Loop model), so the bench runs no ngspice. Row
-logic_bench counts the failed checks. A run by hand on this tree made 142 checks with failures = 0 in about 20 CPU
-seconds, and the figures below are from it (loop model at tt).
+logic_bench counts the failed checks. The CI run of 42ad046 made 142 checks with failures = 0 in 18 CPU seconds,
+and the figures below are from its notes (loop model at tt).
 
 | Case | What it runs | Figures |
 |---|---|---|
-| `cold_starts` | cold start at N = 12, 13, 23 and 24: the band of most margin, lock after exactly 64 compared cycles, the bypass opened after 16 | LOCKING to lock 4.08, 4.04, 3.64 and 4.44 µs |
-| `ratio_change` | N from 24 to 13: CAL reruns and the loop relocks with no runt on clk_out; ratios 11, 25 and 44 are refused with ratio_error while lock holds | shortest clk_out high time 832.7 ps, half of its 1665.4 ps period |
+| `cold_starts` | cold start at N = 12, 13, 23 and 24: the band of most margin, lock after exactly 64 compared cycles, the bypass opened after 16 | LOCKING to lock 4.04, 5.00, 4.16 and 5.12 µs |
+| `ratio_change` | N from 24 to 13: CAL reruns and the loop relocks with no runt on clk_out; ratios 11, 25 and 44 are refused with ratio_error while lock holds | shortest clk_out high and low time 832.4 ps, half of its 1664.9 ps period |
 | `cal_fail` | every band's tuning scaled by 0.545: cal_fail, no lock, vc held at the middle tap with the pumps off | |
-| `ref_lost_locked` | reference stopped in LOCKED and restarted at four random phases (DR-4): lock and pumps off in the dark, C1's charge held, ref_lost, relock without CAL | trip on the 7th fb edge, relock in 118 to 129 cycles |
+| `ref_lost_locked` | reference stopped in LOCKED and restarted at four random phases (DR-4): lock and pumps off in the dark, C1's charge held, ref_lost, relock without CAL | trip on the 7th fb edge, relock in 119 to 125 cycles |
 | `ref_lost_in_phase` | reference restored on fb's phase, so `near` is high from the first comparison (DR-22) | lock after exactly 64 compared cycles |
 | `ref_lost_cal` | band 3 scaled to 1.37 GHz at the high tap (fb 114 MHz at N = 12): no trip with the reference running, then a loss during CAL, which restarts from band 0 | trip on the 11th fb edge |
-| `lock_loss` | a kick on vc drops lock and the loop relocks within 256 cycles keeping the I_R filter; with `near` stuck low CAL reruns 256 cycles after LOCKING | lock dropped after 7 cycles, back 117 cycles later |
+| `lock_loss` | a kick on vc drops lock and the loop relocks within 256 cycles keeping the I_R filter; with `near` stuck low CAL reruns 256 cycles after LOCKING | lock dropped after 7 cycles, back 114 cycles later |
 | `bist` | counts of 16·N and off by ±3 pass, off by ±4 set freq_fault | |
 | `bist_divider` | the model's divider at N − 1 | count 368 against 384, freq_fault |
 | `bist_no_lock` | `near` stuck low | lock_fault after exactly 512 LOCKING cycles |
-| `bist_cold` | bist_start in the enabling write and right after a ratio write (DR-23) | both pass, 833 cycles from the enabling write |
+| `bist_cold` | bist_start in the enabling write and right after a ratio write (DR-23) | both pass, 850 cycles from the enabling write |
 | `bist_cal_fail` | CAL fails during a test | bist_done and cal_fault, cleared by writing 1 |
 | `registers` | reset value of every address, ratio limits, strobes, write-1-to-clear | |
 | `override` | band_override with band 2: no search, no monitor run, a 32-cycle settle | LOCKING to lock 4.32 µs |
@@ -534,7 +535,7 @@ The harness (`ramp_tb.RetimedLoop`) applies pfd_rst to the model at the falling 
 does, in the logic bench and the model bench alike.
 
 The logic fault (`tests/faults/lock_count_short.patch`) checks the lock detector's count against 62 in place of 63,
-so lock comes after 63 compared cycles. The bench run by hand with it gave failures = 12.
+so lock comes after 63 compared cycles. Under it the bench gave failures = 12 in the CI run of 42ad046.
 
 ### Flow
 
@@ -556,7 +557,7 @@ cell grid, and `flow/fastroute.tcl` holds back 30 % of each layer in global rout
 
 The flow's final report gives only the worst slack over both corners, so the bench times each corner again with
 OpenSTA on `6_final.odb` and `6_final.spef`, one corner loaded at a time, and checks the worse of the two against
-the flow's own figure. A run by hand on this tree gave:
+the flow's own figure. The CI run of 42ad046 gave (421 CPU s, 293 s wall):
 
 | Figure | Row | Value |
 |---|---|---|
@@ -687,11 +688,11 @@ slow and cold and now shunt every node with 1 TΩ, like the other testbenches. M
 
 | Bench | Figure | Budget | ss, 1.14 V, −40 °C | ff, 1.14 V, 125 °C | ss MOS, bcs | ff MOS, wcs |
 |---|---|---|---|---|---|---|
-| `vco` | 85 s | 77 s | 96 s | 205.7 |
+| `vco` | range_low (MHz) | ≤ 300 | 152.1 | 243.8 | 162.0 | 205.7 |
 | `vco` | range_high (MHz) | ≥ 600 | 711.1 | 1111 | 759.2 | 1443 |
 | `vco` | band_overlap (%) | ≥ 5 | 18.18 | 50.73 | 37.58 | 93.68 |
 | `vco` | band_margin (%) | ≥ 10 | 10.27 | 18.75 | 17.90 | 31.45 |
-| `div` | 76 s | 74 s | 78 s | 0 |
+| `div` | fb periods with other than N clocks (N = 12, 13, 23, 24, and at the ring's top + 10 %) | 0 | 0 | 0 | 0 | 0 |
 | `pfd` | gain at ±200 ps | near 1 | 1.14 | 1.06 | 1.12 | 1.03 |
 | `pfd` | reset pulse (ps) | 150 to 1000 | 404 | 290 | 435 | 220 |
 | `cp` | charge an update, worst over the window (fC) | ≤ 0.4 | 0.32 | 0.26 | 0.30 | 0.19 |
@@ -834,18 +835,18 @@ bench's two branches run at once after the tuning, so its wall time is about the
 | `loop_n24` without the self-test run (the same) | 1016 s (33, 270, 113, 573, 25) | 922 s (30, 260, 109, 497, 26) | 1067 s (50, 270, 123, 602, 23) | 18 min |
 | self-test run inside `loop_n24` | 832 s | 764 s | 891 s | 20 min |
 | `model` (blocks, detector and pump charge, noise, ramp, cold starts) | 343 s | 330 s | 348 s | 7 min |
-| `div` | 61 s | 57 s | 65 s | 1.5 min |
-| `vco` | 61 s | 54 s | 71 s | 2 min |
+| `div` | 76 s | 74 s | 78 s | 1.5 min |
+| `vco` | 85 s | 77 s | 96 s | 2 min |
 | `logic` (no corner; lint, synthesis, reset test and the cases) | 18.1 s |  |  | 3 min |
 | `flow` (no corner, two threads) | 421 s (293 s wall) |  |  | 10 min |
-| `duty` (30 samples at tt, each at −40, 27 and 125 °C) | 15 to 21 s a sample (30 samples) |  |  | 0.3 min a sample |
-| fault `vco_replica_tail_units` (bench `vco` at each corner) | 92 s | 83 s | 95 s | | 2 min |
-| fault `lock_count_short` (bench `logic`) | 19 s |  |  | | 3 min |
+| `duty` (30 samples at tt, each at −40, 27 and 125 °C) | 15 to 21 s a sample (30 samples; some over the 18 s cap, see below) | | | 0.3 min a sample |
+| fault `vco_replica_tail_units` (bench `vco` at each corner) | 92 s | 83 s | 95 s | 2 min |
+| fault `lock_count_short` (bench `logic`) | 19 s | | | 3 min |
 | fault `icp_band_leg` (bench `model` at each corner) | 320 s | 310 s | 318 s | 7 min |
 | `signoff/pll_cp.toml` whole (layout checks, `cp` at four points, fault `dump_plate_short`) | about 51 s by its checks' own times | | | 6 min |
 
 The whole run took 234 CPU minutes and 41.4 minutes of wall time on eight cores (`time` around `.ci/run`),
-pytest and the layout build included, within the 60 minutes that CI allows; and the 45 it aims at. The specification's aim
+pytest and the layout build included, within the 60 minutes that CI allows and the 45 it aims at. The specification's aim
 of 30 minutes is missed, because the six self-test runs alone take about 73 CPU minutes and each loop bench now
 lasts about as long as its longer branch (about 15 minutes at N = 24), after which only the faults and the pump
 configuration remain. A machine with two cores would need about 94 minutes for this CPU alone, close to CI's 120,

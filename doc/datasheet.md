@@ -163,7 +163,7 @@ in which vc falls from 0.663 V to about 0.30 V in the loop model at tt, so the r
 frequency while the reference is lost. vc then drifts with the leakage of the powered-down pumps. The pump
 testbench reads 3.3 nA at tt and 29 nA at ss and 125 °C on the extracted layout, and 206 nA at ff, 1.14 V and
 125 °C on the schematic.
-When the reference returns, ref_lost is set and the loop relocks without a new calibration, in 118 to 129 cycles in
+When the reference returns, ref_lost is set and the loop relocks without a new calibration, in 119 to 125 cycles in
 the logic bench. A loss during CAL restarts the calibration from band 0.
 
 ### Self-test

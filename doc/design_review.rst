@@ -346,11 +346,10 @@ found in the detector, the controller's sequences or the prescaler.
      - row damping_constant (bench ``model``).
    * - CR-4
      - serious
-     - Peaking and bandwidth at the temperature ends, which no row judges: 3.1 dB at N = 12 at ss and -40 C,
-       2.0 dB at tt and -40 C, and 2.9 MHz at ff and 125 C.
-     - open. Remeasured on the current cells (B-6 below): peaking 2.08 dB at tt and -40 C and 2.88 dB at ss and
-       -40 C, bandwidth 2.66 MHz at ff and 125 C, and the bandwidth and damping spreads over 20 % at several ends.
-     - pending (``review_cr4``); bench ``model`` now prints the linear form at -40 and 125 C of each corner.
+     - Peaking at 300 and 600 MHz exceeds 2 dB at ss, 1.14 V, -40 C (2.532, 2.092 dB); bandwidth 2.695 MHz
+       at ff, 125 C.
+     - open: MR follows mobility; the converter's gain dips.
+     - pending (``review_cr4``); bench ``model``.
    * - CR-5
      - moderate
      - The converter's gain ratio exceeds 1.3 at ff with 1.14 V (1.40, 1.36 and 1.49 at the three temperatures).
@@ -382,7 +381,7 @@ found in the detector, the controller's sequences or the prescaler.
    * - CR-9
      - minor
      - The ring and converter draw 6.1 to 6.4 mW at 600 MHz against the 6 mW that the power budget of the plan gives the VCO.
-       The total of 30 mW is met with wide margin. With the buffer's larger input pair (B-7) it is 6.56 mW at tt in
+       The total of 30 mW is met with wide margin. With the buffer's larger input pair (B-6) it is 6.56 mW at tt in
        band 2 (ring deck, by hand).
      - open
      - pending (``vco_power_line``); row power.
@@ -506,17 +505,6 @@ holds them) or from the loop model, as each row says.
      - logic bench case ``ref_lost_locked`` (vc 0.304 to 0.308 V at the trip, four restart phases).
    * - B-6
      - serious
-     - The loop's linear form at -40 and 125 C of each corner, in the best band at each temperature (model bench,
-       by hand): peaking 2.08 dB at tt and -40 C (N = 15) and 2.88 dB at ss and -40 C (N = 16), bandwidth 2.66 MHz
-       at ff and 125 C, bandwidth spread 21.0 and 28.2 % at tt and -40 and 125 C, 73.9 % at ss and -40 C and
-       21.2 % at ff and 125 C, damping spread 39.2 % at ss and -40 C. MR's resistance follows its mobility (2.13,
-       2.67 and 3.70 kOhm at -40, 27 and 125 C, tt, N = 12), and at ss and -40 C the converter's gain dip (CR-1)
-       lowers Kvco in mid-window.
-     - open. Holding MR at its 27 C table in the model alone gives 1.58 dB at tt cold, 2.22 dB at ss cold and
-       1.86 MHz at ff hot, so MR's temperature is most of it but not all. No cell has been changed.
-     - pending (``review_cr4``); bench ``model`` prints the figures; ``tests/test_model_temperature_ends.py``.
-   * - B-7
-     - serious
      - The duty bench's 30 mismatch samples (tt, each at -40, 27 and 125 C) read 46.00 to 52.92 %, three under
        the 47 % of row duty_cycle. Of the worst sample's 3.45 % shift, about 1.8 % came from the buffer's input
        pair (1 by 0.13 um) and 1.5 % from the minimum-length mirrors and inverters after it.
@@ -527,7 +515,7 @@ holds them) or from the loop model, as each row says.
        against 512.8 (obuf deck at tt, by hand). band_margin at ss falls from 16.35 to 12.18 % (CI run of e0d2cc8).
      - bench ``duty`` (row duty_cycle); bench ``obuf`` (duty 49.88 % at tt, 12.4 fF input); bench ``vco`` at ss
        (band_margin, band_margin_search).
-   * - B-8
+   * - B-7
      - moderate
      - ``pll_obuf`` had no power-down and drew about 0.4 mW of bias with the ring stopped. With the tail off, o1
        and o2 float and the inverters behind them drew 420 uA at tt.
@@ -536,14 +524,14 @@ holds them) or from the loop model, as each row says.
        through their slave nodes, so clk_out, clk_loc and the gate are low.
      - bench ``obuf``: 0.061, 0.282 and 0.042 uA with en low at tt, ss and ff, the clear in 59 to 116 ps, no pulse
        on clk_out while the gate is closed during the ring's start, shortest pulse 0.83 ns after out_en opens it.
-   * - B-9
+   * - B-8
      - moderate
      - With en low the pump leaks 206 nA into vc through the DN switch at ff, 1.14 V and 125 C (schematic), so vc
        drifts while the reference is lost.
      - A fix of four minimum devices at the switches brings CP1 to 9.4 nA and CP2 to 24.9 nA (schematic). It is
        not applied, because the pumps are drawn and would need their layout, LVS and extraction again.
      - open (``crossing_cp_hot``).
-   * - B-10
+   * - B-9
      - moderate
      - The filter clamped vx to a 0.40 VDD tap while any preset was on. The tap misses MR's own bias by up to
        60 mV at ss and ff, so releasing the preset at LOCKING stepped vc by 0.91, 28.5 and 33.3 mV at tt, ss and ff.
@@ -551,7 +539,7 @@ holds them) or from the loop model, as each row says.
        on MR itself, and the release step is 0.24, 1.03 and 0.36 mV. The model at ss then gives 3.48 and 5.12 us
        from LOCKING to lock.
      - bench ``lf``; rows locking_time_300 and locking_time_600 (bench ``model``).
-   * - B-11
+   * - B-10
      - minor
      - The gate current of the I_R filter's MOS capacitor flowed through the filter's 530 kOhm, so with the filter
        in I_R was 1.07 % low at tt and 2.64 % low at ff, 1.26 V and 125 C, and drifted by that much after the
@@ -559,7 +547,7 @@ holds them) or from the loop model, as each row says.
      - The capacitor is a 6.8 pF cap_cmim (67.2 um square) and the off switch Xfoff is 0.3 by 2 um. I_R is now
        0.018 % low at tt and 0.129 % low at ff, 1.26 V and 125 C.
      - bench ``bias`` (``ir_leak_pct``).
-   * - B-12
+   * - B-11
      - minor
      - In the controller's flow the power ring's via stacks sat 0.2 um from pins on the die's edge with the
        platform's 17.5 um core margin, and one Metal3 spacing violation survived 16 iterations of the detailed
@@ -568,7 +556,7 @@ holds them) or from the loop model, as each row says.
        parasitics, one corner loaded at a time, and checks the worse against the flow's own figure.
      - bench ``flow`` (rows flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: 0
        violations and 5.186, 0.275, 6.261 and 0.117 ns by hand); ``tests/test_flow_reports.py``.
-   * - B-13
+   * - B-12
      - moderate
      - The model's settled offset lay 7 to 20 ps below the settling run's. Measuring the detector's widths on the
        product's own edges with the pumps' switch gates as load widened the gap to 21 to 27 ps at N = 12, because
@@ -578,7 +566,7 @@ holds them) or from the loop model, as each row says.
        zero and 20 ps of lag, and the model carries the balance as an equivalent width (``charge_skew_ps``). In the
        CI run of e0d2cc8 the offsets lie 2.8 to 6.4 ps apart and the step error reads 3.4 to 6.9 %.
      - rows model_agreement_300 and model_agreement_600; ``tests/test_detector_skew.py``.
-   * - B-14
+   * - B-13
      - moderate
      - With the buffer's larger pair, the loop benches' tuning runs still loaded the ring with a plain gate tied to
        ground, which sees the whole channel, so the fitted ring missed the transistor ring by 0.15 % and one of the

@@ -661,12 +661,18 @@ rule for the rest follows the cell's legs (Icp) and interpolates I_R·N^2 in N (
 Loop limits missed at the temperature ends
 ------------------------------------------
 
-With the loop's linear form at -40 and 125 C of each process corner (model bench, new figures), peaking reads
-2.88 dB at ss and -40 C and the bandwidth 2.66 MHz at ff and 125 C, and the bandwidth spread over N exceeds 20 %
-at both ends of tt. MR's resistance follows its mobility (2.13 kOhm at -40 C against 3.70 kOhm at 125 C, tt,
-N = 12), so damping and bandwidth move with temperature, and at ss and -40 C the converter's gain dip lowers Kvco to
-0.24 to 0.38 GHz/V in mid-window. Holding MR at its 27 C table in the model alone brings tt cold to 1.58 dB but
-leaves ss cold at 2.22 dB. Not mended; it is listed in the pending list.
+The specification's peaking row binds over the whole supply and temperature range, but the CI rows judge each
+process corner at its own supply and temperature only. The model bench's linear form at -40 and 125 C of each corner
+shows the miss: at ss, 1.14 V and -40 C the loop peaks 2.532 dB at 300 MHz and 2.092 dB at 600 MHz against 2 dB
+(3.063 dB at its worst N), and at ff and 125 C its bandwidth reaches 2.695 MHz against 2.5 MHz (CI run of 820721e).
+The bandwidth spread over N exceeds 20 % at all four ends (up to 76.28 % at ss and -40 C), and the damping spread at
+tt and ss at -40 C (21.95 and 45.22 %). The first figures, by hand on the cells before the buffer's redraw, gave the
+worst N instead (2.88 dB at N = 16 at ss and 2.08 dB at N = 15 at tt, both at -40 C, and 2.66 MHz at ff and 125 C),
+and the documents said that no row judged these ends and showed peaking as met. MR's resistance follows its mobility
+(2.13 kOhm at -40 C against 3.70 kOhm at 125 C, tt, N = 12, by hand), so damping and bandwidth move with
+temperature, and at ss and -40 C the converter's gain dip lowers Kvco to 0.24 to 0.38 GHz/V in mid-window. One
+attempt, in the model alone: holding MR at its 27 C table brought tt cold to 1.58 dB but left ss cold at 2.22 dB
+(worst N, earlier cells). No cell has been changed; the rows stay unmet in the pending list.
 
 Controller's flow: a violation at the die edge and slow pin access
 ------------------------------------------------------------------

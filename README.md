@@ -132,11 +132,15 @@ The controller has its self-checking logic bench, cocotb cases in Icarus around 
 the kit's stock OpenROAD flow (`flow/`). The duty bench runs the converter, ring and buffer at 600 MHz over 30
 mismatch samples. The CI run named under Results gives their rows.
 
-Every row of the specification and of the project is met in that run. What stays open is listed with its reason in
-`signoff/pending`, which CI prints: the loop's limits at the temperature ends of the process corners, which no row
-judges (`review_cr4`), the ring's drift at fixed vc and the converter's gain and noise at the slow and cold
-crossing, the pumps' leakage with en low at the hot crossings, the VCO's share of the plan's power budget, and the
-flow's metal fill and LVS, which were not run.
+Every row of the specification and of the project is met in that run at the three sign-off corners, each judged at
+its own supply and temperature (tt at 1.2 V and 27 °C, ss at 1.14 V and 125 °C, ff at 1.26 V and −40 °C). The
+specification's peaking row binds over the whole supply and temperature range, and there it is unmet: at ss, 1.14 V
+and −40 °C the loop model gives 2.532 dB at 300 MHz and 2.092 dB at 600 MHz against 2 dB, and at ff and 125 °C its
+bandwidth reaches 2.695 MHz against 2.5 MHz (bench `model`, linear form at the temperature ends, CI run of 820721e;
+see Loop model). What stays open is listed with its reason in `signoff/pending`, which CI prints: these loop limits
+at the temperature ends (`review_cr4`), the ring's drift at fixed vc and the converter's gain and noise at the slow
+and cold crossing, the pumps' leakage with en low at the hot crossings, the VCO's share of the plan's power budget,
+and the flow's metal fill and LVS, which were not run.
 
 The one-run loop with every block on transistors is too slow for CI (about two CPU hours for 120 reference cycles
 at N = 24), so CI uses the two-run form. `make lock` runs that form at tt and N = 24 and draws the lock plot, and
@@ -612,22 +616,25 @@ at tt compares its fresh tables with it (row model_params_file, `params_change_p
 full scale). The file must be regenerated whenever a block schematic or the pump layout changes, and
 `tests/cases/model_parameters_tt.md` says so beside it.
 
-The bench also prints the loop's linear form at −40 and 125 °C of each corner, in the best band at each
-temperature. No row judges them, and they miss the specification's loop limits at the temperature ends (model
-bench, runs by hand):
+The bench also prints the loop's linear form at −40 and 125 °C of each corner (figures `*_cold_*` and `*_hot_*`),
+with the tuning, bias and MR tables at that temperature, in the band with most margin at that temperature. The CI
+rows judge each corner at its own temperature only, but the specification's loop rows bind over the whole supply
+and temperature range, and at these ends the loop misses them. From bench `model` in the CI run of 820721e:
 
-| Figure | Value | Limit |
-|---|---|---|
-| peaking, tt and −40 °C (N = 15) | 2.08 dB | 2 dB |
-| peaking, ss and −40 °C (N = 16) | 2.88 dB | 2 dB |
-| bandwidth, ff and 125 °C | 2.66 MHz | 2.5 MHz |
-| bandwidth spread over N, tt at −40 and 125 °C, ss at −40 °C, ff at 125 °C | 21.0, 28.2, 73.9 and 21.2 % | 20 % |
-| damping spread over N, ss and −40 °C | 39.2 % | 20 % |
+| Figure | tt, −40 °C | tt, 125 °C | ss, 1.14 V, −40 °C | ff, 1.26 V, 125 °C | Limit |
+|---|---|---|---|---|---|
+| peaking at 300 MHz (N = 12), dB | 1.874 | 0.9522 | 2.532 | 0.9776 | 2 dB |
+| peaking at 600 MHz (N = 24), dB | 1.719 | 0.975 | 2.092 | 0.9343 | 2 dB |
+| largest peaking, N = 12 to 24, dB | 2.178 | 1.044 | 3.063 | 0.9851 | none (the row reads 300 and 600 MHz) |
+| largest bandwidth, MHz | 1.494 | 2.319 | 1.458 | 2.695 | 2.5 MHz |
+| bandwidth spread over N, % | 21.6 | 26.21 | 76.28 | 28.79 | 20 % |
+| damping spread over N, % | 21.95 | 11.57 | 45.22 | 16.11 | 20 % |
 
-MR's resistance follows its mobility (2.13, 2.67 and 3.70 kΩ at −40, 27 and 125 °C, tt, N = 12), so damping and
-bandwidth move with temperature, and at ss and −40 °C the converter's gain dip lowers Kvco in mid-window. Holding MR
-at its 27 °C table in the model alone brings tt cold to 1.58 dB but leaves ss cold at 2.22 dB. No cell has been
-changed for it yet (`review_cr4`).
+Peaking at 300 and 600 MHz is unmet at ss, 1.14 V and −40 °C, and the bandwidth at ff and 125 °C. The bandwidth
+spread over N exceeds the 20 % of row bandwidth_tracking at all four ends, and the damping spread exceeds the 20 %
+of row damping_constant at tt and at ss, both at −40 °C. MR's resistance follows its mobility, so damping and
+bandwidth move with temperature, and at ss and −40 °C the converter's gain dip lowers Kvco in mid-window. No cell
+has been changed for it yet (`review_cr4`).
 
 The bypass's response has more than one pole, and the model takes one pole at its −3 dB frequency. A two-pole fit
 moves the LOCKING-to-lock times by at most 0.04 µs.

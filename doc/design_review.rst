@@ -330,7 +330,7 @@ found in the detector, the controller's sequences or the prescaler.
      - At ss and -40 C the converter's local gain has a hole in mid-window (0.110 against 0.272, a ratio of 2.47),
        its noise reaches 63.8 nV/rtHz at 100 kHz, and band_margin falls to 9.9 %.
      - open
-     - pending (``review_cr1``); bench ``vv`` and ``vco`` with ``--at temp=-40`` at ss.
+     - pending (``crossing_vv_gain``); bench ``vv`` and ``vco`` with ``--at temp=-40`` at ss.
    * - CR-2
      - serious
      - At ff and 125 C band 0's low tap runs at about 308 MHz (253 MHz at -40 C), so CAL finds no band for
@@ -346,15 +346,15 @@ found in the detector, the controller's sequences or the prescaler.
      - row damping_constant (bench ``model``).
    * - CR-4
      - serious
-     - Peaking at 300 and 600 MHz exceeds 2 dB at ss, 1.14 V, -40 C (2.532, 2.092 dB); bandwidth 2.695 MHz
-       at ff, 125 C.
-     - open: MR follows mobility; the converter's gain dips.
-     - pending (``review_cr4``); bench ``model``.
+     - Peaking at 300/600 MHz exceeds 2 dB at ss, 1.14 V, -40 C (2.532, 2.092 dB); bandwidth 2.695 MHz at
+       ff, 125 C (model, CI run of 820721e).
+     - open: MR follows mobility; converter gain dips.
+     - pending (``review_cr4``).
    * - CR-5
      - moderate
      - The converter's gain ratio exceeds 1.3 at ff with 1.14 V (1.40, 1.36 and 1.49 at the three temperatures).
      - open, with the crossings
-     - pending (``crossings``).
+     - pending (``crossing_vv_gain``).
    * - CR-6
      - moderate
      - The replica loop's gain collapses at ff and 125 C, where its amplifier's Xm2 leaves saturation and

@@ -672,7 +672,7 @@ and the documents said that no row judged these ends and showed peaking as met. 
 (2.13 kOhm at -40 C against 3.70 kOhm at 125 C, tt, N = 12, by hand), so damping and bandwidth move with
 temperature, and at ss and -40 C the converter's gain dip lowers Kvco to 0.24 to 0.38 GHz/V in mid-window. One
 attempt, in the model alone: holding MR at its 27 C table brought tt cold to 1.58 dB but left ss cold at 2.22 dB
-(worst N, earlier cells). No cell has been changed; the rows stay unmet in the pending list.
+(worst N, by hand on earlier cells). No cell has been changed; the rows stay unmet in the pending list.
 
 Controller's flow: a violation at the die edge and slow pin access
 ------------------------------------------------------------------

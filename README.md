@@ -862,7 +862,8 @@ this run. The model-row fault's runs took 264 to 279 s, within the model bench's
 of 4746c11 they had taken 446 to 478 s, with the model bench's CPU then counted from the children's totals.
 The one-run deck is kept for `make lock-one-run`. It was run once at tt (N = 24, 120 reference cycles, an earlier set of
 cells) and was stopped by the bench's time limit of 120 minutes, after about two CPU hours, before it finished. Its
-limit is now 360 minutes, and a finished run is an open item (`lock_one_run`).
+limit is now 360 minutes; no run of it has finished. The two-run form stands in for it, as the specification
+allows for a loop run of over 30 minutes a corner.
 
 ## Files
 
